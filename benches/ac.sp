@@ -1,0 +1,50 @@
+ac: transimpedance, bandwidth, peaking and servo high-pass at the buffer output
+.include spice/nirs_tia.spice
+.include benches/fixture.spice
+.param supply_start=1 supply_ramp=1n
+
+xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+
+* NORMAL MODE
+ven_bias en_bias_level 0 {vdd}
+ven_servo en_servo_level 0 {vdd}
+vhold hold_level 0 0
+ven_buf en_buf_level 0 {vdd}
+ven_inj en_inj_level 0 0
+vdac3 dac3_level 0 0
+vdac2 dac2_level 0 0
+vdac1 dac1_level 0 0
+vdac0 dac0_level 0 0
+vstep step_level 0 0
+
+* PHOTOCURRENT
+iambient bench in dc {iamb}
+isignal bench in dc 0 ac 1
+
+* RESISTOR CALIBRATION FOR THE OPERATING-POINT PRINT
+xcal_r2 cal_r2 0 0 sky130_fd_pr__res_high_po_1p41 l=10.5
+vcal_r2 cal_r2 0 1
+
+.control
+op
+let v_x = v(xdut.xcore.x)
+let r2_drop = v(xdut.xcore.rtop) - v(xdut.xcore.x)
+let i_r2_ua = 1e6 * r2_drop * i(vcal_r2) * (-1)
+let v_in = v(in)
+let v_vo = v(xdut.vo)
+let v_out = v(out)
+print v_x r2_drop i_r2_ua v_in v_vo v_out
+
+ac dec 20 100 20e9
+let zt = vdb(out)
+meas ac zt_10mhz_dbohm find zt at=10e6
+let lim = zt_10mhz_dbohm - 3
+meas ac zpeak max zt from=1e6 to=20e9
+meas ac fhp_hz when zt=lim rise=1
+meas ac bw_hz when zt=lim fall=last
+let bw_mhz = bw_hz / 1e6
+let fhp_khz = fhp_hz / 1e3
+let peaking_db = zpeak - zt_10mhz_dbohm
+print zt_10mhz_dbohm bw_mhz peaking_db fhp_khz
+.endc
+.end

@@ -1,0 +1,49 @@
+ambient: output shift and 100 MHz phase change from 0 to 50 uA of ambient, then the Off mode
+.include spice/nirs_tia.spice
+.include benches/fixture.spice
+.param supply_start=1 supply_ramp=1n
+
+xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+
+* NORMAL MODE
+ven_bias en_bias_level 0 {vdd}
+ven_servo en_servo_level 0 {vdd}
+vhold hold_level 0 0
+ven_buf en_buf_level 0 {vdd}
+ven_inj en_inj_level 0 0
+vdac3 dac3_level 0 0
+vdac2 dac2_level 0 0
+vdac1 dac1_level 0 0
+vdac0 dac0_level 0 0
+vstep step_level 0 0
+
+* PHOTOCURRENT
+iambient bench in dc 0
+isignal bench in dc 0 ac 1
+
+.control
+op
+set out_dark = "$&v(out)"
+ac lin 1 100e6 100e6
+let phase_dark = 180 / pi * cph(v(out))
+set phase_dark = "$&phase_dark"
+
+alter iambient dc = 50e-6
+op
+let shift_mv = 1000 * abs(v(out) - $out_dark)
+echo "shift_mv = $&shift_mv"
+ac lin 1 100e6 100e6
+let dphase_deg = abs(180 / pi * cph(v(out)) - $phase_dark)
+echo "dphase_deg = $&dphase_deg"
+
+* Off mode under light, every enable low
+alter ven_bias dc = 0
+alter ven_servo dc = 0
+alter ven_buf dc = 0
+op
+let off_in_mv = 1000 * v(in)
+let off_supply_ua = -1e6 * i(vsupply)
+echo "off_in_mv = $&off_in_mv"
+echo "off_supply_ua = $&off_supply_ua"
+.endc
+.end

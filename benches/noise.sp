@@ -1,0 +1,39 @@
+noise: input-referred noise current of nirs_tia, rms over 1 to 200 MHz
+.include spice/nirs_tia.spice
+.include benches/fixture.spice
+.param supply_start=1 supply_ramp=1n
+
+xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+
+* NORMAL MODE
+ven_bias en_bias_level 0 {vdd}
+ven_servo en_servo_level 0 {vdd}
+vhold hold_level 0 0
+ven_buf en_buf_level 0 {vdd}
+ven_inj en_inj_level 0 0
+vdac3 dac3_level 0 0
+vdac2 dac2_level 0 0
+vdac1 dac1_level 0 0
+vdac0 dac0_level 0 0
+vstep step_level 0 0
+
+* PHOTOCURRENT
+iambient bench in dc {iamb}
+isignal bench in dc 0 ac 1
+
+.control
+op
+noise v(out) isignal lin 400 1e6 200e6
+setplot noise2
+let in_rms_pa = 1e12 * inoise_total / sqrt(199e6)
+print in_rms_pa
+* Mb gate line, after its filter, and Mb itself
+let line_sq = inoise_total_r.xdut.xcore.xrf.x0.rbody^2 + inoise_total.m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8^2
+let line_sq = line_sq + inoise_total.m.xdut.xcore.xmpm.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8^2
+let line_sq = line_sq + inoise_total.m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xdut.xbias.xmnb.msky130_fd_pr__nfet_01v8^2
+let bias_line_pa = 1e12 * sqrt(line_sq / 199e6)
+let mb_pa = 1e12 * sqrt((inoise_total.m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8^2 + inoise_total_r.xdut.xcore.xrsb.x0.rbody^2) / 199e6)
+print bias_line_pa mb_pa
+print all > noise_contributions.txt
+.endc
+.end

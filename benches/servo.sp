@@ -1,0 +1,46 @@
+servo: ambient servo loop gain, broken between vo and the servo input
+.include benches/fixture.spice
+.param supply_start=1 supply_ramp=1n
+
+* LEAVES WIRED AS THE TOP, WITH THE SERVO INPUT BROKEN OUT
+xbias vdd vss iref en_bias nb nbuf pb vlo vhi nirs_bias
+xcore vdd vss in vo vset nb en_bias nirs_core
+xservo vdd vss vo_servo vset in en_servo hold nirs_servo
+xbuf vdd vss vo out nbuf en_buf nirs_buffer
+xinj vdd vss in pb vlo vhi en_inj dac3 dac2 dac1 dac0 step nirs_injector
+
+* LOOP BREAK
+* The inductor closes the loop for the operating point and opens it above 1 Hz.
+lbreak vo vo_servo 1e6
+cbreak vo_servo vprobe 1
+vprobe vprobe 0 dc 0 ac 1
+
+* NORMAL MODE
+ven_bias en_bias_level 0 {vdd}
+ven_servo en_servo_level 0 {vdd}
+vhold hold_level 0 0
+ven_buf en_buf_level 0 {vdd}
+ven_inj en_inj_level 0 0
+vdac3 dac3_level 0 0
+vdac2 dac2_level 0 0
+vdac1 dac1_level 0 0
+vdac0 dac0_level 0 0
+vstep step_level 0 0
+
+* PHOTOCURRENT
+iambient bench in dc {iamb}
+
+.control
+op
+ac dec 40 1 1e9
+let loop = -v(vo) / v(vo_servo)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=1
+meas ac fc_hz when loop_db=0 fall=1
+meas ac phase_fc find loop_deg at=fc_hz
+let pm_deg = 180 + phase_fc
+let fc_khz = fc_hz / 1e3
+print pm_deg fc_khz dc_gain_db
+.endc
+.end

@@ -1,0 +1,34 @@
+step: output overshoot after an input current step, servo held
+.include spice/nirs_tia.spice
+.include benches/fixture.spice
+.param supply_start=1 supply_ramp=1n
+
+xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+
+* NORMAL MODE
+ven_bias en_bias_level 0 {vdd}
+ven_servo en_servo_level 0 {vdd}
+vhold hold_level 0 pwl(0 0 2n 0 2.2n {vdd})
+ven_buf en_buf_level 0 {vdd}
+ven_inj en_inj_level 0 0
+vdac3 dac3_level 0 0
+vdac2 dac2_level 0 0
+vdac1 dac1_level 0 0
+vdac0 dac0_level 0 0
+vstep step_level 0 0
+
+* PHOTOCURRENT
+iambient bench in dc 0
+* 10 uA step with a 100 ps edge
+isignal bench in pwl(0 0 10n 0 10.1n 10u)
+
+.control
+tran 5p 70n
+meas tran out_before avg v(out) from=8n to=10n
+meas tran out_final avg v(out) from=60n to=70n
+meas tran out_peak max v(out) from=10n to=70n
+let overshoot_pct = 100 * (out_peak - out_final) / (out_final - out_before)
+let step_mv = 1000 * (out_final - out_before)
+print overshoot_pct step_mv
+.endc
+.end

@@ -1,0 +1,50 @@
+.subckt nirs_bias vdd vss iref en nb nbuf pb vlo vhi
+
+* ENABLE DECODE
+xminvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static pin
+xminvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter, static pin
+xminv2p enq enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ true-polarity copy for the pfet rail switches
+xminv2n enq enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ true-polarity copy for the pfet rail switches
+
+* MASTER REFERENCE
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 20 uA bench current, unit for every nfet mirror
+ciref iref vss 5f $ estimated wiring to the pad
+
+* PFET TURN-AROUND
+xmn1 pm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 20 uA
+xmpd pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA diode, 0.2 V of overdrive
+xmpnb nb pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA into the core's line
+xmpbuf nbuf pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA into the buffer's own line
+xmpstep vhi pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA into the step ladder
+
+* CORE LINE
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the core's mirrors
+cnb nb vss 2f $ estimated wiring
+
+* BUFFER LINE
+xmnbuf nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the buffer's sink
+cnbuf nbuf vss 2f $ estimated wiring
+
+* DAC LINE
+xmnpb pb iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 20 uA shared by five DAC-unit diodes
+xmppb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC unit device, long for low output conductance
+xmppb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit, 4 uA each
+xmppb3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xmppb4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xmppb5 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+cpb pb vss 2f $ estimated wiring
+
+* STEP LEVELS
+xrstep vhi vlo vss sky130_fd_pr__res_high_po_0p35 l=4.1 $ 5 kohm at 20 uA, 0.1 V between the levels
+xrlo1 vlo rl1 vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 40 kohm in two pieces, vlo near 0.8 V
+xrlo2 rl1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.1
+cvlo vlo vss 2f $ estimated wiring
+cvhi vhi vss 2f $ estimated wiring
+
+* DISABLE
+xmoffref iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the master line down, carries the bench current when off
+xmoffnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down
+xmoffnbuf nbuf enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down
+xmoffpm pm enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, pfet mirrors off
+xmoffpb pb enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, DAC off
+.ends

@@ -1,0 +1,99 @@
+.subckt nirs_injector vdd vss in pb vlo vhi en dac3 dac2 dac1 dac0 step
+
+* ENABLE AND BIT DECODE
+xinv_en_n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
+xinv_en_p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xinv_enb_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
+xinv_enb_p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+* bit 0
+xnand0_na select0_n enable nand0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand0_nb nand0_mid dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand0_pa select0_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xnand0_pb select0_n dac0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xsel0_n select0 select0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
+xsel0_p select0 select0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+* bit 1
+xnand1_na select1_n enable nand1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand1_nb nand1_mid dac1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand1_pa select1_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xnand1_pb select1_n dac1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xsel1_n select1 select1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
+xsel1_p select1 select1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+* bit 2
+xnand2_na select2_n enable nand2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand2_nb nand2_mid dac2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand2_pa select2_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xnand2_pb select2_n dac2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xsel2_n select2 select2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
+xsel2_p select2 select2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+* bit 3
+xnand3_na select3_n enable nand3_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand3_nb nand3_mid dac3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand3_pa select3_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xnand3_pb select3_n dac3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xsel3_n select3 select3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
+xsel3_p select3 select3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+
+* DAC UNIT SOURCES
+xunit0 drain0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit1 drain1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit2 drain1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit3 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit4 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit5 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit6 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit7 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit8 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit9 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit10 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit11 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit12 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit13 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+xunit14 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the pb diode, 4 uA
+
+* DAC STEERING
+* The dump side goes straight to vss. Its switch saturates like the one into in, so the unit drain stays put.
+xsteer0_in in select0_n drain0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W scales with the bit current, saturated when on so it cascodes the units
+xsteer0_dump vss select0 drain0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as its pair
+xsteer1_in in select1_n drain1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W scales with the bit current, saturated when on so it cascodes the units
+xsteer1_dump vss select1 drain1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
+xsteer2_in in select2_n drain2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W scales with the bit current, saturated when on so it cascodes the units
+xsteer2_dump vss select2 drain2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its pair
+xsteer3_in in select3_n drain3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W scales with the bit current, saturated when on so it cascodes the units
+xsteer3_dump vss select3 drain3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as its pair
+
+* STEP DRIVE
+xnand_step_na step_n enable nand_step_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand_step_nb nand_step_mid step vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+xnand_step_pa step_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xnand_step_pb step_n step vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xdrive1_n drive1 step_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper into drive2
+xdrive1_p drive1 step_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper into drive2
+xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ drives both switch phases and drive3, the heaviest load
+xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ drives both switch phases and drive3, the heaviest load
+* Kept at nf=1 because W=6 split into 2 or 3 fingers lands in an ff bin that fails the model check at 85 C.
+xdrive3_n drive drive_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized with drive2 for equal rise and fall at the plate
+xdrive3_p drive drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ sized with drive2 for equal rise and fall at the plate
+
+* LOW-SWING SWITCHES
+xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ lvt because a regular nfet sourcing 0.85 V is near threshold at ss_cold, W for a 10-90 edge under 100 ps
+xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ adds drive at tt and ff_hot
+xlow_n plate drive_n vlo vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ same as the vhi switch
+xlow_p plate drive vlo vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ same as the vhi switch
+
+* STEP CAPACITOR AND DECOUPLING
+xstep in plate sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF for a 10 fC step, bottom plate (c1) on the driven side
+xdecouple_hi0 vhi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_hi1 vhi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_hi2 vhi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_hi3 vhi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_lo0 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_lo1 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_lo2 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+xdecouple_lo3 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
+
+* WIRE LOADS
+cwire_in in vss 5f $ injector to core input
+cwire_plate plate vss 3f $ switches to step capacitor
+cwire_pb pb vss 10f $ gate line along the unit row
+.ends

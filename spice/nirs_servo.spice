@@ -1,0 +1,64 @@
+.subckt nirs_servo vdd vss vo vset sink en hold
+
+* CONTROL DECODE
+xen_inv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xen_inv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
+xen_buf_n enp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xen_buf_p enp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
+xhold_inv_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xhold_inv_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
+xhold_buf_n holdp holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xhold_buf_p holdp holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
+* The park gate has a slow edge to limit the kick into vo. Releasing hold moves the tail by about 0.5 V,
+* which couples into vo through the pair's gate capacitance.
+xpark_inv_n park holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for a slow edge
+xpark_inv_p park holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for a slow edge
+
+* REFERENCE
+* The reference current is (vdd - Vgs) / R. Its rise with supply and at the fast corner offsets the fall of the
+* input pair's gm/Id when hot, which keeps the loop crossover within its window without a self-biased loop.
+xref_switch ref_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drop under 10 mV at 4 uA
+xref_res ref_top nbias vss sky130_fd_pr__res_high_po_0p35 l=258 $ 240 kohm sets about 4.4 uA at tt
+xref_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for mirror matching
+xref_clamp nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off when disabled
+
+* OTA FIRST STAGE
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 0.16 of the reference, about 0.7 uA, crossover near 140 kHz keeps the second pole twenty times above it
+xin_minus mirror vset tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.35 uA, gm about 6 uS
+xin_plus stage1 vo tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xin_minus
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low Vsg, the pair needs headroom under a vo only 0.45 V below vdd
+xload_out stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xload_diode
+* In hold the tail current is steered into vdd, so the integrator node floats and keeps its charge on the Miller
+* capacitor. The output then holds the value that the hold capacitor froze, which keeps the release step small.
+xpark vdd park tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the pair, takes the whole tail at a full-swing gate
+xmirror_off mirror enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xstage1_off stage1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps xsecond off when disabled
+
+* OTA SECOND STAGE
+xsecond drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ near weak inversion at 20 uA, gm near 0.3 mS puts the output pole near 10 MHz against the hold capacitor
+xsecond_load drive nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=3 ad=3.48 as=6.96 pd=14.58 ps=29.16 $ 4.5 times the reference
+xmiller stage1 drive sky130_fd_pr__cap_mim_m3_1 w=41 l=41.5 $ 3.4 pF centers the crossover in its window over corners and ambient
+xdrive_off drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+
+* HOLD
+* The switch passes 0.7 to 1.0 V, where a standard nfet and the pfet are both nearly off at 1.7 V and -20 C.
+* The low-threshold nfet keeps the switch pole well above crossover there.
+xhold_n drive holdb gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1 kohm at the slow corner
+xhold_p drive holdp gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as the nfet to cancel part of its charge injection
+xhold_cap gate vss sky130_fd_pr__cap_mim_m3_1 w=44 l=45 $ 4 pF holds the gate and filters the OTA noise above 3 MHz
+xgate_off gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off when disabled
+
+* SINK
+xsink sink gate degen vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 100 um2 of gate puts flicker near a quarter of the thermal power at 1 MHz
+xsink_res degen vss vss sky130_fd_pr__res_high_po_0p69 l=4.67 $ 2.2 kohm sets about 0.3 mS and 0.18 V at 80 uA
+
+* WIRE LOADS
+cwire_stage1 stage1 vss 5f $ short route to the Miller capacitor
+cwire_drive drive vss 10f $ OTA to hold switch
+cwire_gate gate vss 10f $ hold capacitor to the sink gate
+cwire_sink sink vss 20f $ route to the core input
+cwire_nbias nbias vss 5f $ local mirror line
+cwire_vo vo vss 5f $ input pair gates
+cwire_vset vset vss 5f $ input pair gates
+
+.ends
