@@ -27,13 +27,7 @@ noise v(out) isignal lin 400 1e6 200e6
 setplot noise2
 let in_rms_pa = 1e12 * inoise_total / sqrt(199e6)
 print in_rms_pa
-* Mb gate line, after its filter, and Mb itself
-let line_sq = inoise_total_r.xdut.xcore.xrf.x0.rbody^2 + inoise_total.m.xdut.xcore.xmdl.msky130_fd_pr__nfet_01v8^2
-let line_sq = line_sq + inoise_total.m.xdut.xcore.xmpm.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8^2
-let line_sq = line_sq + inoise_total.m.xdut.xcore.xmcp.msky130_fd_pr__nfet_01v8^2 + inoise_total.m.xdut.xbias.xmnb.msky130_fd_pr__nfet_01v8^2
-let bias_line_pa = 1e12 * sqrt(line_sq / 199e6)
-let mb_pa = 1e12 * sqrt((inoise_total.m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8^2 + inoise_total_r.xdut.xcore.xrsb.x0.rbody^2) / 199e6)
-print bias_line_pa mb_pa
+
 print all > noise_contributions.txt
 .endc
 .end

@@ -1,10 +1,12 @@
 """Test-mode figures from the testmode deck's transient, first cut.
 
 Gain comes from the output plateaus around the DAC step, held against the
-nominal 60 uA. Bandwidth comes from the charge-step response: its running
-integral is the response to a charge step, whose 10-90 % rise time, less the
-far plate's own edge in quadrature, gives f3dB = 0.35 / tr. That relation is
-exact for one pole only, so this is a first-cut estimate, not the tester's fit.
+nominal 60 uA. Bandwidth comes from the charge-step response divided, in the
+frequency domain, by the spectrum of the far plate's edge (the injected
+current is C dV/dt of the plate). The -3 dB point of that ratio, against its
+value at zero frequency, is the bandwidth. This is a first cut: it needs a
+noise-free record whose response has died out inside the window, which a
+simulation gives and a tester does not.
 """
 
 import math
@@ -14,7 +16,6 @@ import sys
 import numpy as np
 
 DAC_FULL_SCALE_A = 60e-6
-RISE_TO_BANDWIDTH = 0.35
 
 
 class MeasureError(Exception):
@@ -74,52 +75,44 @@ def dac_gain(time, out, low_windows, high_window, current=DAC_FULL_SCALE_A):
     return gain
 
 
-def rise_time(time, value, start, stop):
-    """10-90 % rise time of a monotonic-ish step between start and stop."""
-    mask = (time >= start) & (time <= stop)
-    t, v = time[mask], value[mask]
-    if len(t) < 10:
-        raise MeasureError("too few samples in the step window")
-    base, final = v[0], np.mean(v[-max(3, len(v) // 20):])
-    swing = final - base
-    if swing <= 0:
-        raise MeasureError("the step response does not rise")
-    normal = (v - base) / swing
-    if normal.max() > 3:
-        raise MeasureError("the step response does not settle in its window")
-
-    def crossing(level):
-        index = int(np.argmax(normal >= level))
-        if index == 0:
-            raise MeasureError(f"no crossing of {level:.0%}")
-        t0, t1 = t[index - 1], t[index]
-        v0, v1 = normal[index - 1], normal[index]
-        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-    return crossing(0.9) - crossing(0.1)
-
-
-def charge_step_bandwidth(time, out, plate, start, stop):
+def charge_step_bandwidth(time, out, plate, start, stop, step=5e-12):
     """-3 dB bandwidth in Hz from the response to a charge step."""
-    mask = (time >= start - 5e-9) & (time < start)
-    if mask.sum() < 3:
+    if np.count_nonzero((time >= start - 5e-9) & (time < start)) < 3:
         raise MeasureError("no baseline before the charge step")
+    if time[-1] < stop or stop - start < 10e-9:
+        raise MeasureError("the record ends too soon after the charge step")
     baseline = window_mean(time, out, start - 5e-9, start)
-    deviation = out - baseline
-    integral = np.concatenate(([0.0], np.cumsum(0.5 * (deviation[1:] + deviation[:-1]) * np.diff(time))))
-    integral -= np.interp(start, time, integral)
-    response = rise_time(time, integral, start, stop)
-    edge = rise_time(time, plate, start, stop)
-    if edge >= response:
-        raise MeasureError("the far plate's edge is slower than the response")
-    return RISE_TO_BANDWIDTH / math.sqrt(response**2 - edge**2)
+    plate_before = window_mean(time, plate, start - 5e-9, start)
+    grid = np.arange(start - 1e-9, stop, step)
+    response = np.interp(grid, time, out) - baseline
+    edge = np.interp(grid, time, plate) - plate_before
+    if edge[-1] <= 0:
+        raise MeasureError("the far plate does not rise")
+    if np.sum(response) * step <= 0:
+        raise MeasureError("the charge step moved the output the wrong way")
+    tail = response[-len(response) // 10:]
+    if np.max(np.abs(tail)) > 0.02 * np.max(np.abs(response)):
+        raise MeasureError("the charge-step response has not died out in its window")
+
+    size = 8 * len(grid)
+    frequency = np.fft.rfftfreq(size, step)
+    current = np.fft.rfft(np.gradient(edge, step), size)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.abs(np.fft.rfft(response, size) / current)
+    ratio /= ratio[0]
+    below = np.nonzero(ratio < 1 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasureError("no -3 dB point inside the record's spectrum")
+    k = below[0]
+    f0, f1, r0, r1 = frequency[k - 1], frequency[k], ratio[k - 1], ratio[k]
+    return f0 + (1 / math.sqrt(2) - r0) * (f1 - f0) / (r1 - r0)
 
 
 def main(folder):
     z10_dbohm, bw_mhz = read_figures(os.path.join(folder, "testmode_ac.txt"), ["ac_zt_10mhz_dbohm", "ac_bw_mhz"])
     time, (out, plate) = read_wave(os.path.join(folder, "testmode_wave.txt"), 2)
 
-    gain = dac_gain(time, out, [(250e-9, 300e-9), (750e-9, 800e-9)], (550e-9, 600e-9))
+    gain = dac_gain(time, out, [(250e-9, 295e-9), (750e-9, 795e-9)], (550e-9, 595e-9))
     z10 = 10 ** (z10_dbohm / 20)
     bandwidth = charge_step_bandwidth(time, out, plate, 850e-9, 880e-9)
     peak_mv = 1e3 * (np.max(out[(time >= 850e-9) & (time <= 880e-9)]) - window_mean(time, out, 845e-9, 850e-9))
