@@ -22,18 +22,22 @@ iambient bench in dc {iamb}
 isignal bench in dc 0 ac 1
 
 * RESISTOR CALIBRATION FOR THE OPERATING-POINT PRINT
+* Copies of R2 and of the servo sink's degeneration, at about their own drops, turn node voltages into currents.
 xcal_r2 cal_r2 0 0 sky130_fd_pr__res_high_po_1p41 l=10.5
-vcal_r2 cal_r2 0 1
+vcal_r2 cal_r2 0 0.4
+xcal_sink cal_sink 0 0 sky130_fd_pr__res_high_po_0p69 l=4.67
+vcal_sink cal_sink 0 0.1
 
 .control
 op
 let v_x = v(xdut.xcore.x)
 let r2_drop = v(xdut.xcore.rtop) - v(xdut.xcore.x)
-let i_r2_ua = 1e6 * r2_drop * i(vcal_r2) * (-1)
+let i_r2_ua = -1e6 * r2_drop * i(vcal_r2) / 0.4
+let i_sink_ua = -1e6 * v(xdut.xservo.degen) * i(vcal_sink) / 0.1
 let v_in = v(in)
 let v_vo = v(xdut.vo)
 let v_out = v(out)
-print v_x r2_drop i_r2_ua v_in v_vo v_out
+print v_x r2_drop i_r2_ua i_sink_ua v_in v_vo v_out
 
 ac dec 20 100 20e9
 let zt = vdb(out)
@@ -45,6 +49,16 @@ meas ac bw_hz when zt=lim fall=last
 let bw_mhz = bw_hz / 1e6
 let fhp_khz = fhp_hz / 1e3
 let peaking_db = zpeak - zt_10mhz_dbohm
+let booster = mag(v(xdut.xcore.x) / v(in))
+meas ac a1_10mhz find booster at=10e6
 print zt_10mhz_dbohm bw_mhz peaking_db fhp_khz
+
+* IP's own input impedance, photodiode and pad removed
+alter cphotodiode = 1e-21
+alter cpad = 1e-21
+ac lin 1 100e6 100e6
+let zin_100mhz_ohm = mag(v(in))
+let zin_100mhz_deg = 180 / pi * ph(v(in))
+print zin_100mhz_ohm zin_100mhz_deg
 .endc
 .end

@@ -7,11 +7,15 @@ xminv2p enq enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xminv2n enq enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ true-polarity copy for the pfet rail switches
 
 * MASTER REFERENCE
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 20 uA bench current, unit for every nfet mirror
+* The master and its two copies are self-cascoded stacks, so the DAC copy holds its ratio where pb sits
+* 0.5 V below the master's drain at 1.7 V.
+xmref iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 20 uA bench current
+xmref_low ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the stack
 ciref iref vss 5f $ estimated wiring to the pad
 
 * PFET TURN-AROUND
-xmn1 pm iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 20 uA
+xmn1 pm iref n1_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack copy, 20 uA
+xmn1_low n1_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the stack
 xmpd pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA diode, 0.2 V of overdrive
 xmpnb nb pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA into the core's line
 xmpbuf nbuf pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA into the buffer's own line
@@ -26,12 +30,13 @@ xmnbuf nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 cnbuf nbuf vss 2f $ estimated wiring
 
 * DAC LINE
-xmnpb pb iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, 20 uA shared by five DAC-unit diodes
-xmppb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DAC unit device, long for low output conductance
-xmppb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit, 4 uA each
-xmppb3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
-xmppb4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
-xmppb5 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ repeated unit
+xmnpb pb iref pb_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack copy, 20 uA shared by five DAC-unit diodes
+xmnpb_low pb_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the stack
+xmppb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ DAC unit device, long for low output conductance, wide so pb stays above 0.4 V at 1.7 V and -20 C
+xmppb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit, 4 uA each
+xmppb3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
+xmppb4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
+xmppb5 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
 cpb pb vss 2f $ estimated wiring
 
 * STEP LEVELS

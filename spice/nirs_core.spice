@@ -11,7 +11,7 @@ xr1 vdd vo vss sky130_fd_pr__res_high_po_1p41 l=8.36 $ 2.2 kohm sets 67 dBohm, 0
 * BOOSTER A1
 xmph rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ enable header, wide so its drop stays near 20 mV
 xr2 rtop x vss sky130_fd_pr__res_high_po_1p41 l=10.5 $ 2.7 kohm sets a1 near 4.5 against 600 ohm in the source, node X pole for damping
-xm2 x in s2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=61.74 ps=72.03 $ lvt keeps the input node low, 2.5 uA/um at 150 uA
+xm2 x in s2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ lvt keeps the input node low, 2.5 uA/um at 150 uA
 xrs2a s2 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2 $ two degeneration units in parallel, 277 ohm, so a1 follows R2/Rs2 more than the supply
 xrs2b s2 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2
 
@@ -35,10 +35,11 @@ xrsl7 sl6 sl7 vss sky130_fd_pr__res_high_po_1p41 l=1.2
 xrsl8 sl7 sl8 vss sky130_fd_pr__res_high_po_1p41 l=1.2
 xrsl9 sl8 sl9 vss sky130_fd_pr__res_high_po_1p41 l=1.2
 xrsl10 sl9 sl10 vss sky130_fd_pr__res_high_po_1p41 l=1.2
-xrsl11 sl10 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2
+xrsl11 sl10 sl11 vss sky130_fd_pr__res_high_po_1p41 l=1.2
+xrsl12 sl11 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2
 xrf nbl nbf vss sky130_fd_pr__res_high_po_0p35 l=350.8 $ 350 kohm with 4.6 pF filters the bias line below 100 kHz
 xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF filter capacitor
-xmb in nbf sb vss sky130_fd_pr__nfet_01v8 w=66 l=1 nf=11 ad=10.44 as=11.48 pd=75.48 ps=82.56 $ eleven fingers of the diode, 220 uA, L of 1 um for flicker
+xmb in nbf sb vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ twelve fingers of the diode, 240 uA, leaves the servo about 30 uA, L of 1 um for flicker
 xrsb sb vss vss sky130_fd_pr__res_high_po_1p41 l=1.2 $ one degeneration unit, 554 ohm, 0.12 V
 
 * SET-POINT REPLICA

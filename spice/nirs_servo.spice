@@ -36,7 +36,7 @@ xstage1_off stage1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 
 * OTA SECOND STAGE
 xsecond drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ near weak inversion at 20 uA, gm near 0.3 mS puts the output pole near 10 MHz against the hold capacitor
-xsecond_load drive nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=3 ad=3.48 as=6.96 pd=14.58 ps=29.16 $ 4.5 times the reference
+xsecond_load drive nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 4.5 times the reference
 xmiller stage1 drive sky130_fd_pr__cap_mim_m3_1 w=41 l=41.5 $ 3.4 pF centers the crossover in its window over corners and ambient
 xdrive_off drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
