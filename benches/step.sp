@@ -1,4 +1,4 @@
-step: output overshoot after an input current step, servo held
+step: output overshoot after an input current step, servo held, with the photodiode and with the pad alone
 .include spice/nirs_tia.spice
 .include benches/fixture.spice
 .param supply_start=1 supply_ramp=1n
@@ -19,16 +19,25 @@ vstep step_level 0 0
 
 * PHOTOCURRENT
 iambient bench in dc 0
-* 10 uA step with a 100 ps edge
-isignal bench in pwl(0 0 10n 0 10.1n 10u)
+* 10 uA step with a 100 ps edge, once the hold transient has died out
+isignal bench in pwl(0 0 60n 0 60.1n 10u)
 
 .control
-tran 5p 70n
-meas tran out_before avg v(out) from=8n to=10n
-meas tran out_final avg v(out) from=60n to=70n
-meas tran out_peak max v(out) from=10n to=70n
+tran 5p 120n 0 20p
+meas tran out_before avg v(out) from=55n to=60n
+meas tran out_final avg v(out) from=110n to=120n
+meas tran out_peak max v(out) from=60n to=120n
 let overshoot_pct = 100 * (out_peak - out_final) / (out_final - out_before)
 let step_mv = 1000 * (out_final - out_before)
 print overshoot_pct step_mv
+
+* Wafer test, photodiode not yet bonded
+alter cphotodiode = 1e-21
+tran 5p 120n 0 20p
+meas tran pad_before avg v(out) from=55n to=60n
+meas tran pad_final avg v(out) from=110n to=120n
+meas tran pad_peak max v(out) from=60n to=120n
+let overshoot_pad_pct = 100 * (pad_peak - pad_final) / (pad_final - pad_before)
+print overshoot_pad_pct
 .endc
 .end
