@@ -53,8 +53,17 @@ let booster = mag(v(xdut.xcore.x) / v(in))
 meas ac a1_10mhz find booster at=10e6
 print zt_10mhz_dbohm bw_mhz peaking_db fhp_khz
 
-* IP's own input impedance, photodiode and pad removed
+* Wafer test, photodiode not yet bonded
 alter cphotodiode = 1e-21
+ac dec 20 1e6 20e9
+let zt_pad = vdb(out)
+meas ac zt_pad_10mhz find zt_pad at=10e6
+let lim_pad = zt_pad_10mhz - 3
+meas ac bw_pad_hz when zt_pad=lim_pad fall=last
+let bw_pad_mhz = bw_pad_hz / 1e6
+print bw_pad_mhz
+
+* IP's own input impedance, pad removed too
 alter cpad = 1e-21
 ac lin 1 100e6 100e6
 let zin_100mhz_ohm = mag(v(in))

@@ -49,6 +49,16 @@ def test_two_pole_bandwidth_within_two_percent(time, damping):
     assert measured == pytest.approx(bandwidth_of(numerator, denominator), rel=0.02)
 
 
+def test_four_pole_bandwidth_within_two_percent(time):
+    w_pair, w_output, w_buffer = 2 * np.pi * 1.3e9, 2 * np.pi * 1.2e9, 2 * np.pi * 2.5e9
+    denominator = np.polymul([1, 2 * 0.55 * w_pair, w_pair**2], np.polymul([1, w_output], [1, w_buffer]))
+    numerator = [w_pair**2 * w_output * w_buffer]
+    plate = plate_edge(time, 50e-12)
+    out = response(time, numerator, denominator, plate)
+    measured = tm.charge_step_bandwidth(time, out, plate, STEP_START, 880e-9)
+    assert measured == pytest.approx(bandwidth_of(numerator, denominator), rel=0.02)
+
+
 def test_one_pole_bandwidth_is_exact(time):
     tau = 1 / (2 * np.pi * 400e6)
     plate = plate_edge(time, 20e-12)
