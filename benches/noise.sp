@@ -5,17 +5,7 @@ noise: input-referred noise current of nirs_tia, rms over 1 to 200 MHz
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
 
-* NORMAL MODE
-ven_bias en_bias_level 0 {vdd}
-ven_servo en_servo_level 0 {vdd}
-vhold hold_level 0 0
-ven_buf en_buf_level 0 {vdd}
-ven_inj en_inj_level 0 0
-vdac3 dac3_level 0 0
-vdac2 dac2_level 0 0
-vdac1 dac1_level 0 0
-vdac0 dac0_level 0 0
-vstep step_level 0 0
+.include benches/normal_mode.spice
 
 * PHOTOCURRENT
 iambient bench in dc {iamb}

@@ -42,7 +42,7 @@ cpb pb vss 2f $ estimated wiring
 * STEP LEVELS
 xrstep vhi vlo vss sky130_fd_pr__res_high_po_0p35 l=4.1 $ 5 kohm at 20 uA, 0.1 V between the levels
 xrlo1 vlo rl1 vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 40 kohm in two pieces, vlo near 0.8 V
-xrlo2 rl1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.1
+xrlo2 rl1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ second half
 cvlo vlo vss 2f $ estimated wiring
 cvhi vhi vss 2f $ estimated wiring
 
