@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while bringing up the first transistor cut, each with its cause and fix. Figures come from ``signoff sim signoff/nirs_tia.toml BENCH --corner C`` or from scratch decks on the same schematics, as each note says.
+Failures met while bringing up the first transistor cut, each with its cause and fix. Every figure is from the schematic, either from ``signoff sim signoff/nirs_tia.toml BENCH --corner C`` or from a scratch deck around one block, as each note says. The scratch decks used ideal stand-ins for the neighbouring blocks and are not kept in the repository.
 
 Node X headroom at ss_cold
 --------------------------
