@@ -22,7 +22,7 @@ Servo sensitivity bump
 
 - Seen: 1.2 dB of peaking at 1.4 MHz at tt, although the servo's phase margin read 80 degrees (ac and servo benches).
 - Cause: the OTA's output pole, its second stage against the 4 pF hold capacitor, sat near 3 MHz, only ten times the crossover. Above crossover the loop phase fell past -150 degrees, so 1/(1 + T) rose above one where the loop gain was still 0.1 to 0.2.
-- Fix: the tail was halved (crossover 100 to 190 kHz) and the second stage runs at 20 uA instead of 6.6 uA. Peaking is now 0.23 to 0.63 dB at every corner and ambient.
+- Fix: the tail was halved (crossover 101 to 185 kHz) and the second stage runs at 20 uA instead of 6.6 uA. Peaking is now 0.23 to 0.63 dB at every corner and ambient.
 
 Buffer bias line noise
 ----------------------
