@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -16,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 
 # BENCHES AT THE TYPICAL CORNER
 typical: setup
-	@for bench in $(BENCHES); do \
+	@set -o pipefail; for bench in $(BENCHES); do \
 		signoff sim signoff/nirs_tia.toml $$bench --corner tt | grep -E "^(row|$$bench) " || exit 1; \
 	done
 

@@ -8,6 +8,7 @@ xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0
 * TEST SEQUENCE
 * normal mode at the operating point, hold and the injector from 100 ns,
 * DAC 0 to 15 at 300 ns and back at 600 ns, charge step at 850 ns
+* benches/testmode_measure.py reads its windows at these times.
 ven_bias en_bias_level 0 {vdd}
 ven_servo en_servo_level 0 {vdd}
 vhold hold_level 0 pwl(0 0 100n 0 100.2n {vdd})

@@ -36,7 +36,7 @@ This is the first transistor cut. Every block is hand-written SPICE on the PDK's
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | in | input | photodiode cathode side, photocurrent flows in |
-| out | output | buffer output, about 0.33 to 0.74 V DC over corners |
+| out | output | buffer output, 0.33 to 0.74 V DC over corners (ac bench, schematic) |
 | iref | input | 20 uA bench current into the IP |
 | en_bias | input | bias and core enable; low clamps `in` to vss |
 | en_servo, hold | input | servo enable; hold freezes the sink for test mode |
