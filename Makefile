@@ -2,11 +2,13 @@ SHELL := /bin/bash
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := signoff/nirs_tia.toml signoff/nirs_core.toml signoff/nirs_injector.toml
+LAYOUTS := nirs_core nirs_injector
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := ac noise servo ambient step testmode function
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup typical test pytest signoff clean
+.PHONY: setup typical crossings layout test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -21,15 +23,37 @@ typical: setup
 		signoff sim signoff/nirs_tia.toml $$bench --corner tt | grep -E "^(row|$$bench) " || exit 1; \
 	done
 
+# CROSSINGS, OUTSIDE CI
+# Each entry is name:corner:settings, the settings joined by + and passed as --at.
+CROSSINGS := ss_hot:ss_cold:temp=85 ss_cold_1v9:ss_cold:vdd=1.9 ff_hot_1v7:ff_hot:vdd=1.7 \
+	ff_cold:ff_cold: ss_cold_rclow:ss_cold_rclow: ss_hot_rclow:ss_cold_rclow:temp=85 \
+	ff_hot_rchigh:ff_hot_rchigh:
+
+crossings: setup
+	@mkdir -p build/crossings; for crossing in $(CROSSINGS); do \
+		IFS=: read -r name corner settings <<< "$$crossing"; \
+		at=""; for setting in $${settings//+/ }; do at="$$at --at $$setting"; done; \
+		signoff sim signoff/crossings.toml $(BENCHES) --corner $$corner $$at --samples 0 \
+			--out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+		echo "$$name: signoff sim exit $$?, $$(grep -c '^row .*missed' build/crossings/$$name.log) rows missed"; \
+	done; grep -H -E "^(row|[a-z]+ [a-z_]+ )" build/crossings/*.log > build/crossings/summary.txt
+
+# LAYOUT
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: $< wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+
 # WHAT CI RUNS
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
 	@status=0; for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

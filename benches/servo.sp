@@ -3,11 +3,11 @@ servo: ambient servo loop gain, broken between vo and the servo input
 .param supply_start=1 supply_ramp=1n
 
 * LEAVES WIRED AS THE TOP, WITH THE SERVO INPUT BROKEN OUT
-xbias vdd vss iref en_bias nb nbuf pb vlo vhi nirs_bias
+xbias vdd vss iref en_bias nb nbuf idac vlo vhi nirs_bias
 xcore vdd vss in vo vset nb en_bias nirs_core
 xservo vdd vss vo_servo vset in en_servo hold nirs_servo
 xbuf vdd vss vo out nbuf en_buf nirs_buffer
-xinj vdd vss in pb vlo vhi en_inj dac3 dac2 dac1 dac0 step nirs_injector
+xinj vdd vss in idac vlo vhi en_inj dac3 dac2 dac1 dac0 step nirs_injector
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point and opens it above 1 Hz.

@@ -1,4 +1,4 @@
-.subckt nirs_bias vdd vss iref en nb nbuf pb vlo vhi
+.subckt nirs_bias vdd vss iref en nb nbuf idac vlo vhi
 
 * ENABLE DECODE
 xminvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, static pin
@@ -7,7 +7,7 @@ xminv2p enq enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xminv2n enq enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ true-polarity copy for the pfet rail switches
 
 * MASTER REFERENCE
-* The master and its two copies are self-cascoded stacks, so the DAC copy holds its ratio where pb sits
+* The master and its two copies are self-cascoded stacks, so the DAC copy holds its ratio where idac sits
 * 0.5 V below the master's drain at 1.7 V.
 xmref iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 20 uA bench current
 xmref_low ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the stack
@@ -30,14 +30,9 @@ xmnbuf nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 cnbuf nbuf vss 2f $ estimated wiring
 
 * DAC LINE
-xmnpb pb iref pb_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack copy, 20 uA shared by five DAC-unit diodes
+* The DAC's pfet reference diodes sit in the injector, in one array with its units.
+xmnpb idac iref pb_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack copy, 20 uA handed to the injector
 xmnpb_low pb_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the stack
-xmppb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ DAC unit device, long for low output conductance, wide so pb stays above 0.4 V at 1.7 V and -20 C
-xmppb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit, 4 uA each
-xmppb3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
-xmppb4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
-xmppb5 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
-cpb pb vss 2f $ estimated wiring
 
 * STEP LEVELS
 xrstep vhi vlo vss sky130_fd_pr__res_high_po_0p35 l=4.1 $ 5 kohm at 20 uA, 0.1 V between the levels
@@ -51,5 +46,5 @@ xmoffref iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xmoffnb nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down
 xmoffnbuf nbuf enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down
 xmoffpm pm enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, pfet mirrors off
-xmoffpb pb enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, DAC off
+xmoffpb idac enq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, DAC off
 .ends

@@ -1,4 +1,4 @@
-.subckt nirs_injector vdd vss in pb vlo vhi en dac3 dac2 dac1 dac0 step
+.subckt nirs_injector vdd vss in idac vlo vhi en dac3 dac2 dac1 dac0 step
 
 * ENABLE AND BIT DECODE
 xinv_en_n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
@@ -34,22 +34,30 @@ xnand3_pb select3_n dac3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0
 xsel3_n select3 select3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static
 xsel3_p select3 select3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
 
+* DAC REFERENCE
+* Five diodes share the 20 uA from the bias tree, so each sets the 4 uA of one unit.
+xref1 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit device, long for low output conductance, wide so idac stays above 0.4 V at 1.7 V and -20 C
+xref2 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
+xref3 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
+xref4 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
+xref5 idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ repeated unit
+
 * DAC UNIT SOURCES
-xunit0 drain0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit1 drain1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit2 drain1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit3 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit4 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit5 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit6 drain2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit7 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit8 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit9 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit10 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit11 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit12 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit13 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
-xunit14 drain3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the pb diode, 4 uA
+xunit0 drain0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit1 drain1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit2 drain1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit3 drain2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit4 drain2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit5 drain2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit6 drain2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit7 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit8 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit9 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit10 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit11 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit12 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit13 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
+xunit14 drain3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the reference diodes, 4 uA
 
 * DAC STEERING
 * The dump side goes straight to vss. Its switch saturates like the one into in, so the unit drain stays put.
@@ -91,9 +99,4 @@ xdecouple_lo0 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so 
 xdecouple_lo1 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
 xdecouple_lo2 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
 xdecouple_lo3 vlo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 $ 4 pF per level, so a 10 fC step pulls it by under 3 mV
-
-* WIRE LOADS
-cwire_in in vss 5f $ injector to core input
-cwire_plate plate vss 3f $ switches to step capacitor
-cwire_pb pb vss 10f $ gate line along the unit row
 .ends
