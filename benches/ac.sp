@@ -14,7 +14,7 @@ isignal bench in dc 0 ac 1
 * RESISTOR CALIBRATION FOR THE OPERATING-POINT PRINT
 * Copies of R2 and of the servo sink's degeneration, at about their own drops, turn node voltages into currents.
 * Their geometry must follow xr2 in nirs_core and xsink_res in nirs_servo.
-xcal_r2 cal_r2 0 0 sky130_fd_pr__res_high_po_1p41 l=10.5
+xcal_r2 cal_r2 0 0 sky130_fd_pr__res_high_po_1p41 l=4.66
 vcal_r2 cal_r2 0 0.4
 xcal_sink cal_sink 0 0 sky130_fd_pr__res_high_po_0p69 l=4.67
 vcal_sink cal_sink 0 0.1

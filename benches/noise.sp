@@ -13,11 +13,13 @@ isignal bench in dc 0 ac 1
 
 .control
 op
-noise v(out) isignal lin 400 1e6 200e6
+* The last argument asks for the per-device summary, which fills noise2 with each device's integrated part.
+noise v(out) isignal lin 400 1e6 200e6 400
 setplot noise2
 let in_rms_pa = 1e12 * inoise_total / sqrt(199e6)
 print in_rms_pa
 
+* PER-DEVICE SUMMARY
 print all > noise_contributions.txt
 .endc
 .end

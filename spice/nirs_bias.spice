@@ -22,7 +22,7 @@ xmpbuf nbuf pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8
 xmpstep vhi pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA into the step ladder
 
 * CORE LINE
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the core's mirrors
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit diode of the core's mirrors, the size of their copies
 cnb nb vss 2f $ estimated wiring
 
 * BUFFER LINE

@@ -22,10 +22,16 @@ xref_res ref_top nbias vss sky130_fd_pr__res_high_po_0p35 l=258 $ 240 kohm sets 
 xref_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for mirror matching
 xref_clamp nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off when disabled
 
+* INPUT ISOLATION
+* The pair's 0.14 pF of gate would sit on vo behind R1 and change when hold parks the tail, which moved the
+* core's bandwidth by 7 % between normal and test mode. The resistors hide it above about 10 MHz.
+xin_res_plus vo vo_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ 93 kohm, pole near 15 MHz with the pair's gate, 100 times the crossover
+xin_res_minus vset vset_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ matched to xin_res_plus
+
 * OTA FIRST STAGE
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 0.16 of the reference, about 0.7 uA, crossover near 140 kHz keeps the second pole twenty times above it
-xin_minus mirror vset tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.35 uA, gm about 6 uS
-xin_plus stage1 vo tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xin_minus
+xin_minus mirror vset_filtered tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.35 uA, gm about 6 uS
+xin_plus stage1 vo_filtered tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xin_minus
 xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low Vsg, the pair needs headroom under a vo only 0.45 V below vdd
 xload_out stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xload_diode
 * In hold the tail current is steered into vdd, so the integrator node floats and keeps its charge on the Miller
@@ -35,7 +41,9 @@ xmirror_off mirror enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xstage1_off stage1 enp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps xsecond off when disabled
 
 * OTA SECOND STAGE
-xsecond drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ near weak inversion at 20 uA, gm near 0.3 mS puts the output pole near 10 MHz against the hold capacitor
+* The first stage's output cannot fall below the pair's tail, about 0.5 V at ss, 1.7 V and -20 C, so this
+* device must carry its load with 1.1 to 1.2 V of Vsg there. At W 32 and L 1 it gave only 13 uA and the sink turned off.
+xsecond drive stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ eight times the W/L of the first cut, so it carries its 20 uA with 1.1 V of Vsg at ss, 1.7 V and -20 C
 xsecond_load drive nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 4.5 times the reference
 xmiller stage1 drive sky130_fd_pr__cap_mim_m3_1 w=41 l=41.5 $ 3.4 pF centers the crossover in its window over corners and ambient
 xdrive_off drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
