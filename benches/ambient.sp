@@ -11,9 +11,17 @@ xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0
 iambient bench in dc 0
 isignal bench in dc 0 ac 1
 
+* RESISTOR CALIBRATION FOR THE STANDING CURRENT
+* A copy of the servo sink's degeneration at about its own drop turns that drop into a current.
+* Its geometry must follow xsink_res in nirs_servo.
+xcal_sink cal_sink 0 0 sky130_fd_pr__res_high_po_0p69 l=4.67
+vcal_sink cal_sink 0 0.15
+
 .control
 op
 set out_dark = "$&v(out)"
+let standing_ua = -1e6 * v(xdut.xservo.degen) * i(vcal_sink) / 0.15
+echo "standing_ua = $&standing_ua"
 ac lin 1 100e6 100e6
 let phase_dark = 180 / pi * cph(v(out))
 set phase_dark = "$&phase_dark"

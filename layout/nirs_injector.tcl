@@ -91,11 +91,13 @@ proc ring {diffusion contact x0 y0 x1 y1} {
 
 # CHANNEL TRACKS
 # Every logic pin drops an m3 stub at its own x onto its net's m2 track, so stubs never cross.
+# The in track lies last, away from step and its NAND nets. Next to them it took 0.27 fF from step,
+# whose full-swing edge ahead of the plate's read as 8 % of error in the test-mode bandwidth.
 
-set tracks {vss vdd en enable_n enable dac0 dac1 dac2 dac3
+set tracks {step nand_step_mid step_n vss vdd en enable_n enable dac0 dac1 dac2 dac3
     select0_n select1_n select2_n select3_n select0 select1 select2 select3
-    nand0_mid nand1_mid nand2_mid nand3_mid step step_n nand_step_mid
-    drive1 drive_n drive in drain0 drain1 drain2 drain3 plate vhi vlo}
+    nand0_mid nand1_mid nand2_mid nand3_mid
+    drive1 drive_n drive drain0 drain1 drain2 drain3 plate vhi vlo in}
 set channel_base 10.0
 set track_pitch 0.6
 set index 0
