@@ -5,10 +5,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/nirs_tia.toml signoff/nirs_core.toml signoff/nirs_injector.toml
 LAYOUTS := nirs_core nirs_injector
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+JOBS ?= $(shell nproc)
 BENCHES := ac noise servo ambient step testmode function
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup typical crossings layout test pytest signoff clean
+.PHONY: setup typical crossings layout layout-png test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -33,9 +35,9 @@ crossings: setup
 	@mkdir -p build/crossings; for crossing in $(CROSSINGS); do \
 		IFS=: read -r name corner settings <<< "$$crossing"; \
 		at=""; for setting in $${settings//+/ }; do at="$$at --at $$setting"; done; \
-		signoff sim signoff/crossings.toml $(BENCHES) --corner $$corner $$at --samples 0 \
+		signoff sim signoff/crossings.toml $(BENCHES) --corner $$corner $$at --samples 0 -j $(JOBS) \
 			--out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
-		echo "$$name: signoff sim exit $$?, $$(grep -c '^row .*missed' build/crossings/$$name.log) rows missed"; \
+		echo "$$name: signoff sim exit $$?, $$(grep -c -E '^row .*(missed|not measured)' build/crossings/$$name.log) rows missed or not measured"; \
 	done; grep -H -E "^(row|[a-z]+ [a-z_]+ )" build/crossings/*.log > build/crossings/summary.txt
 
 # LAYOUT
@@ -45,6 +47,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: $< wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+
+# The pictures in doc/ need a Python with the klayout module.
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUTS)
 
 # WHAT CI RUNS
 test: pytest layout signoff

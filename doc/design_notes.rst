@@ -52,8 +52,40 @@ Hold transient in the step bench
 - Cause: asserting hold moves the servo's park node slowly, and the output settles over about 40 ns. The first deck stepped the current 8 ns after hold, so the measurement caught that settling.
 - Fix: the step now comes 58 ns after hold, and the overshoot reads 1 to 4 % with the photodiode.
 
+Servo range at ss, 1.7 V, -20 C, low passives
+---------------------------------------------
+
+- Seen: the sink carried 0.5 pA at zero ambient, and ``out`` moved 80.5 mV at 50 uA (``make crossings``, first run, schematic). At ff, 1.9 V, -20 C with low passives the standing current was 26 uA, and one of ten mismatch samples moved ``out`` by 83 mV.
+- Cause: at the first case the OTA ran out of range, not the current budget. Its first-stage output cannot fall below the pair's tail, about 0.51 V with ``vo`` at 1.3 V, so the second-stage pfet (W 32, L 1) had 1.18 V of Vsg and carried 12.9 uA against the 22 uA its load asks at that corner. The second case is the spread of the standing current, which is the small difference of the replica's 260 uA and Mb's current, each through its own mirrors.
+- Fix: the second-stage pfet is W 128, L 0.5, which lifts the loop's DC gain there from 63 to 78 dB. Mb has 10 fingers instead of 12, so the standing current is 71 to 74 uA at the five corners. The mirror devices on the Mb and replica paths have four times the area (W 8, L 2 for the nfet copies, W 16, L 2 for the pfet turn-around, W 12, L 2 for each Mb finger). Over ten samples the standing current stays between 67.8 and 83.1 uA at ff_cold and ss_cold_rclow (ambient bench, ``signoff sim``, schematic), and the ambient shift stays under 0.05 mV.
+
+Servo input pair loading vo
+---------------------------
+
+- Seen: after the booster was scaled, the first-cut test-mode measurement read the bandwidth 9.5 % high at tt and 11.2 % high at ff_hot (testmode bench, schematic).
+- Cause: the OTA pair's gate (W 4, L 4, about 0.14 pF) sits on ``vo`` behind R1. In test mode, hold parks the tail and that capacitance changes, so the core is faster in the test transient than in the normal-mode .ac. An .ac with the pair behind 93 kohm showed 734 MHz against 554 MHz at tt.
+- Fix: 93 kohm res_high_po in series with each pair gate. The pole they make lies near 15 MHz, a hundred times above the crossover. The .ac bandwidth is now 692 to 871 MHz at the five corners, and the test-mode error is under 4 %.
+
+Step pin coupling into in
+-------------------------
+
+- Seen: with the injector's extracted netlist the first-cut test-mode bandwidth read 7.9 % low at tt, against 1.1 % on the schematic (testmode bench).
+- Cause: the extraction gave 0.27 fF from ``step`` to ``in``. The pin swings the full supply about 100 ps before the plate moves, so about 5 % of the injected charge arrives early and does not pass through the step capacitor. Deleting that one capacitor from the extracted netlist brought the error to 0.1 %.
+- Fix: the ``in`` track is the last of the injector's channel, away from ``step`` and its NAND nets. The coupling no longer appears in the extraction, and the error is 0.3 to 2.6 % at tt, ss_cold and ff_hot.
+
+Noise margin
+------------
+
+The aim is 9.6 pA/sqrt(Hz) or less at every corner on the extracted core. The first cut gave 10.1 at ff_hot and 10.8 at the ss_hot_rclow crossing. Each step below was run with the noise bench at the five corners on the schematic (``signoff sim signoff/nirs_tia.toml noise``), and the shares come from the noise summary at ff_hot.
+
+1. Mb at 10 fingers on a 1.2 kohm degeneration unit (0.24 V) instead of 12 on 554 ohm. Worst 9.60 at ff_hot with 50 uA of ambient. The booster (M2, its degeneration and R2) then gave 37 % of the noise power, Mb and its resistor 27 %, R1 11 % and the servo sink 10 %.
+2. The booster scaled twice at the same a1: M2 at W 120, four degeneration units in parallel (139 ohm), R2 at 1.35 kohm, and M3 at W 1 to keep gm3 R2. Worst 8.68 at ff_hot. This costs 0.28 mW at tt (function bench, 1.88 to 2.16 mW).
+3. The servo's input isolation (previous note) removed the pair's load from ``vo``. Worst 8.61 at ff_hot.
+
+The extracted figures are in the README.
+
 Known deviations kept
 ---------------------
 
 - The DAC units stay biased in normal mode and steer their 60 uA to the dump, so a test starts without a settling wait. This costs about 0.11 mW, which is inside the power row's figure.
-- The standing servo sink current is 33 to 37 uA at zero ambient, against a plan value of 30 uA.
+- The standing servo sink current is 71 to 74 uA at zero ambient, against a plan value of 30 uA, so that the 10 uA floor holds with 4 sigma of mismatch at every corner. The sink then carries about 122 uA at 50 uA of ambient. At ss_cold its degeneration drops 0.37 V, which leaves 0.26 V across the sink against a Vdsat of 0.09 V. Mb keeps 0.38 V against 0.13 V there (operating point of the ac deck at ss_cold, schematic).

@@ -1,0 +1,173 @@
+Crossings
+=========
+
+The CI corners hold process, supply, temperature and the passives together. The specification's ranges also allow them to cross, so every bench is run once at seven crossings, outside CI:
+
+.. code-block:: sh
+
+   make crossings        # logs in build/crossings/, one line a crossing on the terminal
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - How it is run
+   * - ss_hot
+     - ss
+     - 1.7 V
+     - 85 C
+     - high
+     - ``--corner ss_cold --at temp=85``
+   * - ss_cold_1v9
+     - ss
+     - 1.9 V
+     - -20 C
+     - high
+     - ``--corner ss_cold --at vdd=1.9``
+   * - ff_hot_1v7
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+     - ``--corner ff_hot --at vdd=1.7``
+   * - ff_cold
+     - ff
+     - 1.9 V
+     - -20 C
+     - low
+     - ``--corner ff_cold`` (a CI corner since the first run)
+   * - ss_cold_rclow
+     - ss
+     - 1.7 V
+     - -20 C
+     - low
+     - ``--corner ss_cold_rclow`` (a CI corner since the first run)
+   * - ss_hot_rclow
+     - ss
+     - 1.7 V
+     - 85 C
+     - low
+     - ``--corner ss_cold_rclow --at temp=85``
+   * - ff_hot_rchigh
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+     - ``--corner ff_hot_rchigh``, a corner of signoff/crossings.toml alone
+
+Each run uses ``signoff sim signoff/crossings.toml BENCHES --samples 0``, so the mismatch rows are left out. The standing current comes from the ambient bench where it prints it and from the ac bench before that. The columns are the worst value over both ambient levels where a bench runs both. A missed row counts every row that was missed or gave no value, stretch rows included.
+
+First run, as the first cut landed
+----------------------------------
+
+Schematic of every block, before any change of this round (``make crossings`` on the first cut with the two project corners added to the configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Standing sink (uA)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Noise (pA/sqrt(Hz))
+     - Servo PM (deg)
+     - Shift (mV)
+     - Test gain error (%)
+     - Test bandwidth error (%)
+     - 100 MHz tone (dBOhm)
+     - Overshoot (%)
+     - Rows missed
+   * - ss_hot
+     - 32.8
+     - 507
+     - 0.35
+     - 10.6
+     - 87.3
+     - 0.011
+     - 0.35
+     - 3.8
+     - 66.7
+     - 4.8
+     - 0
+   * - ss_cold_1v9
+     - 34.5
+     - 661
+     - 0.31
+     - 8.46
+     - 87.3
+     - 0.013
+     - 1.0
+     - 0.9
+     - 66.5
+     - 5.4
+     - 0
+   * - ff_hot_1v7
+     - 34.5
+     - 582
+     - 0.32
+     - 10.3
+     - 87.2
+     - 0.065
+     - 1.1
+     - 1.6
+     - 64.5
+     - 0.7
+     - 0
+   * - ff_cold
+     - 26.0
+     - 669
+     - 0.18
+     - 8.67
+     - 88.8
+     - 1.3
+     - 1.1
+     - 2.5
+     - 64.1
+     - 0.01
+     - 0
+   * - ss_cold_rclow
+     - 0.0
+     - none
+     - none
+     - 8.30
+     - none
+     - **80.5**
+     - 1.9
+     - 6.3
+     - 63.9
+     - 1.9
+     - 8
+   * - ss_hot_rclow
+     - 33.0
+     - 576
+     - 0.34
+     - 10.8
+     - 87.3
+     - 0.11
+     - 1.2
+     - 2.0
+     - 64.3
+     - 2.2
+     - 0
+   * - ff_hot_rchigh
+     - 31.1
+     - 557
+     - 0.32
+     - 9.79
+     - 87.4
+     - 0.011
+     - 0.2
+     - 6.2
+     - 67.1
+     - 3.7
+     - 0
+
+- ss_cold_rclow fails. The servo's sink is off at zero ambient (the ac bench's operating point prints 0.5 pA), so the loop is open. ``out`` moves 80.5 mV at 50 uA of ambient, and the ac and servo benches find no high-pass corner and no crossover. The stretch row on the 100 MHz phase is missed there too (1.8 deg).
+- ff_cold meets every row, but its standing current of 26 uA is the lowest of the working crossings. In CI's mismatch run at that corner one of ten samples moved ``out`` by 83 mV.
+- Noise has the least margin at the hot crossings (10.6 to 10.8 pA/sqrt(Hz) against 12).
+
+The cause at ss_cold_rclow was not the one the plan gave. The replica asked for 258 uA and Mb carried 219.5 uA, so the sink should have carried 38 uA. The OTA could not drive it there. Its first stage cannot pull below the pair's tail (0.51 V), and the second stage's pfet then had only 1.18 V of Vsg, which gave 12.9 uA against a 22 uA load. Its output sat at 53 mV. The fixes are in the design notes, under "Servo range at ss, 1.7 V, -20 C, low passives".
