@@ -171,3 +171,112 @@ Schematic of every block, before any change of this round (``make crossings`` on
 - Noise has the least margin at the hot crossings (10.6 to 10.8 pA/sqrt(Hz) against 12).
 
 The cause at ss_cold_rclow was not the one the plan gave. The replica asked for 258 uA and Mb carried 219.5 uA, so the sink should have carried 38 uA. The OTA could not drive it there. Its first stage cannot pull below the pair's tail (0.51 V), and the second stage's pfet then had only 1.18 V of Vsg, which gave 12.9 uA against a 22 uA load. Its output sat at 53 mV. The fixes are in the design notes, under "Servo range at ss, 1.7 V, -20 C, low passives".
+
+Second run, after the fixes
+---------------------------
+
+Core and injector from their extracted layouts (capacitance only), the other blocks as schematics, with every change of this round in place (``make crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Standing sink (uA)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Noise (pA/sqrt(Hz))
+     - Servo PM (deg)
+     - Shift (mV)
+     - Test gain error (%)
+     - Test bandwidth error (%)
+     - 100 MHz tone (dBOhm)
+     - Overshoot (%)
+     - Rows missed
+   * - ss_hot
+     - 69.3
+     - 548
+     - 0.39
+     - 8.93
+     - 87.3
+     - 0.013
+     - 0.09
+     - 0.2
+     - 66.6
+     - 2.3
+     - 0
+   * - ss_cold_1v9
+     - 72.0
+     - 771
+     - 0.48
+     - 6.97
+     - 86.4
+     - 0.010
+     - 0.6
+     - 0.3
+     - 66.4
+     - 5.1
+     - 0
+   * - ff_hot_1v7
+     - 71.0
+     - 645
+     - 0.36
+     - 8.72
+     - 87.0
+     - 0.013
+     - 0.9
+     - 2.2
+     - 64.5
+     - 0.01
+     - 0
+   * - ff_cold
+     - 74.2
+     - 851
+     - 0.31
+     - 7.22
+     - 86.8
+     - 0.012
+     - 1.6
+     - 3.3
+     - 64.1
+     - 0.6
+     - 0
+   * - ss_cold_rclow
+     - 74.0
+     - 771
+     - 0.79
+     - 7.48
+     - 83.4
+     - 0.024
+     - 2.2
+     - 1.0
+     - 63.8
+     - 2.7
+     - 0
+   * - ss_hot_rclow
+     - 70.7
+     - 650
+     - 0.41
+     - 9.09
+     - 86.8
+     - 0.011
+     - 1.0
+     - 1.6
+     - 64.2
+     - 1.4
+     - 0
+   * - ff_hot_rchigh
+     - 69.5
+     - 592
+     - 0.38
+     - 8.31
+     - 87.3
+     - 0.013
+     - 0.7
+     - 0.4
+     - 67.0
+     - 0.4
+     - 0
+
+- Every row holds at every crossing, the stretch rows included. The standing current is 69 to 74 uA.
+- ss_cold_rclow keeps the least margin on peaking (0.79 dB against 1 dB). The peak lies at 1 MHz, the lower end of the measurement, on the servo's sensitivity shelf, which grows with the sink's current at 50 uA of ambient.
+- Noise is worst at the hot crossings, 9.09 pA/sqrt(Hz) at ss_hot_rclow, under the 9.6 that this round aimed for.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while bringing up the first transistor cut, each with its cause and fix. Every figure is from the schematic, either from ``signoff sim signoff/nirs_tia.toml BENCH --corner C`` or from a scratch deck around one block, as each note says. The scratch decks used ideal stand-ins for the neighbouring blocks and are not kept in the repository.
+Failures met while bringing up the design, each with its cause and fix. Figures come from ``signoff sim signoff/nirs_tia.toml BENCH --corner C``, from ``make crossings`` or from a scratch deck around one block, as each note says, and from the schematic unless a note names an extracted block. The scratch decks used ideal stand-ins for the neighbouring blocks and are not kept in the repository.
 
 Node X headroom at ss_cold
 --------------------------
@@ -35,8 +35,8 @@ DAC reference low at ss_cold
 ----------------------------
 
 - Seen: a DAC unit of 3.75 uA instead of 4 uA at ss_cold (scratch bias deck), which read as 5.8 % of test-mode gain error.
-- Cause: the 4 uA pfet unit (W 4, L 4) needs 1.4 V of Vsg, so pb sat at 0.29 V and the nfet copy feeding it lost current to its low Vds.
-- Fix: units widened to W 16 (pb now 0.43 V at ss_cold) and the master and its copies made self-cascoded stacks. The test-mode gain error is now 0.4 to 1.9 % at the corners.
+- Cause: the 4 uA pfet unit (W 4, L 4) needs 1.4 V of Vsg, so its gate line (then pb, now idac) sat at 0.29 V and the nfet copy feeding it lost current to its low Vds.
+- Fix: units widened to W 16 (the line at 0.43 V at ss_cold) and the master and its copies made self-cascoded stacks. The test-mode gain error is now 0.4 to 1.9 % at the corners.
 
 Step driver at ss_cold
 ----------------------

@@ -4,12 +4,12 @@ A photodiode transimpedance amplifier IP on SKY130 for a wearable frequency-doma
 
 The core is a modified dual-feedback regulated cascode. Besides its gm-boosting stage, a second feedback path (a common-source stage whose degeneration resistor carries a capacitor) forms a negative-RC network, after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access), Section II. In this design that path trims the response, and the gm-boosted input sets the bandwidth.
 
-This is the first transistor cut. Every block is hand-written SPICE on the PDK's devices, and every figure below comes from the schematic. Nothing is laid out yet.
+Every block is hand-written SPICE on the PDK's devices. The core and the test injector are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from their extracted netlists (capacitance only), with the bias tree, the servo and the buffer as schematic transistors.
 
 ## Block diagram
 
 ```
-  iref --> [ nirs_bias ] --> nb, nbuf, pb, vlo, vhi
+  iref --> [ nirs_bias ] --> nb, nbuf, idac, vlo, vhi
 
    photodiode     in
    2 pF + 0.3 pF --+--> [ nirs_core ] --- vo ---> [ nirs_buffer ] ---> out (150 fF)
@@ -23,12 +23,12 @@ This is the first transistor cut. Every block is hand-written SPICE on the PDK's
 
 | Block | File | Contents |
 |---|---|---|
-| nirs_core | spice/nirs_core.spice | M1 common gate (nfet_01v8_lvt), R1 2.2 kohm, booster M2 with degeneration and R2, negative-RC path M3 with R3 and C3, input sink Mb (240 uA) on a filtered gate line, set-point replica (13 R1 units at 20 uA), Off-mode clamp |
-| nirs_bias | spice/nirs_bias.spice | mirrors from the 20 uA bench current, the two charge-step levels, rail pull-downs when disabled |
-| nirs_servo | spice/nirs_servo.spice | two-stage Miller OTA on vo and vset, hold switch and 4 pF hold capacitor, degenerated sink into `in`, its own resistor-fed reference |
+| nirs_core | spice/nirs_core.spice, layout/nirs_core.tcl | M1 common gate (nfet_01v8_lvt), R1 2.2 kohm, booster M2 (300 uA) with degeneration and R2, negative-RC path M3 with R3 and C3, input sink Mb (200 uA, 10 fingers) on a filtered gate line, set-point replica (13 R1 units at 20 uA), Off-mode clamp |
+| nirs_bias | spice/nirs_bias.spice | mirrors from the 20 uA bench current, a 20 uA current for the DAC (`idac`), the two charge-step levels, rail pull-downs when disabled |
+| nirs_servo | spice/nirs_servo.spice | two-stage Miller OTA on vo and vset behind 93 kohm input resistors, hold switch and 4 pF hold capacitor, degenerated sink into `in`, its own resistor-fed reference |
 | nirs_buffer | spice/nirs_buffer.spice | nfet_01v8_lvt source follower and its 400 uA sink on a filtered line |
-| nirs_injector | spice/nirs_injector.spice | 4-bit pfet current DAC (4 uA units, 60 uA full scale) steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi |
-| nirs_tia | spice/nirs_tia.spice | top level, wiring only |
+| nirs_injector | spice/nirs_injector.spice, layout/nirs_injector.tcl | 4-bit pfet current DAC (4 uA units, 60 uA full scale) with its five reference diodes in one array, steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi |
+| nirs_tia | spice/nirs_tia.spice | top level, wiring and the estimated loads of the routes between blocks |
 
 ## Ports
 
@@ -51,57 +51,90 @@ This is the first transistor cut. Every block is hand-written SPICE on the PDK's
 
 ## Results
 
-Worst case over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low), at 0 and 50 uA of ambient where the row asks for it. Every figure comes from `signoff run signoff/nirs_tia.toml` on the schematic, with mismatch rows over 10 fixed-seed samples at tt.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with the core and the injector extracted and the other blocks as schematics. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners. signoff labels these rows "met on the schematic" because three blocks stay schematic. The run's netlists hold the extracted core and injector.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transimpedance at 10 MHz | at least 63 dBOhm | 64.8 dBOhm | ff_hot |
-| -3 dB bandwidth | at least 200 MHz | 570 MHz | ss_cold |
-| Peaking | at most 1 dB | 0.63 dB | ss_cold, 50 uA |
-| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 10.1 pA/sqrt(Hz) | ff_hot, 50 uA |
-| Servo phase margin | at least 55 deg | 83 deg | ss_cold, 50 uA |
-| Servo high-pass corner | at most 1000 kHz | 178 kHz | ff_hot, 50 uA |
-| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.03 mV (0.08 mV over mismatch) | ff_hot |
-| Test-mode gain error | at most 10 % | 1.9 % (3.5 % over mismatch) | ss_cold |
-| Test-mode bandwidth error | at most 10 % | 1.1 % | ff_hot |
-| Power, all blocks on, tt | at most 6 mW | 1.88 mW | tt |
-| Whole IP, 100 MHz tone from a transient | at least 62 dBOhm | 64.6 dBOhm | ff_hot |
+| Transimpedance at 10 MHz | at least 63 dBOhm | 64.0 dBOhm | ss_cold_rclow, 50 uA |
+| -3 dB bandwidth | at least 200 MHz | 656 MHz | ss_cold, 50 uA |
+| Peaking | at most 1 dB | 0.79 dB | ss_cold_rclow, 50 uA |
+| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.63 pA/sqrt(Hz) | ff_hot, 50 uA |
+| Servo phase margin | at least 55 deg | 83.4 deg | ss_cold_rclow, 50 uA |
+| Servo high-pass corner | at most 1000 kHz | 241 kHz | ff_cold, 50 uA |
+| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.024 mV (0.049 mV over mismatch) | ss_cold_rclow |
+| Test-mode gain error | at most 10 % | 2.2 % (3.5 % over mismatch) | ss_cold_rclow |
+| Test-mode bandwidth error | at most 10 % | 3.3 % | ff_cold |
+| Power, all blocks on, tt | at most 6 mW | 2.16 mW | tt |
+| Whole IP, 100 MHz tone from a transient | at least 62 dBOhm | 63.8 dBOhm | ss_cold_rclow |
 | Overshoot after a current step | at most 25 % | 4.0 % | ss_cold |
 | Model bandwidth against transistors | at most 10 % | not built yet | |
-| Bandwidth, stretch, tt | at least 300 MHz | 628.5 MHz | tt |
-| Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.03 deg | tt |
+| Bandwidth, stretch, tt | at least 300 MHz | 720 MHz | tt |
+| Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.04 deg | tt |
 
-The test-mode figures come from a first-cut measurement (benches/testmode_measure.py) on noise-free simulation records. The production tester's procedure is still to be written.
+Project rows, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Servo standing current at zero ambient | at least 10 uA | 70.9 uA | ff_hot |
+| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 66.1 uA | ss_cold_rclow |
+| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.049 mV | ss_cold_rclow |
+| Overshoot with the pad alone | at most 25 % | 4.4 % | ss_cold_rclow |
+| Core bandwidth at vo (signoff/nirs_core.toml) | at least 200 MHz | 718 MHz | ss_cold, 50 uA |
+| DAC full scale (signoff/nirs_injector.toml) | 58.2 to 61.8 uA | 58.5 uA | ss_cold |
+
+The test-mode figures come from a first-cut measurement (benches/testmode_measure.py) on noise-free simulation records. The production tester's procedure is still to be written. Each block's shortest bench was also run at seven crossings of the ranges, before and after this round's fixes, in doc/crossings.rst.
 
 ## Operating point
 
-From the ac bench's log (`signoff sim signoff/nirs_tia.toml ac --corner C`, schematic, no ambient).
+From the ac bench's log in the same run (`build/signoff/nirs_tia/spec/ac/CORNER_iamb_0/run.log`, core and injector extracted, no ambient).
 
 | Corner | in (V) | node X (V) | across R2 (V) | a1 at 10 MHz | vo (V) | out (V) | servo sink (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.604 | 1.351 | 0.42 | 4.60 | 1.221 | 0.523 | 34.7 |
-| ss_cold | 0.624 | 1.452 | 0.23 | 4.12 | 1.077 | 0.328 | 37.5 |
-| ff_hot | 0.579 | 1.235 | 0.63 | 4.53 | 1.374 | 0.738 | 32.5 |
+| tt | 0.605 | 1.352 | 0.42 | 4.18 | 1.220 | 0.522 | 71.4 |
+| ss_cold | 0.626 | 1.457 | 0.23 | 3.65 | 1.075 | 0.326 | 72.2 |
+| ff_hot | 0.578 | 1.232 | 0.63 | 4.22 | 1.374 | 0.738 | 70.9 |
+| ss_cold_rclow | 0.635 | 1.459 | 0.22 | 3.48 | 1.227 | 0.457 | 74.0 |
+| ff_cold | 0.615 | 1.315 | 0.55 | 4.50 | 1.401 | 0.724 | 74.2 |
+
+## Layout
+
+The core and the injector are drawn by short Magic Tcl scripts in layout/, with every device from the kit's generators, placed by coordinates and joined by explicit wires. `make layout` writes build/layout/CELL.gds. Each block has its own configuration of kind analog (signoff/nirs_core.toml, signoff/nirs_injector.toml), in which DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen) and extraction pass. Both share their corners with signoff/nirs_tia.toml through signoff/analog_corners.toml.
+
+| Cell | Size | Matching |
+|---|---|---|
+| nirs_core | 114.3 x 68.3 um | R1 in the middle of its 13 replica units with an end dummy each side, Mb's halves around its diode finger in one row, their 11 degeneration units in one row with end dummies, M2 and M3 side by side, the 4 pF filter as four MIM units |
+| nirs_injector | 191.8 x 105.6 um | the 5 reference diodes and 15 units of the DAC in one 4 x 5 common-centroid array inside a ring of 22 dummies |
+
+![nirs_core layout](doc/nirs_core_layout.png)
+
+![nirs_injector layout](doc/nirs_injector_layout.png)
+
+The pictures are made by layout/render.py (`make layout-png`, with a Python that has the klayout module).
 
 ## Running it
 
-The machine needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command; both make targets set up their own Python environment in build/venv from requirements.txt.
+The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. The make targets set up their own Python environment in build/venv from requirements.txt.
 
 ```
 make typical    # every bench at tt, printing its figures and rows
-make test       # what CI runs: pytest, signoff run on each configuration, then signoff/pending
+make layout     # both layouts into build/layout/
+make crossings  # every bench at seven crossings of the ranges, outside CI
+make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current run ends in SIGNOFF OPEN, because the items in signoff/pending (the model and its agreement row, the tester, the layouts, the datasheet and the remaining planted faults) are not built yet.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/nirs_core.toml and signoff/nirs_injector.toml end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the items in signoff/pending (the model and its agreement row, the tester, the datasheet, the second planted circuit fault and two test-mode cases) are not built yet. `make test` prints that list last.
+
+Planted faults are patches in tests/faults/ that signoff applies to a copy: the servo OTA's inputs swapped (caught by the ambient shift row) and one MSB unit of the DAC array wired to bit 2's drain (caught by the injector's LVS).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top |
-| benches/ | ngspice decks (ac, noise, servo, ambient, step, testmode, function), their shared fixture and the test-mode measurement |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl scripts of the core and the injector, and the script that renders their pictures |
+| benches/ | ngspice decks (ac, noise, servo, ambient, step, testmode, function, and the blocks' own core and dac), their shared fixture and the test-mode measurement |
+| signoff/ | the three configurations, their corners, the locked limits, the crossings sweep and the pending list |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossings record and the layout pictures |
 
 The IP has no clocked logic, so no logic bench, reset test or flow run applies.
