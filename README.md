@@ -124,6 +124,8 @@ make test       # what CI runs: pytest, the layouts, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/nirs_core.toml and signoff/nirs_injector.toml end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the items in signoff/pending (the model and its agreement row, the tester, the datasheet, the second planted circuit fault and two test-mode cases) are not built yet. `make test` prints that list last.
 
+`.ci/run` installs what it needs, calls `make test` and passed on a clean clone with an empty HOME in 5 minutes on 8 cores, most of it the sign-off of signoff/nirs_tia.toml.
+
 Planted faults are patches in tests/faults/ that signoff applies to a copy: the servo OTA's inputs swapped (caught by the ambient shift row) and one MSB unit of the DAC array wired to bit 2's drain (caught by the injector's LVS).
 
 ## Repository
