@@ -23,8 +23,8 @@ xref_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2
 xref_clamp nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off when disabled
 
 * INPUT ISOLATION
-* The pair's 0.14 pF of gate would sit on vo behind R1 and change when hold parks the tail, which moved the
-* core's bandwidth by 7 % between normal and test mode. The resistors hide it above about 10 MHz.
+* The pair's 0.14 pF of gate would sit on vo behind R1 and change when hold parks the tail, so the
+* test-mode bandwidth read up to 11 % above the normal-mode .ac. The resistors hide it above about 15 MHz.
 xin_res_plus vo vo_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ 93 kohm, pole near 15 MHz with the pair's gate, 100 times the crossover
 xin_res_minus vset vset_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ matched to xin_res_plus
 
