@@ -12,7 +12,7 @@ xr1 vdd vo vss sky130_fd_pr__res_high_po_1p41 l=8.36 $ 2.2 kohm sets 67 dBohm, 0
 * M2 and its resistors are scaled twice from the first cut at the same a1 and drops, which halves the
 * booster's input noise voltage for about 0.3 mW more at tt.
 xmph rtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ enable header, wide so its drop stays near 20 mV
-xr2 rtop x vss sky130_fd_pr__res_high_po_1p41 l=4.66 $ 1.35 kohm sets a1 near 4.5 against 300 ohm in the source, node X pole for damping
+xr2 rtop x vss sky130_fd_pr__res_high_po_1p41 l=4.66 $ 1.35 kohm sets a1 of 3.5 to 4.5 against 300 ohm in the source, node X pole for damping
 xm2 x in s2 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ lvt keeps the input node low, 2.5 uA/um at 300 uA
 xrs2a s2 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2 $ four degeneration units in parallel, 139 ohm, so a1 follows R2/Rs2 more than the supply
 xrs2b s2 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2 $ repeated unit
