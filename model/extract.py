@@ -1,0 +1,142 @@
+"""Lumped core parameters from node admittances, naming no device.
+
+A 1 A ac current is driven into one node at a time, and every probed node's voltage is written. The
+columns form the impedance matrix among the probed nodes, and the inverse of any sub-block of it is
+the admittance matrix of the circuit seen at those nodes, the other nodes left free as they are in use.
+"""
+
+import numpy as np
+
+from model.transfer import CoreParameters, SinkParameters
+
+# PROBED NODES
+# Names as the top-level bench sees them. Every one is a net of the drawn core or of a schematic block, never a device.
+NODES = {
+    "in": "in",
+    "x": "xdut.xcore.x",
+    "vo": "xdut.vo",
+    "s2": "xdut.xcore.s2",
+    "s3": "xdut.xcore.s3",
+    "nbf": "xdut.xcore.nbf",
+    "sb": "xdut.xcore.sb",
+    "sink_gate": "xdut.xservo.gate",
+    "sink_source": "xdut.xservo.degen",
+}
+
+LOW_FREQUENCY = 10e6  # conductances, above the servo's loop and its input filter
+HIGH_FREQUENCY = 300e6  # capacitances, near the bandwidth
+
+
+class ExtractError(Exception):
+    pass
+
+
+def read_complex(path, count):
+    """ngspice wrdata of complex vectors: frequency, real and imaginary for each vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ExtractError(f"{path}: {error}") from None
+    if data.shape[1] != 3 * count or data.shape[0] < 10:
+        raise ExtractError(f"{path}: expected {3 * count} columns, got {data.shape}")
+    frequency = data[:, 0]
+    return frequency, np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)])
+
+
+class Admittance:
+    """Impedance matrix among the probed nodes, one frequency a row."""
+
+    def __init__(self, frequency, impedance, buffer_ratio):
+        self.frequency = frequency
+        self.impedance = impedance
+        self.buffer_ratio = buffer_ratio
+
+    @classmethod
+    def from_runs(cls, folder):
+        names = list(NODES)
+        columns = []
+        buffer_ratio = None
+        for driven in names:
+            frequency, voltages = read_complex(f"{folder}/probe_{driven}.txt", len(names) + 1)
+            columns.append(voltages[: len(names)])
+            if driven == "vo":
+                buffer_ratio = voltages[len(names)] / voltages[names.index("vo")]
+        impedance = np.moveaxis(np.stack(columns, axis=1), 2, 0)
+        return cls(frequency, impedance, buffer_ratio)
+
+    def at(self, nodes, frequency):
+        """Admittance matrix among `nodes` at the nearest probed frequency, as a dict of entries."""
+        names = list(NODES)
+        index = [names.index(node) for node in nodes]
+        row = int(np.argmin(np.abs(self.frequency - frequency)))
+        matrix = np.linalg.inv(self.impedance[row][np.ix_(index, index)])
+        omega = 2 * np.pi * self.frequency[row]
+        return {(a, b): (matrix[i, j].real, matrix[i, j].imag / omega)
+                for i, a in enumerate(nodes) for j, b in enumerate(nodes)}
+
+
+def conductance(table, a, b):
+    return table[(a, b)][0]
+
+
+def capacitance(table, a, b):
+    return table[(a, b)][1]
+
+
+def core_parameters(admittance):
+    """Every lumped parameter of eq. 17, with the degenerated booster and M1's gds1 and gmb1."""
+    core = admittance.at(["in", "x", "vo"], LOW_FREQUENCY)
+    core_high = admittance.at(["in", "x", "vo"], HIGH_FREQUENCY)
+    booster = admittance.at(["in", "x", "vo", "s2", "s3"], LOW_FREQUENCY)
+    a2_high = admittance.at(["in", "x", "vo", "s2", "s3"], HIGH_FREQUENCY)
+
+    # M1: drain current gm1 vx - (gm1 + gmb1 + gds1) vin + gds1 vo
+    gm1 = conductance(core, "vo", "x")
+    gds1 = -conductance(core, "in", "vo")
+    gmb1 = -conductance(core, "vo", "in") - gm1 - gds1
+
+    # booster M2, with its source held so that gm2, gmb2 and Rs2 come apart
+    gm2 = conductance(booster, "x", "in")
+    source_gm2 = -conductance(booster, "x", "s2")
+    rs2 = 1 / (conductance(booster, "s2", "s2") - source_gm2)
+
+    # A2 path M3, the same way
+    gm3 = conductance(booster, "x", "vo")
+    source_gm3 = -conductance(booster, "x", "s3")
+    r3 = 1 / (conductance(booster, "s3", "s3") - source_gm3)
+    c3 = capacitance(a2_high, "s3", "s3")
+
+    return CoreParameters(
+        gm1=gm1, gmb1=gmb1, gds1=gds1,
+        cin=capacitance(core_high, "in", "in"),
+        gin=conductance(core, "in", "in") - (gm1 + gmb1 + gds1),
+        gm2=gm2, gmb2=source_gm2 - gm2, rs2=rs2,
+        r2=1 / conductance(core, "x", "x"),
+        c2=capacitance(core_high, "x", "x"),
+        gm3=gm3, gmb3=source_gm3 - gm3, r3=r3, c3=c3,
+        r1=1 / (conductance(core, "vo", "vo") - gds1),
+        cl=capacitance(core_high, "vo", "vo"),
+        **buffer_parameters(admittance),
+    )
+
+
+def buffer_parameters(admittance):
+    """Gain at 10 MHz, and the single pole that gives the buffer's phase at 1 GHz."""
+    frequency = admittance.frequency
+    ratio = admittance.buffer_ratio
+    low = int(np.argmin(np.abs(frequency - LOW_FREQUENCY)))
+    high = int(np.argmin(np.abs(frequency - 1e9)))
+    gain = float(np.abs(ratio[low]))
+    lag = -np.angle(ratio[high])
+    if not 0 < lag < np.pi / 2:
+        raise ExtractError(f"buffer phase at 1 GHz is {np.degrees(lag):.1f} deg, not a single lagging pole")
+    return {"buffer_gain": gain, "buffer_pole_hz": float(frequency[high] / np.tan(lag))}
+
+
+def sink_parameters(admittance, gate, source):
+    """A degenerated sink into the input, from its gate and source nodes."""
+    table = admittance.at(["in", gate, source], LOW_FREQUENCY)
+    gm = conductance(table, "in", gate)
+    gs = -conductance(table, "in", source)
+    rs = 1 / (conductance(table, source, source) - gs)
+    return SinkParameters(gm=gm, gs=gs, rs=rs)

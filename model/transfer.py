@@ -1,0 +1,217 @@
+"""Transimpedance, pole-zero checks and input noise of the modified dual-feedback regulated cascode.
+
+Equation numbers are those of the reference, "Low-Noise Modified-RGC Transimpedance Amplifier With
+Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access), with two changes that
+the transistors need: the booster A1 is degenerated, and M1 has output and body conductance.
+"""
+
+from dataclasses import dataclass
+
+import control
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class CoreParameters:
+    # M1, common gate
+    gm1: float
+    gmb1: float
+    gds1: float
+    # input node: every block's load and the photodiode, and what else conducts there
+    cin: float
+    gin: float
+    # A1, booster M2 with its source degeneration Rs2, load R2 and node X
+    gm2: float
+    gmb2: float  # with gds2, as the source sees it
+    rs2: float
+    r2: float  # R2 with M2's and M3's output resistance
+    c2: float
+    # A2, negative-RC path M3 with R3 parallel C3
+    gm3: float
+    gmb3: float
+    r3: float
+    c3: float
+    # output node vo: R1, and every block's load
+    r1: float
+    cl: float
+    # buffer to out
+    buffer_gain: float
+    buffer_pole_hz: float
+
+
+@dataclass
+class SinkParameters:
+    """A degenerated nfet current sink into the input (Mb, or the servo's sink)."""
+    gm: float
+    gs: float  # gm + gmb + gds, as the source sees it
+    rs: float
+
+
+# BOOSTER AND NEGATIVE-RC PATH (eq. 4)
+def booster_gain(p):
+    """a1 with the source degeneration: gm2 R2 / (1 + (gm2 + gmb2) Rs2)."""
+    return p.gm2 * p.r2 / (1 + (p.gm2 + p.gmb2) * p.rs2)
+
+
+def a2_gain(p):
+    return p.gm3 * p.r2 / (1 + (p.gm3 + p.gmb3) * p.r3)
+
+
+def omega_p1_prime(p):
+    return 1 / (p.r2 * p.c2)
+
+
+def omega_z1_prime(p):
+    return 1 / (p.r3 * p.c3)
+
+
+def omega_p2_prime(p):
+    """The A2 stage's pole, which is the transimpedance zero of eq. 8."""
+    return (1 + (p.gm3 + p.gmb3) * p.r3) / (p.r3 * p.c3)
+
+
+def a2_transconductance(p, s):
+    """M3's drain current per volt on vo, with C3 shorting R3 at high frequency."""
+    return p.gm3 * (1 + s / omega_z1_prime(p)) / ((1 + (p.gm3 + p.gmb3) * p.r3) * (1 + s / omega_p2_prime(p)))
+
+
+# TRANSFER FUNCTION (eq. 17)
+def core_transimpedance(p, s):
+    """vo / iin of the core.
+
+    With gds1 = gmb1 = gin = 0 this is eq. 17. M1's drain current is gm1 (vx - vin) - gmb1 vin + gds1 (vo - vin),
+    and node X moves by -(A1 vin + A2 vo) R2 / (1 + s / w'p1).
+    """
+    g1 = p.gm1 + p.gmb1 + p.gds1
+    a1_path = booster_gain(p) / (1 + s / omega_p1_prime(p))
+    a2_path = p.r2 * a2_transconductance(p, s) / (1 + s / omega_p1_prime(p))
+    y_out = 1 / p.r1 + s * p.cl
+    y_in = s * p.cin + p.gin
+    return (p.gm1 * a1_path + g1) / (y_in * (y_out + p.gds1 - p.gm1 * a2_path) + y_out * (p.gm1 * a1_path + g1))
+
+
+def buffer_response(p, s):
+    return p.buffer_gain / (1 + s / (2 * np.pi * p.buffer_pole_hz))
+
+
+def transimpedance(p, s):
+    """vout / iin at the buffer output."""
+    return core_transimpedance(p, s) * buffer_response(p, s)
+
+
+def booster_ratio(p, s):
+    """v(x) / v(in) with both feedback paths, the quantity the ac bench prints as a1_10mhz."""
+    g1 = p.gm1 + p.gmb1 + p.gds1
+    a1_path = booster_gain(p) / (1 + s / omega_p1_prime(p))
+    a2_path = p.r2 * a2_transconductance(p, s) / (1 + s / omega_p1_prime(p))
+    vo_per_vin = (p.gm1 * a1_path + g1) / (1 / p.r1 + s * p.cl + p.gds1 - p.gm1 * a2_path)
+    return -(a1_path + a2_path * vo_per_vin)
+
+
+def with_input_capacitance(p, cin):
+    return CoreParameters(**{**p.__dict__, "cin": cin})
+
+
+def as_system(p):
+    """The transimpedance as a python-control transfer function, for its poles, zeros and step response."""
+    g1 = p.gm1 + p.gmb1 + p.gds1
+    s = control.tf("s")
+    a1_path = booster_gain(p) / (1 + s / omega_p1_prime(p))
+    g3 = p.gm3 * (1 + s / omega_z1_prime(p)) / ((1 + (p.gm3 + p.gmb3) * p.r3) * (1 + s / omega_p2_prime(p)))
+    a2_path = p.r2 * g3 / (1 + s / omega_p1_prime(p))
+    y_out = 1 / p.r1 + s * p.cl
+    y_in = s * p.cin + p.gin
+    core = (p.gm1 * a1_path + g1) / (y_in * (y_out + p.gds1 - p.gm1 * a2_path) + y_out * (p.gm1 * a1_path + g1))
+    return control.minreal(core * p.buffer_gain / (1 + s / (2 * np.pi * p.buffer_pole_hz)), verbose=False)
+
+
+def bandwidth_hz(frequency, response):
+    """Upper -3 dB frequency against the 10 MHz level, read from a sampled response."""
+    magnitude = 20 * np.log10(np.abs(response))
+    reference = np.interp(10e6, frequency, magnitude)
+    above = np.nonzero(magnitude > reference - 3)[0]
+    if len(above) == 0 or above[-1] + 1 >= len(frequency):
+        raise ValueError("no -3 dB point inside the frequency range")
+    k = above[-1]
+    return float(np.interp(reference - 3, [magnitude[k + 1], magnitude[k]], [frequency[k + 1], frequency[k]]))
+
+
+def peaking_db(frequency, response):
+    magnitude = 20 * np.log10(np.abs(response))
+    return float(np.max(magnitude[frequency >= 1e6]) - np.interp(10e6, frequency, magnitude))
+
+
+# POLE-ZERO PLACEMENT (eqs. 8 to 10)
+def degeneration_zero(p):
+    """omega_Z1 of eq. 8."""
+    return omega_p2_prime(p)
+
+
+def first_pole(p):
+    """The first pole of eq. 9 that the degeneration zero is placed on.
+
+    This is eq. 9 without its own 1 / omega_Z1 term: the pole that A2's zero must cancel.
+    """
+    a1 = booster_gain(p)
+    return 1 / (p.r1 * p.cl - p.cin / (1 + a1) * (p.r1 * a2_gain(p) - 1 / p.gm1))
+
+
+def rhp_bound(p):
+    """gm3 R2 at which eq. 10's pole crosses into the right half plane."""
+    return (1 + booster_gain(p)) * p.cl / p.cin + 1 / (p.gm1 * p.r1)
+
+
+# INPUT-REFERRED NOISE (eq. 12)
+def node_matrix(p, s):
+    """Nodal admittance of the lumped core at (in, x, vo): its solution for a current into `in` is eq. 17."""
+    s = np.atleast_1d(s)
+    g1 = p.gm1 + p.gmb1 + p.gds1
+    booster_gm = booster_gain(p) / p.r2
+    matrix = np.zeros((len(s), 3, 3), dtype=complex)
+    matrix[:, 0] = np.stack([s * p.cin + p.gin + g1, -p.gm1 * np.ones_like(s), -p.gds1 * np.ones_like(s)], axis=1)
+    matrix[:, 1] = np.stack([booster_gm * np.ones_like(s), 1 / p.r2 + s * p.c2, a2_transconductance(p, s)], axis=1)
+    matrix[:, 2] = np.stack([-g1 * np.ones_like(s), p.gm1 * np.ones_like(s), 1 / p.r1 + p.gds1 + s * p.cl], axis=1)
+    return matrix
+
+
+def degenerated_noise(gm, gs, rs, gamma, temperature):
+    """Drain current noise of a degenerated device in A^2/Hz, its resistor included."""
+    kt4 = 4 * BOLTZMANN * temperature
+    loop = gs * rs
+    return (kt4 * gamma * gm + loop**2 * kt4 / rs) / (1 + loop) ** 2
+
+
+def input_noise_density(p, sinks, temperature, frequency, gamma_short=1.0, gamma_long=2 / 3):
+    """Input-referred current noise in A^2/Hz of each source, by name.
+
+    Each source is a current between two nodes of the lumped core, carried to vo through the nodal
+    matrix and back to the input through eq. 17. The booster's sources sit at node X, so across Cin
+    they rise with frequency. The sinks into the input (Mb and the servo's) add their current noise
+    as it is. The buffer and the bias lines are not modelled.
+    """
+    s = 2j * np.pi * np.asarray(frequency)
+    kt4 = 4 * BOLTZMANN * temperature
+    impedance = np.linalg.inv(node_matrix(p, s))
+    to_output = {"in": impedance[:, 2, 0], "x": impedance[:, 2, 1], "vo": impedance[:, 2, 2]}
+    gain = to_output["in"]
+
+    def referred(transfer):
+        return np.abs(transfer / gain) ** 2
+
+    parts = {
+        "R1": kt4 / p.r1 * referred(to_output["vo"]),
+        "M1": kt4 * gamma_short * p.gm1 * referred(to_output["in"] - to_output["vo"]),
+        "R2": kt4 / p.r2 * referred(to_output["x"]),
+        "M2 and Rs2": degenerated_noise(p.gm2, p.gm2 + p.gmb2, p.rs2, gamma_short, temperature) * referred(to_output["x"]),
+        "M3 and R3": degenerated_noise(p.gm3, p.gm3 + p.gmb3, p.r3, gamma_long, temperature) * referred(to_output["x"]),
+    }
+    for name, sink in sinks.items():
+        parts[name] = degenerated_noise(sink.gm, sink.gs, sink.rs, gamma_long, temperature) * np.ones(len(s))
+    return parts
+
+
+def rms_density(frequency, density):
+    """rms of a noise density over the frequency span, as the noise bench integrates it."""
+    return float(np.sqrt(np.trapezoid(density, frequency) / (frequency[-1] - frequency[0])))

@@ -1,0 +1,194 @@
+import numpy as np
+import pytest
+
+from model import extract, transfer
+
+NAMES = list(extract.NODES)
+
+
+def nominal():
+    return transfer.CoreParameters(
+        gm1=3.8e-3, gmb1=0.27e-3, gds1=0.26e-3, cin=2.8e-12, gin=14e-6,
+        gm2=6.2e-3, gmb2=1.0e-3, rs2=139.0, r2=1150.0, c2=100e-15,
+        gm3=41e-6, gmb3=9e-6, r3=24e3, c3=25e-15,
+        r1=2200.0, cl=60e-15, buffer_gain=0.87, buffer_pole_hz=5e9,
+    )
+
+
+def reference_eq17(p, s):
+    """The reference's eq. 17 as printed, with a1 and the A2 constants of the degenerated stages."""
+    a1 = transfer.booster_gain(p)
+    a2 = transfer.a2_gain(p)
+    wp1 = transfer.omega_p1_prime(p)
+    wp2 = transfer.omega_p2_prime(p)
+    wz1 = transfer.omega_z1_prime(p)
+    numerator = p.gm1 * p.r1 * (1 + a1 + s / wp1) * (1 + s / wp2)
+    denominator = ((1 + s * p.r1 * p.cl) * (1 + s / wp2) * (s * p.cin * (1 + s / wp1) + p.gm1 * (1 + a1 + s / wp1))
+                   - s * p.cin * p.gm1 * p.r1 * a2 * (1 + s / wz1))
+    return numerator / denominator
+
+
+def ideal_m1(p):
+    return transfer.CoreParameters(**{**p.__dict__, "gmb1": 0.0, "gds1": 0.0, "gin": 0.0})
+
+
+def test_core_transimpedance_is_eq17_with_an_ideal_m1():
+    p = ideal_m1(nominal())
+    s = 2j * np.pi * np.logspace(6, 10, 50)
+    assert np.allclose(transfer.core_transimpedance(p, s), reference_eq17(p, s), rtol=1e-9)
+
+
+def test_node_matrix_solves_to_the_closed_form():
+    p = nominal()
+    s = 2j * np.pi * np.logspace(6, 10, 50)
+    solved = np.linalg.inv(transfer.node_matrix(p, s))[:, 2, 0]
+    assert np.allclose(solved, transfer.core_transimpedance(p, s), rtol=1e-9)
+
+
+def test_low_frequency_gain_is_near_r1():
+    p = nominal()
+    z = abs(transfer.core_transimpedance(p, 2j * np.pi * 1e3))
+    assert z == pytest.approx(p.r1, rel=0.02)
+
+
+def test_output_conductance_of_m1_moves_the_bandwidth():
+    frequency = np.logspace(6, 10.3, 4000)
+    s = 2j * np.pi * frequency
+    with_m1 = transfer.bandwidth_hz(frequency, transfer.transimpedance(nominal(), s))
+    without = transfer.bandwidth_hz(frequency, transfer.transimpedance(ideal_m1(nominal()), s))
+    assert abs(without / with_m1 - 1) > 0.03
+
+
+def test_degenerated_booster_gain():
+    p = nominal()
+    assert transfer.booster_gain(p) == pytest.approx(6.2e-3 * 1150 / (1 + 7.2e-3 * 139))
+
+
+def test_one_pole_bandwidth_is_read_exactly():
+    frequency = np.logspace(6, 10, 20001)
+    response = 1 / (1 + 1j * frequency / 300e6)
+    assert transfer.bandwidth_hz(frequency, response) == pytest.approx(300e6, rel=2e-3)
+
+
+def test_bandwidth_halves_with_the_pole():
+    frequency = np.logspace(6, 10, 20001)
+    fast = transfer.bandwidth_hz(frequency, 1 / (1 + 1j * frequency / 600e6))
+    slow = transfer.bandwidth_hz(frequency, 1 / (1 + 1j * frequency / 300e6))
+    assert fast / slow == pytest.approx(2, rel=2e-3)
+
+
+def test_response_without_a_corner_fails():
+    frequency = np.logspace(6, 8, 100)
+    with pytest.raises(ValueError):
+        transfer.bandwidth_hz(frequency, 1 / (1 + 1j * frequency / 1e9))
+
+
+def test_eq10_bound_and_eq9_pole():
+    p = nominal()
+    a1 = transfer.booster_gain(p)
+    assert transfer.rhp_bound(p) == pytest.approx((1 + a1) * p.cl / p.cin + 1 / (p.gm1 * p.r1))
+    a2 = p.gm3 * p.r2 / (1 + (p.gm3 + p.gmb3) * p.r3)
+    expected = 1 / (p.r1 * p.cl - p.cin / (1 + a1) * (p.r1 * a2 - 1 / p.gm1))
+    assert transfer.first_pole(p) == pytest.approx(expected)
+    assert transfer.degeneration_zero(p) == pytest.approx((1 + 50e-6 * 24e3) / (24e3 * 25e-15))
+
+
+def test_resistor_noise_alone_refers_to_itself():
+    p = nominal()
+    parts = transfer.input_noise_density(p, {}, 300.0, np.array([1e6]))
+    assert parts["R1"][0] == pytest.approx(4 * transfer.BOLTZMANN * 300 / p.r1, rel=0.05)
+
+
+def test_booster_noise_rises_across_cin():
+    p = nominal()
+    parts = transfer.input_noise_density(p, {}, 300.0, np.array([10e6, 200e6]))
+    assert parts["M2 and Rs2"][1] > 10 * parts["M2 and Rs2"][0]
+
+
+# EXTRACTION FROM A NETWORK OF KNOWN PARAMETERS
+def stamp_transistor(matrix, drain, gate, source, gm, gmb, gds):
+    """Drain current gm (vg - vs) - gmb vs + gds (vd - vs), bulk on ground."""
+    for row, sign in ((drain, 1), (source, -1)):
+        matrix[row, gate] += sign * gm
+        matrix[row, source] -= sign * (gm + gmb + gds)
+        matrix[row, drain] += sign * gds
+
+
+def network(p, sink_gm, sink_rs, s):
+    node = {name: k for k, name in enumerate(NAMES)}
+    y = np.zeros((len(NAMES), len(NAMES)), dtype=complex)
+    stamp_transistor(y, node["vo"], node["x"], node["in"], p.gm1, p.gmb1, p.gds1)
+    stamp_transistor(y, node["x"], node["in"], node["s2"], p.gm2, p.gmb2, 0.0)
+    stamp_transistor(y, node["x"], node["vo"], node["s3"], p.gm3, p.gmb3, 0.0)
+    stamp_transistor(y, node["in"], node["nbf"], node["sb"], sink_gm, 0.2 * sink_gm, 0.0)
+    stamp_transistor(y, node["in"], node["sink_gate"], node["sink_source"], 0.5 * sink_gm, 0.1 * sink_gm, 0.0)
+    shunts = {"in": p.gin + s * p.cin, "x": 1 / p.r2 + s * p.c2, "vo": 1 / p.r1 + s * p.cl,
+              "s2": 1 / p.rs2, "s3": 1 / p.r3 + s * p.c3, "nbf": 1e-6 + s * 4e-12, "sb": 1 / sink_rs,
+              "sink_gate": 1e-6 + s * 4e-12, "sink_source": 1 / (2 * sink_rs)}
+    for name, admittance in shunts.items():
+        y[node[name], node[name]] += admittance
+    return y
+
+
+def write_probe_runs(folder, p, sink_gm, sink_rs):
+    frequency = np.logspace(6, 10, 81)
+    columns = {name: [] for name in NAMES}
+    for f in frequency:
+        s = 2j * np.pi * f
+        impedance = np.linalg.inv(network(p, sink_gm, sink_rs, s))
+        buffer = p.buffer_gain / (1 + s / (2 * np.pi * p.buffer_pole_hz))
+        for k, name in enumerate(NAMES):
+            voltages = list(impedance[:, k]) + [buffer * impedance[NAMES.index("vo"), k]]
+            row = [f]
+            for v in voltages:
+                row += [v.real, v.imag]
+            columns[name].append(row)
+    for name, rows in columns.items():
+        table = np.array(rows)
+        frequency_columns = np.repeat(table[:, :1], len(NAMES) + 1, axis=1)
+        interleaved = np.empty((len(table), 3 * (len(NAMES) + 1)))
+        interleaved[:, 0::3] = frequency_columns
+        interleaved[:, 1::3] = table[:, 1::2]
+        interleaved[:, 2::3] = table[:, 2::2]
+        np.savetxt(folder / f"probe_{name}.txt", interleaved)
+
+
+def test_extraction_recovers_a_known_network(tmp_path):
+    p = nominal()
+    write_probe_runs(tmp_path, p, sink_gm=2.3e-3, sink_rs=1200.0)
+    found = extract.core_parameters(extract.Admittance.from_runs(str(tmp_path)))
+    for name, value in p.__dict__.items():
+        assert getattr(found, name) == pytest.approx(value, rel=0.01, abs=1e-9 * (value == 0)), name
+    mb = extract.sink_parameters(extract.Admittance.from_runs(str(tmp_path)), "nbf", "sb")
+    assert (mb.gm, mb.gs, mb.rs) == pytest.approx((2.3e-3, 2.76e-3, 1200.0), rel=1e-3)
+
+
+def test_extraction_tells_the_two_sinks_apart(tmp_path):
+    write_probe_runs(tmp_path, nominal(), sink_gm=2.3e-3, sink_rs=1200.0)
+    admittance = extract.Admittance.from_runs(str(tmp_path))
+    mb = extract.sink_parameters(admittance, "nbf", "sb")
+    servo = extract.sink_parameters(admittance, "sink_gate", "sink_source")
+    assert (servo.gm, servo.rs) == pytest.approx((1.15e-3, 2400.0), rel=1e-3)
+    assert mb.gm == pytest.approx(2 * servo.gm, rel=1e-3)
+
+
+def test_missing_probe_run_fails(tmp_path):
+    write_probe_runs(tmp_path, nominal(), sink_gm=2.3e-3, sink_rs=1200.0)
+    (tmp_path / "probe_s3.txt").unlink()
+    with pytest.raises(extract.ExtractError):
+        extract.Admittance.from_runs(str(tmp_path))
+
+
+def test_garbled_probe_run_fails(tmp_path):
+    write_probe_runs(tmp_path, nominal(), sink_gm=2.3e-3, sink_rs=1200.0)
+    (tmp_path / "probe_x.txt").write_text("1e6 0.1 oops\n")
+    with pytest.raises(extract.ExtractError):
+        extract.Admittance.from_runs(str(tmp_path))
+
+
+def test_control_system_matches_the_closed_form():
+    p = nominal()
+    frequency = np.logspace(6, 10, 40)
+    system = transfer.as_system(p)
+    response = np.array([system(2j * np.pi * f) for f in frequency]).ravel()
+    assert np.allclose(response, transfer.transimpedance(p, 2j * np.pi * frequency), rtol=1e-6)
