@@ -1,0 +1,144 @@
+"""Tester records from the testmode decks' transients, and the tester's figures against the .ac.
+
+The record is what a tester's digitizer would take at `out`: samples every 30 ps, with seeded noise of
+the rms that .noise gives at `out`, shaped by the amplifier's own bandwidth. The tester command reads it
+as it would a production record.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+from scipy import signal
+
+SAMPLE_INTERVAL = 30e-12
+RECORD_END = 1040e-9
+NOISE_SEED = 20261222
+STEP_SECTION = (700e-9, 1030e-9)
+
+
+class PostError(Exception):
+    pass
+
+
+def read_figures(path, names):
+    """Read 'name = value' lines that a deck wrote."""
+    if not os.path.exists(path):
+        raise PostError(f"{path}: not written")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            key, separator, value = line.partition("=")
+            if not separator:
+                raise PostError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                found[key.strip()] = float(value)
+            except ValueError:
+                raise PostError(f"{path}: garbled line {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PostError(f"{path}: missing {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def read_wave(path):
+    """ngspice wrdata of one real vector: time and value."""
+    if not os.path.exists(path):
+        raise PostError(f"{path}: no waveform written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PostError(f"{path}: unreadable ({error})") from None
+    if data.shape[1] != 2 or data.shape[0] < 100:
+        raise PostError(f"{path}: expected two columns and a transient, got {data.shape}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PostError(f"{path}: time is not increasing")
+    return data[:, 0], data[:, 1]
+
+
+def shaped_noise(count, rms, bandwidth, seed):
+    """Gaussian noise of the given rms, low-passed at the amplifier's bandwidth by one pole."""
+    white = np.random.default_rng(seed).standard_normal(count)
+    decay = math.exp(-2 * math.pi * bandwidth * SAMPLE_INTERVAL)
+    shaped = signal.lfilter([1 - decay], [1, -decay], white)
+    return rms * shaped / np.std(shaped)
+
+
+def tester_record(time, out, noise_rms, bandwidth, seed):
+    """Samples at the tester's interval over the sequence, with noise added."""
+    if time[-1] < RECORD_END - SAMPLE_INTERVAL:
+        raise PostError(f"transient ends at {time[-1] * 1e9:.1f} ns, before the sequence")
+    sample_time = np.arange(0.0, RECORD_END, SAMPLE_INTERVAL)
+    return sample_time, np.interp(sample_time, time, out) + shaped_noise(len(sample_time), noise_rms, bandwidth, seed)
+
+
+def run_tester(folder, name, time, out, pad_only):
+    path = os.path.join(folder, name)
+    np.savetxt(path, np.column_stack([time, out]), fmt="%.6e")
+    command = [sys.executable, "-m", "tester", path] + (["--pad-only"] if pad_only else [])
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise PostError(f"tester refused {name}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition("=")
+        figures[key.strip()] = float(value)
+    if set(figures) != {"gain_dbohm", "bw_mhz"}:
+        raise PostError(f"tester printed {sorted(figures)} for {name}")
+    return figures["gain_dbohm"], figures["bw_mhz"]
+
+
+def step_peak_mv(time, out):
+    """Largest excursion of `out` from its level before the charge steps, noise-free."""
+    before = (time > STEP_SECTION[0] - 20e-9) & (time < STEP_SECTION[0])
+    during = (time > STEP_SECTION[0]) & (time < STEP_SECTION[1])
+    return 1e3 * float(np.max(np.abs(out[during] - np.mean(out[before]))))
+
+
+def signed_error_pct(measured, reference):
+    return 100 * (measured / reference - 1)
+
+
+def main(folder, mode):
+    zt_dbohm, bw_mhz, noise_mv = read_figures(os.path.join(folder, "testmode_ac.txt"),
+                                              ["ac_zt_10mhz_dbohm", "ac_bw_mhz", "onoise_mv"])
+    time, out = read_wave(os.path.join(folder, "testmode_wave.txt"))
+    seed = NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0)
+    record = tester_record(time, out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
+    gain_dbohm, tester_bw_mhz = run_tester(folder, "record.txt", *record, pad_only=(mode == "pad"))
+
+    figures = {
+        "tm_zt_dbohm": gain_dbohm,
+        "tm_bw_mhz": tester_bw_mhz,
+        "noise_mv": noise_mv,
+        "step_peak_mv": step_peak_mv(time, out),
+        "gain_err_pct": abs(signed_error_pct(10 ** (gain_dbohm / 20), 10 ** (zt_dbohm / 20))),
+        "bw_err_pct": abs(signed_error_pct(tester_bw_mhz, bw_mhz)),
+    }
+    if mode == "half":
+        full_mv, half_mv = read_figures(os.path.join(folder, "testmode_levels.txt"), ["step_full_mv", "step_half_mv"])
+        half_time, half_out = read_wave(os.path.join(folder, "testmode_half_wave.txt"))
+        half_record = tester_record(half_time, half_out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
+        _, half_bw_mhz = run_tester(folder, "record_half.txt", *half_record, pad_only=False)
+        figures.update({
+            "step_ratio": half_mv / full_mv,
+            "tm_bw_half_mhz": half_bw_mhz,
+            "bw_err_half_pct": abs(signed_error_pct(half_bw_mhz, bw_mhz)),
+            "bw_err_shift_pct": abs(signed_error_pct(half_bw_mhz, bw_mhz) - signed_error_pct(tester_bw_mhz, bw_mhz)),
+        })
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=["photodiode", "pad", "half"], default="photodiode")
+    arguments = parser.parse_args()
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."), arguments.mode)
+    except PostError as error:
+        print(f"testmode_post: {error}", file=sys.stderr)
+        sys.exit(1)
