@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 BENCHES := ac noise servo ambient step testmode function
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup typical crossings layout layout-png test pytest signoff clean
+.PHONY: setup typical crossings layout layout-png plots test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -51,6 +51,10 @@ build/layout/%.gds: layout/%.tcl
 # The pictures in doc/ need a Python with the klayout module.
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUTS)
+
+# DATASHEET PLOTS
+plots: setup layout-png
+	$(PYTHON) doc/plots.py
 
 # WHAT CI RUNS
 test: pytest layout signoff

@@ -43,6 +43,7 @@ let peaking_db = zpeak - zt_10mhz_dbohm
 let booster = mag(v(xdut.xcore.x) / v(in))
 meas ac a1_10mhz find booster at=10e6
 print zt_10mhz_dbohm bw_mhz peaking_db fhp_khz
+wrdata ac_zt.txt zt
 
 * Wafer test, photodiode not yet bonded
 alter cphotodiode = 1e-21

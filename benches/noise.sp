@@ -21,5 +21,11 @@ print in_rms_pa
 
 * PER-DEVICE SUMMARY
 print all > noise_contributions.txt
+
+* SPECTRUM
+* With the summary argument noise1 keeps a single point, so the spectrum comes from a second run without it.
+noise v(out) isignal lin 400 1e6 200e6
+setplot noise3
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -32,5 +32,6 @@ meas ac phase_fc find loop_deg at=fc_hz
 let pm_deg = 180 + phase_fc
 let fc_khz = fc_hz / 1e3
 print pm_deg fc_khz dc_gain_db
+wrdata servo_loop.txt loop
 .endc
 .end
