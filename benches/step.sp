@@ -31,13 +31,7 @@ let overshoot_pct = 100 * (out_peak - out_final) / (out_final - out_before)
 let step_mv = 1000 * (out_final - out_before)
 print overshoot_pct step_mv
 
-* Output from 5 ns before the step to 20 ns after it
-let window_start = mean(time lt 55n) * length(time)
-let window_stop = mean(time lt 80n) * length(time)
-let step_time = time[window_start, window_stop]
-let step_out = v(out)[window_start, window_stop]
-setscale step_time
-wrdata step_out.txt step_out
+wrdata step_out.txt v(out)
 
 * Wafer test, photodiode not yet bonded
 alter cphotodiode = 1e-21

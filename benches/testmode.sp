@@ -27,7 +27,7 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-tran 10p 1040n 0 20p
+tran 10p 1680n 0 20p
 wrdata testmode_wave.txt v(out)
 .endc
 .end

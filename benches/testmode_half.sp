@@ -37,14 +37,14 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-tran 10p 1040n 0 20p
+tran 10p 1680n 0 20p
 wrdata testmode_wave.txt v(out)
 
 alter rhalf = $r_step_ohm
 op
 let step_half_mv = 1e3 * (v(xdut.vhi) - v(xdut.vlo))
 echo "step_half_mv = $&step_half_mv" >> testmode_levels.txt
-tran 10p 1040n 0 20p
+tran 10p 1680n 0 20p
 wrdata testmode_half_wave.txt v(out)
 .endc
 .end

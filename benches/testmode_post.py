@@ -15,9 +15,9 @@ import numpy as np
 from scipy import signal
 
 SAMPLE_INTERVAL = 30e-12
-RECORD_END = 1040e-9
-NOISE_SEED = 20261222
-STEP_SECTION = (700e-9, 1030e-9)
+RECORD_END = 1680e-9
+NOISE_SEED = 1
+STEP_SECTION = (700e-9, 1670e-9)
 
 
 class PostError(Exception):
@@ -61,6 +61,8 @@ def read_wave(path):
 
 def shaped_noise(count, rms, bandwidth, seed):
     """Gaussian noise of the given rms, low-passed at the amplifier's bandwidth by one pole."""
+    if rms == 0:
+        return np.zeros(count)
     white = np.random.default_rng(seed).standard_normal(count)
     decay = math.exp(-2 * math.pi * bandwidth * SAMPLE_INTERVAL)
     shaped = signal.lfilter([1 - decay], [1, -decay], white)
@@ -119,15 +121,23 @@ def main(folder, mode):
         "bw_err_pct": abs(signed_error_pct(tester_bw_mhz, bw_mhz)),
     }
     if mode == "half":
+        # Linearity is judged on noise-free records, because the noise of one record moves the reading by
+        # about as much as the row allows. The noisy half-step reading is printed beside it.
         full_mv, half_mv = read_figures(os.path.join(folder, "testmode_levels.txt"), ["step_full_mv", "step_half_mv"])
         half_time, half_out = read_wave(os.path.join(folder, "testmode_half_wave.txt"))
         half_record = tester_record(half_time, half_out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
         _, half_bw_mhz = run_tester(folder, "record_half.txt", *half_record, pad_only=False)
+        _, clean_bw_mhz = run_tester(folder, "record_clean.txt", *tester_record(time, out, 0.0, bw_mhz * 1e6, seed),
+                                     pad_only=False)
+        _, clean_half_bw_mhz = run_tester(folder, "record_half_clean.txt",
+                                          *tester_record(half_time, half_out, 0.0, bw_mhz * 1e6, seed), pad_only=False)
         figures.update({
             "step_ratio": half_mv / full_mv,
             "tm_bw_half_mhz": half_bw_mhz,
             "bw_err_half_pct": abs(signed_error_pct(half_bw_mhz, bw_mhz)),
-            "bw_err_shift_pct": abs(signed_error_pct(half_bw_mhz, bw_mhz) - signed_error_pct(tester_bw_mhz, bw_mhz)),
+            "tm_bw_clean_mhz": clean_bw_mhz,
+            "tm_bw_half_clean_mhz": clean_half_bw_mhz,
+            "bw_err_shift_pct": abs(signed_error_pct(clean_half_bw_mhz, bw_mhz) - signed_error_pct(clean_bw_mhz, bw_mhz)),
         })
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

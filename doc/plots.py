@@ -5,6 +5,10 @@ doc/plot_noise.png           noise bench at tt, ss_cold and ff_hot, both ambient
 doc/plot_step.png            step bench at tt, ss_cold and ff_hot (build/plots/step)
 doc/plot_servo_loop.png      servo bench at tt, both ambient ends (build/plots/servo)
 doc/plot_negative_rc.png     transimpedance at tt on the schematic, with and without the A2 path (build/plots/a2)
+doc/plot_model.png           model bench at tt, the model against the transistors' .ac (build/plots/model)
+doc/plot_tester_record.png   testmode bench at tt, the tester's folded record and its fit (build/plots/testmode)
+
+The noise plot also carries the model's density from the model bench run.
 
 The layout pictures in doc/ come from layout/render.py.
 """
@@ -103,8 +107,8 @@ def printed_figure(log, line_start, name):
 
 
 # FIGURE
-def new_figure(rows=1):
-    figure, axes = plt.subplots(rows, 1, figsize=(6, 4), dpi=100, sharex=True, squeeze=False)
+def new_figure(rows=1, share=True):
+    figure, axes = plt.subplots(rows, 1, figsize=(6, 4), dpi=100, sharex=share, squeeze=False)
     return figure, axes[:, 0]
 
 
@@ -178,9 +182,10 @@ def plot_step():
     figure, (axis,) = new_figure()
     for corner, folder in zip(LOCKED_CORNERS, folders):
         data = load(folder, "step_out.txt", 2)
-        before = data[data[:, 0] < STEP_TIME, 1]
+        before = data[(data[:, 0] > STEP_TIME - 5e-9) & (data[:, 0] < STEP_TIME), 1]
         if before.size == 0:
-            raise PlotError(f"{folder / 'step_out.txt'} starts after the step")
+            raise PlotError(f"{folder / 'step_out.txt'} holds nothing before the step")
+        data = data[(data[:, 0] > STEP_TIME - 5e-9) & (data[:, 0] < STEP_TIME + 20e-9)]
         axis.plot(1e9 * (data[:, 0] - STEP_TIME), 1e3 * (data[:, 1] - before.mean()), label=corner,
                   linewidth=1)
     axis.set_xlabel("Time from the input step (ns)")
@@ -333,7 +338,87 @@ def plot_negative_rc():
                   "plot_negative_rc.png")
 
 
-PLOTS = [plot_transimpedance, plot_noise, plot_step, plot_servo_loop, plot_negative_rc]
+# MODEL AGAINST TRANSISTORS
+def model_run():
+    out = RUNS / "model"
+    if not (out / "spec" / "model" / "tt" / "model_response.txt").is_file():
+        simulate(CONFIG, ["model"], ["tt"], out)
+    return run_folder_of_command(out, "model", "tt")
+
+
+def run_folder_of_command(out, bench, name):
+    folder = Path(out) / "spec" / bench / name
+    if not (folder / "command.log").is_file():
+        raise PlotError(f"run {folder} is missing")
+    return folder
+
+
+def plot_model():
+    folder = model_run()
+    data = load(folder, "model_response.txt", 4)
+    figure, (axis,) = new_figure()
+    axis.semilogx(data[:, 0], 20 * np.log10(data[:, 2]), label="transistors, photodiode", linewidth=1)
+    axis.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), "--", label="model, photodiode", linewidth=1)
+    axis.semilogx(data[:, 0], 20 * np.log10(data[:, 3]), ":", label="model, pad alone", linewidth=1.2)
+    axis.axvline(200e6, color="0.4", linestyle=":", linewidth=0.8)
+    axis.set_xlim(1e6, 20e9)
+    axis.set_ylim(30, 72)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Transimpedance (dBOhm)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    return finish(figure, "Model of eq. 17 with the buffer pole against the transistors, tt",
+                  f"{RUNS / 'model'} (signoff sim {CONFIG} model)",
+                  "Model parameters from node admittances of the same netlist: " + netlist_source([folder]),
+                  "plot_model.png")
+
+
+def model_noise():
+    data = load(model_run(), "model_noise.txt", 9)
+    return data[:, 0], data[:, 1]
+
+
+# TESTER RECORD
+def plot_tester_record():
+    sys.path.insert(0, str(ROOT))
+    from tester import fit, procedure, record
+
+    out = RUNS / "testmode"
+    simulate(CONFIG, ["testmode"], ["tt"], out)
+    folder = run_folder(out, "testmode", "tt")
+    time, values = record.load(folder / "record.txt")
+    offset, response = fit.fold_response(time, values)
+    result = fit.measure(time, values)
+    frequency, corrected, _ = fit.corrected_response(offset, response)
+    figure, (pulse_axis, spectrum_axis) = new_figure(rows=2, share=False)
+
+    folded = np.arange(-procedure.FOLD_BEFORE, procedure.FOLD_AFTER, procedure.FOLD_BIN)
+    pulse_axis.plot(1e9 * offset, 1e3 * response, ".", markersize=1.5, label="record, folded and averaged")
+    pulse_axis.set_xlabel("Time from the step pin's edge (ns)")
+    pulse_axis.set_ylabel("out (mV)")
+    pulse_axis.set_xlim(1e9 * folded[0], 1e9 * folded[-1])
+    pulse_axis.legend(fontsize=7)
+    pulse_axis.grid(True, linewidth=0.3)
+
+    band = (frequency > 0) & (frequency < 4e9)
+    fitted = fit.two_pole_delay(frequency[band], result.w0, result.zeta, result.delay)
+    spectrum_axis.semilogx(frequency[band], 20 * np.log10(np.abs(corrected[band])), linewidth=1,
+                           label="record over the nominal edge")
+    spectrum_axis.semilogx(frequency[band], 20 * np.log10(np.abs(fitted)), "--", linewidth=1,
+                           label=f"two poles and a delay, {result.bandwidth / 1e6:.0f} MHz")
+    spectrum_axis.axhline(-3, color="0.4", linestyle=":", linewidth=0.8)
+    spectrum_axis.set_ylim(-15, 5)
+    spectrum_axis.set_xlabel("Frequency (Hz)")
+    spectrum_axis.set_ylabel("Response (dB)")
+    spectrum_axis.legend(fontsize=7, loc="lower left")
+    spectrum_axis.grid(True, which="both", linewidth=0.3)
+    return finish(figure, "Tester record at tt: folded charge pulses and the fitted response",
+                  f"{out} (signoff sim {CONFIG} testmode), record.txt with seeded noise", netlist_source([folder]),
+                  "plot_tester_record.png")
+
+
+PLOTS = [plot_transimpedance, lambda: plot_noise(model_noise()), plot_step, plot_servo_loop, plot_negative_rc,
+         plot_model, plot_tester_record]
 
 
 def main():

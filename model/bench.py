@@ -131,6 +131,7 @@ def main():
         "first_pole_mhz": pole / (2 * np.pi * 1e6),
         "zero_pole_err_pct": percent_error(zero, pole),
         "in_rms_pa": 1e12 * transfer.rms_density(noise_frequency, total),
+        "pad_ratio_r1_sensitivity": -transfer.pad_ratio_r1_sensitivity(core, frequency, PHOTODIODE_F),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -143,6 +143,18 @@ def peaking_db(frequency, response):
     return float(np.max(magnitude[frequency >= 1e6]) - np.interp(10e6, frequency, magnitude))
 
 
+def pad_ratio_r1_sensitivity(p, frequency, photodiode_f, step=0.05):
+    """d ln(pad-only bandwidth over photodiode bandwidth) / d ln R1, the wafer test's conversion slope."""
+    s = 2j * np.pi * frequency
+
+    def ratio(scale):
+        scaled = CoreParameters(**{**p.__dict__, "r1": p.r1 * scale})
+        pad = with_input_capacitance(scaled, scaled.cin - photodiode_f)
+        return bandwidth_hz(frequency, transimpedance(pad, s)) / bandwidth_hz(frequency, transimpedance(scaled, s))
+
+    return float(np.log(ratio(1 + step) / ratio(1 - step)) / np.log((1 + step) / (1 - step)))
+
+
 # POLE-ZERO PLACEMENT (eqs. 8 to 10)
 def degeneration_zero(p):
     """omega_Z1 of eq. 8."""

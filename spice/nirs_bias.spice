@@ -36,8 +36,8 @@ xmnpb_low pb_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.
 
 * STEP LEVELS
 xrstep vhi vlo vss sky130_fd_pr__res_high_po_0p35 l=4.1 $ 5 kohm at 20 uA, 0.1 V between the levels
-xrlo1 vlo rl1 vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 40 kohm in two pieces, vlo near 0.8 V
-xrlo2 rl1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ second half
+xrlo1 vlo rl1 vss sky130_fd_pr__res_high_po_0p35 l=8.4 $ 18 kohm in two pieces, vlo near 0.37 V, where the lvt switches keep their overdrive at ss_cold
+xrlo2 rl1 vss vss sky130_fd_pr__res_high_po_0p35 l=8.4 $ second half
 cvlo vlo vss 2f $ estimated wiring
 cvhi vhi vss 2f $ estimated wiring
 

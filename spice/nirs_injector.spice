@@ -84,8 +84,8 @@ xdrive3_n drive drive_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 
 xdrive3_p drive drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ sized with drive2 for equal rise and fall at the plate
 
 * LOW-SWING SWITCHES
-xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ lvt because a regular nfet sourcing 0.85 V is near threshold at ss_cold, W for a 10-90 edge under 100 ps
-xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ adds drive at tt and ff_hot
+xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ lvt and levels near 0.4 V keep the overdrive at ss_cold, W for a 10-90 edge under 100 ps
+xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ nearly off at these levels, its gate swing cancels part of the nfet's coupling
 xlow_n plate drive_n vlo vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ same as the vhi switch
 xlow_p plate drive vlo vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ same as the vhi switch
 

@@ -6,17 +6,16 @@ from scipy import optimize
 from tester import procedure
 from tester.record import window_mean
 
-RAISED_COSINE_10_90 = (np.arccos(-0.8) - np.arccos(0.8)) / np.pi
-EDGE_NODES = 24
 MINIMUM_FOLDED_BINS = 200
 MINIMUM_PEAK_TO_NOISE = 10.0
-MAXIMUM_RESIDUAL = 0.1  # rms residual over the peak
+MAXIMUM_RESIDUAL = 0.1  # rms residual of the unit-DC response
 START_DAMPINGS = (0.5, 0.8, 1.2)
 
-# fit units are ns and mV
+# fit units are ns and rad/ns
 DELAY_BOUNDS = (-1.0, 4.0)
 W0_BOUNDS = (2 * np.pi * 0.05, 2 * np.pi * 20.0)
 DAMPING_BOUNDS = (0.15, 4.0)
+LEVEL_BOUNDS = (0.5, 2.0)  # fitted low-frequency level against the pulse area
 
 
 class FitError(Exception):
@@ -30,7 +29,7 @@ class Fit:
     w0: float  # rad/s
     zeta: float
     bandwidth: float  # Hz, -3 dB of the fitted two-pole
-    residual: float  # rms residual over the peak
+    residual: float  # rms residual of the unit-DC response
     gain: float = float("nan")  # ohm
 
 
@@ -82,32 +81,28 @@ def fold_response(time, out):
     return mean_offset, mean_value
 
 
-# MODEL
-def edge_current():
-    """Quadrature nodes and unit-sum weights of the raised-cosine edge current, in ns."""
-    width = procedure.EDGE_RISE_10_90 * 1e9 / RAISED_COSINE_10_90
-    nodes = (np.arange(EDGE_NODES) + 0.5) * width / EDGE_NODES
-    weights = np.sin(np.pi * nodes / width)
-    return nodes, weights / weights.sum()
+# NOMINAL EDGE
+EDGE_STEP = 2e-12
+SPECTRUM_POINTS = 8192
+FIT_SPAN = 2.0  # fit up to this multiple of the corrected response's own -3 dB point
 
 
-def two_pole_impulse(time, w0, zeta):
-    root = np.sqrt(complex(zeta**2 - 1))
-    positive = np.clip(time, 0, None)
-    if abs(root) < 1e-6:
-        response = w0**2 * positive * np.exp(-w0 * positive)
-    else:
-        # The difference of exponentials avoids the overflow of sinh at high damping.
-        fast = np.exp((-zeta - root) * w0 * positive)
-        slow = np.exp((-zeta + root) * w0 * positive)
-        response = np.real(w0 * (slow - fast) / (2 * root))
-    return np.where(time > 0, response, 0.0)
+def plate_current(table):
+    """Current into the step capacitor for one edge of the nominal plate, unit area, on a fine grid."""
+    times = np.array([point[0] for point in table]) * 1e-12
+    fractions = np.array([point[1] for point in table])
+    grid = np.arange(times[0], times[-1], EDGE_STEP)
+    current = np.gradient(np.interp(grid, times, fractions), EDGE_STEP)
+    return grid, current / np.trapezoid(current, grid)
 
 
-def pulse_model(offset, amplitude, delay, w0, zeta, edge=None):
-    nodes, weights = edge if edge is not None else edge_current()
-    shifted = offset[:, None] - delay - nodes[None, :]
-    return amplitude * two_pole_impulse(shifted, w0, zeta) @ weights
+def edge_spectrum(frequency):
+    """Spectrum of the nominal charge edge, rising and falling edges averaged as the fold averages them."""
+    spectrum = np.zeros(len(frequency), dtype=complex)
+    for table in (procedure.RISING_PLATE, procedure.FALLING_PLATE):
+        grid, current = plate_current(table)
+        spectrum += 0.5 * np.exp(-2j * np.pi * np.outer(frequency, grid)) @ current * EDGE_STEP
+    return spectrum
 
 
 def two_pole_bandwidth(w0, zeta):
@@ -115,22 +110,32 @@ def two_pole_bandwidth(w0, zeta):
     return w0 / (2 * np.pi) * np.sqrt(shape + np.sqrt(shape**2 + 1))
 
 
+def two_pole_delay(frequency, w0, zeta, delay):
+    s = 2j * np.pi * frequency
+    return w0**2 / (s**2 + 2 * zeta * w0 * s + w0**2) * np.exp(-s * delay)
+
+
+# CORRECTED RESPONSE
+def corrected_response(offset, response):
+    """Frequency response of the amplifier: the averaged pulse's spectrum over the nominal edge's, unit at DC."""
+    grid = np.arange(-procedure.FOLD_BEFORE, procedure.FOLD_AFTER, procedure.FOLD_BIN)
+    pulse = np.interp(grid, offset, response)
+    frequency = np.fft.rfftfreq(SPECTRUM_POINTS, procedure.FOLD_BIN)
+    spectrum = np.fft.rfft(pulse, SPECTRUM_POINTS) * procedure.FOLD_BIN * np.exp(-2j * np.pi * frequency * grid[0])
+    area = spectrum[0].real
+    return frequency, spectrum / edge_spectrum(frequency) / area, area
+
+
+def corner_frequency(frequency, response):
+    magnitude = np.abs(response)
+    below = np.flatnonzero(magnitude < 1 / np.sqrt(2))
+    if below.size == 0 or below[0] == 0 or frequency[below[0]] > 0.25 / procedure.FOLD_BIN:
+        raise FitError("no -3 dB point in the corrected response")
+    k = below[0]
+    return float(np.interp(1 / np.sqrt(2), [magnitude[k], magnitude[k - 1]], [frequency[k], frequency[k - 1]]))
+
+
 # FIT
-def starting_points(offset, response):
-    peak_index = int(np.argmax(response))
-    peak = response[peak_index]
-    above = np.flatnonzero(response >= 0.5 * peak)
-    width = max(offset[above[-1]] - offset[above[0]], 0.05)
-    area = max(np.trapezoid(response, offset), 0.5 * peak * width)
-    w0 = 2.4 / width
-    points = []
-    for zeta in START_DAMPINGS:
-        delay = offset[peak_index] - 1.1 / w0 - 0.5 * procedure.EDGE_RISE_10_90 * 1e9
-        delay = float(np.clip(delay, DELAY_BOUNDS[0] + 0.01, DELAY_BOUNDS[1] - 0.01))
-        points.append([area, delay, float(np.clip(w0, *W0_BOUNDS)), zeta])
-    return points
-
-
 def check_pulse(offset, response):
     baseline = response[offset < 0]
     noise = np.std(baseline) if baseline.size > 2 else 0.0
@@ -143,45 +148,59 @@ def check_pulse(offset, response):
         raise FitError("charge pulses have the wrong sign for the step edges")
 
 
-def check_bounds(parameters, lower, upper):
-    names = ("delay", "w0", "damping")
-    for name, value, low, high in zip(names, parameters[1:], lower[1:], upper[1:]):
+def check_bounds(parameters, lower, upper, names):
+    for name, value, low, high in zip(names, parameters, lower, upper):
         margin = 1e-6 * (high - low)
         if value - low < margin or high - value < margin:
             raise FitError(f"fit ran to the bound of its {name} ({value:.4g})")
 
 
-def fit_response(offset, response):
-    check_pulse(offset, response)
-    time = offset * 1e9
-    value = response * 1e3
-    edge = edge_current()
+def fit_spectrum(frequency, response, corner, delay=None, maximum_residual=MAXIMUM_RESIDUAL):
+    """Two poles, a pure delay and a level, fitted to the corrected response up to FIT_SPAN times its corner.
+
+    The level is fitted rather than taken from the pulse area alone, because the area carries the noise of
+    every baseline. With `delay` given, the delay is held there.
+    """
+    band = (frequency > 0) & (frequency <= FIT_SPAN * corner)
+    frequency = frequency[band] * 1e-9  # GHz, ns and rad/ns inside the fit
+    target = response[band]
 
     def residual(parameters):
-        return pulse_model(time, *parameters, edge=edge) - value
+        level, w0, zeta = parameters[:3]
+        lag = parameters[3] if delay is None else delay * 1e9
+        error = level * two_pole_delay(frequency, w0, zeta, lag) - target
+        return np.concatenate([error.real, error.imag])
 
-    lower = [0.0, DELAY_BOUNDS[0], W0_BOUNDS[0], DAMPING_BOUNDS[0]]
-    upper = [np.inf, DELAY_BOUNDS[1], W0_BOUNDS[1], DAMPING_BOUNDS[1]]
+    lower = [LEVEL_BOUNDS[0], W0_BOUNDS[0], DAMPING_BOUNDS[0]] + ([DELAY_BOUNDS[0]] if delay is None else [])
+    upper = [LEVEL_BOUNDS[1], W0_BOUNDS[1], DAMPING_BOUNDS[1]] + ([DELAY_BOUNDS[1]] if delay is None else [])
     best = None
-    for start in starting_points(time, value):
+    for zeta in START_DAMPINGS:
+        start = [1.0, 2 * np.pi * corner * 1e-9, zeta] + ([0.0] if delay is None else [])
+        start = list(np.clip(start, np.add(lower, 1e-3), np.subtract(upper, 1e-3)))
         result = optimize.least_squares(residual, start, bounds=(lower, upper), x_scale="jac")
         if result.success and (best is None or result.cost < best.cost):
             best = result
     if best is None:
-        raise FitError("pulse fit did not converge")
-    check_bounds(best.x, lower, upper)
+        raise FitError("two-pole fit did not converge")
+    check_bounds(best.x, lower, upper, ("level", "w0", "damping", "delay"))
+    misfit = float(np.sqrt(np.mean(np.abs(best.fun) ** 2)) / best.x[0])
+    if misfit > maximum_residual:
+        raise FitError(f"two-pole fit leaves {misfit * 100:.1f} % rms of the corrected response")
+    w0, zeta = best.x[1:3]
+    return w0 * 1e9, zeta, (best.x[3] * 1e-9 if delay is None else delay), misfit
 
-    peak = value.max()
-    misfit = float(np.sqrt(np.mean(best.fun**2)) / peak)
-    if misfit > MAXIMUM_RESIDUAL:
-        raise FitError(f"pulse fit leaves {misfit * 100:.1f} % of the peak as rms residual")
-    amplitude, delay, w0, zeta = best.x
+
+def fit_response(offset, response):
+    check_pulse(offset, response)
+    frequency, corrected, area = corrected_response(offset, response)
+    corner = corner_frequency(frequency, corrected)
+    w0, zeta, delay, misfit = fit_spectrum(frequency, corrected, corner)
     return Fit(
-        amplitude=amplitude * 1e-12,
-        delay=delay * 1e-9,
-        w0=w0 * 1e9,
+        amplitude=area,
+        delay=delay,
+        w0=w0,
         zeta=zeta,
-        bandwidth=two_pole_bandwidth(w0, zeta) * 1e9,
+        bandwidth=two_pole_bandwidth(w0, zeta),
         residual=misfit,
     )
 

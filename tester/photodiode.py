@@ -1,8 +1,18 @@
-PAD_CAPACITANCE = 0.3e-12
-PHOTODIODE_CAPACITANCE = 2e-12
-PAD_TO_PHOTODIODE_RATIO = 1.79  # pad-only over photodiode bandwidth at the typical corner
+"""Wafer test: the bandwidth with the photodiode, from a record taken with the pad alone."""
+
+# NOMINAL DESIGN
+# Both figures are the tester's own readings of the testmode_pad bench at the typical corner, with the core
+# and injector extracted: its pad-only bandwidth over the .ac bandwidth with the photodiode, and its gain.
+NOMINAL_RATIO = 1.876
+NOMINAL_GAIN = 10 ** (65.63 / 20)  # ohm
+
+# The pad-only bandwidth leans on the output node, R1 and its load, and the photodiode's on the input
+# node, so the ratio grows as R1 falls. The model bench prints its sensitivity to R1 at each corner as
+# pad_ratio_r1_sensitivity (0.34 at the typical corner), and the DAC gain carries R1.
+R1_SENSITIVITY = 0.34
 
 
 def photodiode_bandwidth(fit):
-    """Bandwidth with the photodiode, in Hz, from a fit made with the pad alone."""
-    return fit.bandwidth / PAD_TO_PHOTODIODE_RATIO
+    """Bandwidth with the photodiode, in Hz, from a fit made with the pad alone and its DAC gain."""
+    ratio = NOMINAL_RATIO * (NOMINAL_GAIN / fit.gain) ** R1_SENSITIVITY
+    return fit.bandwidth / ratio

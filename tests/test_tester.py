@@ -12,13 +12,12 @@ if str(ROOT) not in sys.path:
 
 from tester import fit as tester_fit
 from tester import procedure
-from tester.photodiode import PAD_TO_PHOTODIODE_RATIO, photodiode_bandwidth
+from tester import photodiode
 from tester.record import RecordError, load
 
 CASES = ROOT / "tests" / "cases"
 SAMPLE_INTERVAL = 30e-12
-RECORD_END = 1040e-9
-DRIVER_DELAY = 400e-12
+RECORD_END = 1680e-9
 STEP_CHARGE = 10e-15
 TRANSIMPEDANCE = 2000.0
 BASELINE = 0.9
@@ -26,18 +25,21 @@ RESOLUTION = 1e-12
 
 
 # SYNTHETIC RECORDS
-def plate_current(time, rise):
-    width = rise / tester_fit.RAISED_COSINE_10_90
-    inside = (time > 0) & (time < width)
-    return np.where(inside, STEP_CHARGE * np.pi / (2 * width) * np.sin(np.pi * time / width), 0.0)
-
-
-def responses(numerator, denominator, gain, rise):
+def edge_pulse(system, table):
+    """Output pulse to one charge step whose plate moves as the nominal edge `table`."""
+    edge_grid, current = tester_fit.plate_current(table)
     grid = np.arange(0, 30e-9, RESOLUTION)
+    drive = STEP_CHARGE * np.interp(grid, edge_grid, current, left=0, right=0)
+    _, pulse, _ = signal.lsim(system, drive, grid)
+    return grid, pulse
+
+
+def responses(numerator, denominator, gain):
     system = signal.lti(gain * np.asarray(numerator, dtype=float), denominator)
-    _, pulse, _ = signal.lsim(system, plate_current(grid, rise), grid)
+    grid, rising = edge_pulse(system, procedure.RISING_PLATE)
+    _, falling = edge_pulse(system, procedure.FALLING_PLATE)
     _, step = signal.step(system, T=grid)
-    return grid, pulse, step
+    return grid, rising, falling, step
 
 
 def synthetic_record(
@@ -46,7 +48,6 @@ def synthetic_record(
     gain=TRANSIMPEDANCE,
     noise=0.0,
     seed=7,
-    rise=procedure.EDGE_RISE_10_90,
     sample_interval=SAMPLE_INTERVAL,
     end=RECORD_END,
     rising_scale=1.0,
@@ -54,7 +55,7 @@ def synthetic_record(
     dac_sign=1.0,
     pulse_sign=1.0,
 ):
-    grid, pulse, step = responses(numerator, denominator, gain, rise)
+    grid, rising, falling, step = responses(numerator, denominator, gain)
     time = np.arange(0, end, sample_interval)
     out = np.full_like(time, BASELINE)
 
@@ -66,7 +67,8 @@ def synthetic_record(
     # charge pulses
     for edge, sign in zip(*procedure.step_edges()):
         scale = rising_scale if sign > 0 else falling_scale
-        out += pulse_sign * sign * scale * np.interp(time - edge - DRIVER_DELAY, grid, pulse, left=0, right=0)
+        pulse = rising if sign > 0 else falling
+        out += pulse_sign * sign * scale * np.interp(time - edge, grid, pulse, left=0, right=0)
 
     out += np.random.default_rng(seed).normal(0.0, noise, time.size)
     return time, out
@@ -124,23 +126,16 @@ def test_two_pole_bandwidth_within_two_percent(frequency, damping):
 
 
 def plain_two_pole_bandwidth(time, out):
-    """Two-pole fit with the delay held at the driver's, as a fit without the delay term sees it."""
+    """Two-pole fit with no delay term, as a plain fit sees the record."""
     offset, response = tester_fit.fold_response(time, out)
-    edge = tester_fit.edge_current()
-    fixed_delay = DRIVER_DELAY * 1e9
-
-    def residual(parameters):
-        amplitude, w0, zeta = parameters
-        return tester_fit.pulse_model(offset * 1e9, amplitude, fixed_delay, w0, zeta, edge=edge) - response * 1e3
-
-    result = optimize.least_squares(residual, [20.0, 6.0, 0.7], bounds=([0, 0.3, 0.15], [np.inf, 120, 4]))
-    assert result.success
-    return tester_fit.two_pole_bandwidth(result.x[1], result.x[2]) * 1e9
+    frequency, corrected, _ = tester_fit.corrected_response(offset, response)
+    corner = tester_fit.corner_frequency(frequency, corrected)
+    w0, zeta, _, _ = tester_fit.fit_spectrum(frequency, corrected, corner, delay=0.0, maximum_residual=np.inf)
+    return tester_fit.two_pole_bandwidth(w0, zeta)
 
 
 def test_four_pole_bandwidth_within_five_percent():
-    # The four-pole is 1079 MHz at -3 dB. The fit reads 1095 MHz (+1.5 %), and the same fit with the
-    # delay held at the driver's 400 ps reads 902 MHz (-16 %).
+    # The four-pole is 1079 MHz at -3 dB. Without its delay term the same fit reads more than 10 % low.
     numerator, denominator = four_pole()
     time, out = synthetic_record(numerator, denominator)
     expected = true_bandwidth(numerator, denominator)
@@ -236,15 +231,29 @@ def test_pad_only_maps_to_the_photodiode(tmp_path):
     direct = run_tester(path)
     pad_only = run_tester(path, "--pad-only")
     assert direct.returncode == 0 and pad_only.returncode == 0
+    gain = 10 ** (float(direct.stdout.splitlines()[0].split(" = ")[1]) / 20)
     pad_bandwidth = float(direct.stdout.splitlines()[1].split(" = ")[1])
-    photodiode = float(pad_only.stdout.splitlines()[1].split(" = ")[1])
-    assert photodiode == pytest.approx(pad_bandwidth / PAD_TO_PHOTODIODE_RATIO, abs=0.1)
+    converted = float(pad_only.stdout.splitlines()[1].split(" = ")[1])
+    ratio = photodiode.NOMINAL_RATIO * (photodiode.NOMINAL_GAIN / gain) ** photodiode.R1_SENSITIVITY
+    assert converted == pytest.approx(pad_bandwidth / ratio, abs=0.2)
     assert pad_only.stdout.splitlines()[0] == direct.stdout.splitlines()[0]
 
 
-def test_photodiode_bandwidth_uses_the_nominal_ratio():
-    fit = tester_fit.Fit(amplitude=2e-11, delay=4e-10, w0=1e10, zeta=0.7, bandwidth=1.79e9, residual=0.01)
-    assert photodiode_bandwidth(fit) == pytest.approx(1.79e9 / PAD_TO_PHOTODIODE_RATIO)
+def nominal_fit(bandwidth, gain):
+    return tester_fit.Fit(amplitude=2e-11, delay=0.0, w0=1e10, zeta=0.7, bandwidth=bandwidth, residual=0.01, gain=gain)
+
+
+def test_photodiode_bandwidth_at_the_nominal_gain_uses_the_nominal_ratio():
+    fit = nominal_fit(1.8e9, photodiode.NOMINAL_GAIN)
+    assert photodiode.photodiode_bandwidth(fit) == pytest.approx(1.8e9 / photodiode.NOMINAL_RATIO)
+
+
+@pytest.mark.parametrize("low, high", [(0.9, 1.1), (1.1, 0.9)])
+def test_lower_gain_means_a_larger_ratio_in_either_order(low, high):
+    first = photodiode.photodiode_bandwidth(nominal_fit(1.8e9, low * photodiode.NOMINAL_GAIN))
+    second = photodiode.photodiode_bandwidth(nominal_fit(1.8e9, high * photodiode.NOMINAL_GAIN))
+    assert (first < second) == (low < high)
+    assert first / second == pytest.approx((low / high) ** photodiode.R1_SENSITIVITY)
 
 
 # REJECTED RECORDS

@@ -21,7 +21,7 @@ def test_noise_is_shaped_by_the_bandwidth():
 
 
 def test_record_samples_the_sequence_at_the_tester_interval():
-    time = np.linspace(0, 1045e-9, 5000)
+    time = np.linspace(0, post.RECORD_END + 5e-9, 8000)
     time_record, out = post.tester_record(time, 0.5 + 0 * time, 1e-3, 700e6, seed=1)
     assert np.diff(time_record) == pytest.approx(post.SAMPLE_INTERVAL)
     assert time_record[-1] < post.RECORD_END
@@ -29,13 +29,13 @@ def test_record_samples_the_sequence_at_the_tester_interval():
 
 
 def test_short_transient_fails():
-    time = np.linspace(0, 900e-9, 5000)
+    time = np.linspace(0, post.RECORD_END - 100e-9, 8000)
     with pytest.raises(post.PostError):
         post.tester_record(time, 0 * time, 1e-3, 700e6, seed=1)
 
 
 def test_step_peak_takes_the_larger_excursion_either_way():
-    time = np.linspace(600e-9, 1040e-9, 44001)
+    time = np.linspace(600e-9, post.RECORD_END, 108001)
     up = 0.5 + np.where((time > 701e-9) & (time < 702e-9), 0.040, 0.0) - np.where((time > 711e-9) & (time < 712e-9), 0.030, 0.0)
     down = 0.5 + np.where((time > 701e-9) & (time < 702e-9), 0.030, 0.0) - np.where((time > 711e-9) & (time < 712e-9), 0.040, 0.0)
     assert post.step_peak_mv(time, up) == pytest.approx(40.0)
