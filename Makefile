@@ -8,6 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 BENCHES := ac noise servo ambient step testmode function
+TYPICAL_BENCHES := $(BENCHES) testmode_pad testmode_half model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup typical crossings layout layout-png plots test pytest signoff clean
@@ -21,7 +22,7 @@ $(VENV)/.installed: requirements.txt
 
 # BENCHES AT THE TYPICAL CORNER
 typical: setup
-	@set -o pipefail; for bench in $(BENCHES); do \
+	@set -o pipefail; for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/nirs_tia.toml $$bench --corner tt | grep -E "^(row|$$bench) " || exit 1; \
 	done
 

@@ -1,10 +1,3 @@
-"""Tester records from the testmode decks' transients, and the tester's figures against the .ac.
-
-The record is what a tester's digitizer would take at `out`: samples every 30 ps, with seeded noise of
-the rms that .noise gives at `out`, shaped by the amplifier's own bandwidth. The tester command reads it
-as it would a production record.
-"""
-
 import argparse
 import math
 import os
@@ -70,7 +63,7 @@ def shaped_noise(count, rms, bandwidth, seed):
 
 
 def tester_record(time, out, noise_rms, bandwidth, seed):
-    """Samples at the tester's interval over the sequence, with noise added."""
+    """What a tester's digitizer would take at out: samples at its interval over the sequence, with noise added."""
     if time[-1] < RECORD_END - SAMPLE_INTERVAL:
         raise PostError(f"transient ends at {time[-1] * 1e9:.1f} ns, before the sequence")
     sample_time = np.arange(0.0, RECORD_END, SAMPLE_INTERVAL)

@@ -84,6 +84,45 @@ The aim is 9.6 pA/sqrt(Hz) or less at every corner on the extracted core. The fi
 
 The extracted figures are in the README.
 
+Plate edge at ss_cold
+---------------------
+
+- Seen: with the tester on the transistors' records, the pad-only bandwidth read 12 % low at ss_cold, while tt and ff_hot read high (testmode_pad bench, core and injector extracted). The plate's edge there took 300 ps from 10 to 90 % and crept on for another nanosecond (a scratch deck around the top, edge of the step capacitor's driven plate).
+- Cause: vlo and vhi sat near 0.8 and 0.9 V. At ss_cold the lvt switches had an estimated 0.1 V of overdrive there, and the pfets of the transmission gates not much more, so the plate settled through a few kilohms.
+- Fix: the bias tree's ladder below vlo is 18 kohm instead of 40 kohm, which puts the levels near 0.37 and 0.47 V. The nfet switches now have an estimated 0.7 V of overdrive, and the plate's 10 to 90 % edge is 25 ps at ss_cold and 13 to 16 ps at tt and ff_hot (same scratch deck). The pfets of the transmission gates are nearly off at these levels and were left in place.
+
+Tester fit against the real edge
+--------------------------------
+
+- Seen: the first tester fitted two poles and a delay in the time domain, convolved with a clean 50 ps edge. On the transistors' records it read the bandwidth 5 to 9 % high at four of the five corners, and 3 % low to 6 % high with noise-free records (testmode bench, 16 periods, the old step levels).
+- Cause: the plate of the step capacitor does not move as a clean step. On a rising edge the vlo switch opens one inverter delay before the vhi switch closes, and the gate coupling pulls the floating plate down by about 0.85 of the step before it rises. That dip is a doublet of charge, which adds high-frequency content that the fit took for the amplifier's.
+- Fix: the tester divides the averaged pulse's spectrum by the spectrum of the nominal design's own edge, read off the plate at the typical corner (a table a direction in the tester's procedure), and fits two poles, a delay and a level to the corrected response from DC to twice its -3 dB point. On noise-free records it reads 1.7 to 3.0 % high at the five corners.
+
+Noise in one record
+-------------------
+
+- Seen: with seeded noise of the rms from .noise (1.1 to 1.5 mV), the fitted bandwidth moved by 1.7 to 3.1 % (one standard deviation over ten seeds) on a record of 16 step periods.
+- Cause: 32 edges average the noise down by less than six times, and the fit up to 1.2 times the corner leaned on frequencies where the pulse's spectrum is small.
+- Fix: 48 periods (96 edges) and a fit up to twice the corner. Over ten seeds the reading is now 2.5 to 2.7 % high on average at tt, ff_hot and ss_cold_rclow, with a standard deviation of 0.8 to 1.4 %. The testmode transient grew from 1040 to 1680 ns.
+
+Pad-only conversion
+-------------------
+
+- Seen: dividing the pad-only fit by the typical ratio of 1.79 read the photodiode bandwidth 18 % high at ff_hot and 11 % high at ss_cold_rclow and ff_cold (testmode_pad bench, first tester).
+- Cause: the ratio itself runs from 1.75 to 1.93 over the corners, and it is highest at the corners with low resistors. With the pad alone the output node, whose time constant follows R1, sets much of the bandwidth, and with the photodiode the input pair does.
+- Fix: the ratio is the tester's own reading of the nominal design at the typical corner, 1.876, scaled by the record's DAC gain against the nominal gain to the power 0.34, the model's sensitivity of the ratio to R1. Scaling the nominal model's transconductances, or its resistors and capacitances, to match the pad-only fit did worse (up to 38 % off, model parameters of the five corners). The converted figure is 0.04 to 5.2 % off the .ac bandwidth with the photodiode at the five corners (signoff run, core and injector extracted).
+
+Half charge step
+----------------
+
+The half-step case halves the charge step by placing a copy of the bias tree's step resistor across vhi and vlo inside the top, and asks that the tester's bandwidth error move by under one percentage point. Three attempts were recorded, all on the current design with the core and injector extracted:
+
+1. Noisy records, the same seed at both steps (testmode_half bench, 48 periods): the error moved by 1.7 to 2.7 points at four corners.
+2. Noise-free records at both steps, so that only the circuit differs: 2.2 to 3.3 points at the same four corners (testmode_half bench, ``bw_err_shift_pct``).
+3. The injector's drive changed in an edited copy of the extracted netlist at tt (scratch deck, 3 periods, noise-free): without the pfets of the transmission gates 2.24 points, with a weak cross-coupled inverter pair aligning the two gate lines 2.19 points.
+
+Analysis: the plate's dip before a rising edge is set by the switches' gate coupling, not by the step, so at half the step it is twice as large against the step. The edge's shape changes and the tester, which divides by the nominal edge, reads the half step faster. The amplifier itself is linear at this step: a clean current pulse of 10 fC and one of 5 fC, injected by the testbench at ``in``, give fitted bandwidths 0.26 % apart (scratch deck, tt). A make-before-break drive, two cross-coupled NOR gates that close one switch before the other opens, removed the dip in the same edited netlist and moved the half-step reading by 0.86 points with switches of W 10. It also shorts vhi to vlo briefly on every edge, which pulled their difference from 100 to 80 mV. The ladder restores it with a time constant near 10 ns (5 kohm against the two 4 pF decoupling capacitors, by hand). That drive has not been drawn or run at the corners, so the row stays unmet.
+
 Known deviations kept
 ---------------------
 

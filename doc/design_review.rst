@@ -27,18 +27,18 @@ R1 to R9 and W1 are the review of the plan before the first cut. The second tabl
    * - R3
      - Placing the degeneration zero as the reference does needs a2 near 0.27 with 2.6 pF at the input. At high frequency C3 shorts R3, gm3 R2 passes the bound of the reference's eq. 10 and the poles move into the right half plane, while .ac peaking stays under 0.6 dB.
      - serious
-     - M3 is a narrow long device (W 0.5, L 2) carrying a few microamperes. A hand estimate from the scratch core deck's operating point at tt (schematic, gm3 near 24 uS) gives gm3 R2 near 0.06 against a bound near 0.2. R3 (20 kohm) and C3 (13 fF) were sized by hand to put the zero near the first pole of eq. 9. A2 trims the response and is not its bandwidth mechanism. The per-corner check of both from eq. 17 comes with the model.
-     - step bench (60 ns after the step, every corner) ``overshoot_pct``; ac ``peaking_db``
+     - M3 is a narrow long device (W 1, L 2) carrying a few microamperes, and R3 (20 kohm) with C3 (13 fF) place the zero. The model checks both at every corner from node admittances of the extracted core: gm3 R2 is 0.34 to 0.54 of half the eq. 10 bound, and the degeneration zero of eq. 8 lies 3 to 22 % from the first pole of eq. 9 taken without the zero's own term. A2 trims the response and is not its bandwidth mechanism: with M3's gate held at its DC level the bandwidth at tt falls from 744 to 663 MHz (schematic).
+     - model bench rows a2_below_half_bound and zero_on_first_pole at every corner; the planted fault r3_half_length (R3 drawn and netlisted at half its length, LVS clean) fails zero_on_first_pole; step bench ``overshoot_pct``; ac ``peaking_db``
    * - R4
      - A 50 fC charge step moves M1's current by 54 to 84 % and ``out`` by about 250 mV, so the test would read a large-signal response.
      - serious
      - The 100 fF MIM is switched between two bias-ladder levels 0.1 V apart (10 fC).
-     - testmode bench ``step_peak_mv`` at every corner (31 to 50 mV with the core and injector extracted). The run at half the step is not built yet and stands in signoff/pending.
+     - testmode bench ``step_peak_mv`` at every corner (project row testmode_step_linear, under 60 mV). The half-step row testmode_half_step is unmet (2.2 to 3.3 points against 1), because the injector's switching glitch does not halve with the step. A clean 5 fC pulse from the testbench moves the fit by 0.26 %, so the amplifier is linear at this step. Kept in signoff/pending with its three attempts in the design notes.
    * - R5
      - A two-pole fit to a response with four poles reads the bandwidth 12 to 15 % low, and a test on a synthetic two-pole record cannot show it.
      - serious
-     - The first-cut measurement fits no model. It divides the charge-step response by the spectrum of the far plate's edge and reads the -3 dB point. The tester's fit of two poles and a pure delay comes with the tester.
-     - tests/test_testmode_measure.py on synthetic one-, two- and four-pole records of known bandwidth; testmode ``bw_err_pct`` at every corner. The tester's own tests are not built yet.
+     - The tester fits two poles, a pure delay and a level to the record's spectrum divided by the nominal edge's. On a synthetic four-pole response of 1079 MHz it reads 1102 MHz, and 900 MHz with the delay held at zero.
+     - tests/test_tester.py on synthetic two-pole and four-pole records of known bandwidth, with and without noise; testmode ``bw_err_pct`` at every corner and over ten mismatch samples (project row testmode_bandwidth_mismatch)
    * - R6
      - Mb's gate came straight from the bias tree, whose reference noise, multiplied by the mirror ratio, alone brings the total near 12 pA/sqrt(Hz).
      - serious
@@ -47,8 +47,8 @@ R1 to R9 and W1 are the review of the plan before the first cut. The second tabl
    * - R7
      - The IP's own input capacitance is 0.6 to 1 pF, not 0.3 pF, which raises the booster's noise term and sizes A2 for the wrong Cin.
      - moderate
-     - Cin is budgeted at 2.9 pF. The core input is inductive above a few megahertz, so the IP's own capacitance cannot be read off the admittance alone. Its effect is carried by the ac and noise benches, which load ``in`` with every block.
-     - ac bench prints ``zin_100mhz_ohm`` and ``zin_100mhz_deg`` with the photodiode and pad removed; ac and noise benches
+     - Cin is budgeted at 2.9 pF. The model reads it from the node admittance at ``in`` with every block attached: 2.78 pF at tt with the photodiode and pad, so the IP's own share is about 0.48 pF (core and injector extracted).
+     - the model bench's parameter file (``cin``) at every corner; ac bench ``zin_100mhz_ohm`` and ``zin_100mhz_deg`` with the photodiode and pad removed; ac and noise benches
    * - R8
      - A 0.3 mS sink with an ordinary pair needs about 30 pF of Miller capacitance, and a small one slews slowly at start-up.
      - moderate
@@ -62,8 +62,8 @@ R1 to R9 and W1 are the review of the plan before the first cut. The second tabl
    * - W1
      - Wafer test has no photodiode, only the 0.3 pF pad. The bandwidth the tester reads is then well above the .ac figure with the photodiode, so a slow die can pass. The plan also expected the input pair's damping to fall.
      - serious
-     - The ac bench repeats its sweep with the photodiode removed: on the first cut ``bw_pad_mhz`` read 798 to 982 MHz against 570 to 644 MHz with it, 40 to 53 % high, so the bandwidth part of the case holds. With the servo pair isolated from ``vo`` the ratio grew to 1.75 to 1.93 (1154 to 1544 MHz against 659 to 853 MHz, core and injector extracted). The step bench with the pad alone shows no overshoot (under 0.01 %), so the damping part does not hold for this design. The tester must map the pad-only response to the 2 pF load through the model, which is not built yet.
-     - ac bench ``bw_pad_mhz`` and step bench ``overshoot_pad_pct`` (project row core_stability_pad_only) at every corner. The pad-only testmode run and the tester's conversion stand in signoff/pending.
+     - The ac bench repeats its sweep with the photodiode removed, and the pad-only bandwidth is 1.77 to 1.93 times the bandwidth with it (model bench, core and injector extracted). The step bench with the pad alone shows no overshoot (under 0.01 %), so the damping part of the case does not hold for this design. The tester converts its pad-only fit to the photodiode load by one function of its fit, its DAC gain and the nominal design (test procedure, Pad-only conversion).
+     - project rows testmode_pad_bandwidth (the converted pad-only bandwidth against the .ac bandwidth with the photodiode, every corner) and model_pad_agreement; ac bench ``bw_pad_mhz``; step bench ``overshoot_pad_pct`` (core_stability_pad_only)
 
 Second round
 ------------
@@ -102,8 +102,8 @@ The first cut was read device by device and run as it landed, at seven added cro
    * - F5
      - The first-cut test-mode measurement divides by the spectrum of the step capacitor's far plate, a node that a tester cannot see.
      - serious
-     - The tester will see only ``out`` and the pins it drives, and correct for the step's nominal edge. Not built yet.
-     - the tester's own tests and the testmode bench running the tester, both in signoff/pending (tester)
+     - The tester reads only ``out`` and drives only pins. It divides the record's spectrum by the nominal edge of the typical corner, kept as two tables in its procedure, and is never told the corner.
+     - tests/test_tester.py; the testmode, testmode_pad and testmode_half benches, which run the tester command on the transistors' records
    * - P1
      - The standing current is 13 replica units less the Mb fingers, a difference of two 250 uA currents through different mirrors, with a spread near 9 uA (1 sigma). At ff cold a sample under 10 uA is 1.8 sigma away.
      - serious
@@ -112,23 +112,23 @@ The first cut was read device by device and run as it landed, at seven added cro
    * - P2
      - The reference's eq. 17 assumes an undegenerated booster and an ideal M1. With the degeneration under M2, the model's a1 would read near 8.7 where the ac bench reads 4.6, and the eq. 10 check would report 35 % more room than there is.
      - serious
-     - The model will use gm2 / (1 + (gm2 + gmb2) Rs2), carry gds1 and gmb1, and check its a1 against the ac bench's a1_10mhz. Not built yet.
-     - model_agreement and the model bench's a1 print, in signoff/pending (model)
+     - The model uses gm2 / (1 + (gm2 + gmb2) Rs2) for the booster, carries gds1 and gmb1, and checks its v(x)/v(in) at 10 MHz against the transistors' before the bandwidths are compared: within 0.1 % at every corner (core and injector extracted). At tt either omission alone raises the model's bandwidth from 746 MHz by half: an ideal M1 gives 1120 MHz, and the undegenerated gm2 R2 (a1 of 7.1 against 3.6) gives 1127 MHz (model parameters of the model bench at tt, extracted).
+     - model_agreement (locked) and model_booster_gain at every corner; tests/test_model.py
    * - P3
      - An extracted netlist renumbers devices and splits fingers, so a model that probes @m...[gm] fails at every corner once the layout lands.
      - serious
-     - The model will take its parameters from small-signal runs that name no device. The core is now extracted in every bench, so a probe of its devices can no longer work.
-     - model_agreement after the layout, in signoff/pending (model)
+     - The model takes every parameter from node admittances: a 1 A ac source drives one node at a time (``in``, X, ``vo``, the sources of M2, M3, Mb and the servo sink, and the gates of Mb and the sink), and the inverse of the impedance matrix among those nodes gives the conductances at 10 MHz and the capacitances at 300 MHz. Every block hangs on ``in`` and ``vo`` in those runs. The nodes are named nets of the extracted core, never devices.
+     - model_agreement at every corner with the core and injector extracted; tests/test_model.py recovers every parameter of a network of known values
    * - P4
      - A single sub-nanosecond charge step of 30 to 60 mV cannot be recorded by a production tester in one shot.
      - moderate
-     - The step will be toggled as a square wave and averaged as an equivalent-time record. The datasheet will state the observation point. Not built yet.
-     - the tester's tests on noisy records and the testmode bench, in signoff/pending (tester, datasheet)
+     - ``step`` toggles for 48 periods of 20 ns, and the tester folds the 96 edges into an equivalent-time record in 10 ps bins. The testmode benches add seeded noise of the .noise rms at ``out`` and sample every 30 ps. The datasheet states the observation point and that a path beyond it must be de-embedded.
+     - tests/test_tester.py on noisy records; the testmode benches at every corner; the datasheet, Test mode
    * - P5
      - The pad-only bandwidth is 1.40 to 1.53 times the photodiode's over corners, and a bench using the corner's own model would know more than a tester.
      - serious
-     - The tester's conversion will be one function of its fit and the nominal design, and the model will be compared at the pad load too. Not built yet.
-     - pad-only model and test-mode rows, in signoff/pending (pad_only_wafer_test, model)
+     - The tester's conversion is one function of its own fit, its DAC gain and the nominal design, the same at every corner. The model is compared with the transistors at the pad load too, 2.3 to 5.5 % apart (core and injector extracted).
+     - project rows model_pad_agreement and testmode_pad_bandwidth at every corner
    * - P6
      - The core's 4 pF filter capacitor (45 x 45 um) exceeds the generator's largest MIM and the kit's rule on a MIM's side.
      - moderate

@@ -123,6 +123,18 @@ def finish(figure, title, run, source, name):
     return path
 
 
+def transimpedance_axes(axis, low, high, floor, ceiling):
+    """Frequency axis from low to high, transimpedance from floor to ceiling, with the 200 MHz mark."""
+    axis.axvline(200e6, color="0.4", linestyle=":", linewidth=0.8)
+    axis.annotate("200 MHz", (200e6, floor + 1), xytext=(-3, 0), textcoords="offset points", fontsize=7,
+                  rotation=90, ha="right", va="bottom")
+    axis.set_xlim(low, high)
+    axis.set_ylim(floor, ceiling)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Transimpedance (dBOhm)")
+    axis.grid(True, which="both", linewidth=0.3)
+
+
 # TRANSIMPEDANCE
 def plot_transimpedance():
     out = simulate(CONFIG, ["ac"], ALL_CORNERS, RUNS / "ac", ["--at", "iamb=0"])
@@ -132,15 +144,8 @@ def plot_transimpedance():
         data = load(folder, "ac_zt.txt", 2)
         axis.semilogx(data[:, 0], data[:, 1], label=corner, linewidth=1)
     axis.axhline(63, color="0.4", linestyle="--", linewidth=0.8)
-    axis.axvline(200e6, color="0.4", linestyle=":", linewidth=0.8)
     axis.annotate("63 dBOhm", (150, 63), xytext=(0, 3), textcoords="offset points", fontsize=7)
-    axis.annotate("200 MHz", (200e6, 30), xytext=(-3, 0), textcoords="offset points", fontsize=7,
-                  rotation=90, ha="right", va="bottom")
-    axis.set_xlim(100, 20e9)
-    axis.set_ylim(25, 72)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Transimpedance (dBOhm)")
-    axis.grid(True, which="both", linewidth=0.3)
+    transimpedance_axes(axis, 100, 20e9, 25, 72)
     axis.legend(fontsize=7, loc="lower center")
     return finish(figure, "Transimpedance at out over the five corners, no ambient",
                   f"{out} (signoff sim {CONFIG} ac --at iamb=0)", netlist_source(folders),
@@ -163,7 +168,7 @@ def plot_noise(model_noise=None):
     if model_noise is not None:
         frequency, density = model_noise
         axis.semilogx(frequency, 1e12 * np.asarray(density), color="k", linestyle=":", linewidth=1.2,
-                      label="model")
+                      label="model at tt, thermal noise only")
     axis.set_xlim(1e6, 200e6)
     axis.set_ylim(bottom=0)
     axis.set_xlabel("Frequency (Hz)")
@@ -324,14 +329,7 @@ def plot_negative_rc():
     source = netlist_source(folders)
     if source != "Every block schematic":
         raise PlotError(f"run {out} used {source}, expected schematics only")
-    axis.axvline(200e6, color="0.4", linestyle=":", linewidth=0.8)
-    axis.annotate("200 MHz", (200e6, 41), xytext=(-3, 0), textcoords="offset points", fontsize=7,
-                  rotation=90, ha="right", va="bottom")
-    axis.set_xlim(1e6, 20e9)
-    axis.set_ylim(40, 70)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Transimpedance (dBOhm)")
-    axis.grid(True, which="both", linewidth=0.3)
+    transimpedance_axes(axis, 1e6, 20e9, 40, 70)
     axis.legend(fontsize=7, loc="lower left", title="schematic, tt, no ambient", title_fontsize=7)
     return finish(figure, "Transimpedance with and without the negative-RC path A2",
                   f"{out} (signoff sim {config} --schematic)", "Both curves schematic, every block",
@@ -360,16 +358,11 @@ def plot_model():
     axis.semilogx(data[:, 0], 20 * np.log10(data[:, 2]), label="transistors, photodiode", linewidth=1)
     axis.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), "--", label="model, photodiode", linewidth=1)
     axis.semilogx(data[:, 0], 20 * np.log10(data[:, 3]), ":", label="model, pad alone", linewidth=1.2)
-    axis.axvline(200e6, color="0.4", linestyle=":", linewidth=0.8)
-    axis.set_xlim(1e6, 20e9)
-    axis.set_ylim(30, 72)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Transimpedance (dBOhm)")
-    axis.grid(True, which="both", linewidth=0.3)
+    transimpedance_axes(axis, 1e6, 20e9, 30, 72)
     axis.legend(fontsize=7, loc="lower left")
     return finish(figure, "Model of eq. 17 with the buffer pole against the transistors, tt",
                   f"{RUNS / 'model'} (signoff sim {CONFIG} model)",
-                  "Model parameters from node admittances of the same netlist: " + netlist_source([folder]),
+                  "Model from node admittances of this netlist. " + netlist_source([folder]).replace(" (capacitance only)", ""),
                   "plot_model.png")
 
 

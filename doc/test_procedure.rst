@@ -1,9 +1,9 @@
 Production test procedure
 =========================
 
-In test mode the IP measures its own gain and bandwidth without light. Hold freezes the servo's sink, and the injector drives ``in`` with a 4-bit current DAC (60 uA nominal at code 15) and a charge step, which steps a 100 fF capacitor by about 0.1 V (about 10 fC) through an on-chip driver. The tester drives the pins and records ``out``, and it is never told the process corner.
+In test mode the IP measures its own gain and bandwidth without light. Hold freezes the servo's sink, and the injector drives ``in`` with a 4-bit current DAC (60 uA nominal at code 15) and a charge step, which moves a 100 fF capacitor between two bias levels 0.1 V apart (about 10 fC). The tester drives the pins and records ``out``. It is never told the process corner, and it sees no internal node.
 
-The observation point is ``out`` at its 150 fF load. Any path from ``out`` to the tester (probe, buffer, cable) must be de-embedded before the record is read, because the fit would take that path's poles for the IP's own.
+The observation point is ``out`` at its 150 fF load. Any path from ``out`` to the tester (probe, sampler, cable) must be de-embedded before the record is read, because the fit would take that path's poles for the IP's own.
 
 Sequence
 --------
@@ -14,25 +14,16 @@ The record starts at 0 ns in settled normal mode. Every pin edge is 50 ps.
    :header-rows: 1
 
    * - Time (ns)
-     - en_bias
-     - en_servo
-     - en_buf
-     - hold
-     - en_inj
+     - en_bias, en_servo, en_buf
+     - hold, en_inj
      - DAC code
      - step
    * - 0
      - 1
-     - 1
-     - 1
-     - 0
      - 0
      - 0
      - 0
    * - 100
-     - 1
-     - 1
-     - 1
      - 1
      - 1
      - 0
@@ -40,37 +31,25 @@ The record starts at 0 ns in settled normal mode. Every pin edge is 50 ps.
    * - 300
      - 1
      - 1
-     - 1
-     - 1
-     - 1
      - 15
      - 0
    * - 600
      - 1
      - 1
-     - 1
+     - 0
+     - 0
+   * - 700 to 1660
      - 1
      - 1
      - 0
-     - 0
-   * - 700 to 1020
+     - square wave, 20 ns period
+   * - 1670
      - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 0
-     - square wave
-   * - 1030
-     - 1
-     - 1
-     - 1
-     - 0
      - 0
      - 0
      - 0
 
-The square wave on ``step`` rises at 700 + 20 k ns and falls at 710 + 20 k ns for k = 0 to 15, which gives 32 edges. A rising edge gives a positive pulse on ``out`` and a falling edge a negative one. The record must cover 250 to 1018 ns.
+``step`` rises at 700 + 20 k ns and falls at 710 + 20 k ns for k = 0 to 47, which gives 96 edges. A rising edge gives a positive pulse on ``out`` and a falling edge a negative one. The record must cover 250 to 1668 ns. A single pulse is 30 to 55 mV high and under a nanosecond wide, which no tester records in one shot, so the tester folds the 96 edges into one equivalent-time record.
 
 Gain
 ----
@@ -93,27 +72,35 @@ We take the mean of ``out`` in three windows.
      - 0
      - low
 
-The transimpedance is the high mean minus the average of the two low means, divided by the nominal 60 uA, and it is reported as 20 log10 of that in dBOhm. A step that moves ``out`` down or not at all is refused.
+The transimpedance is the high mean less the average of the two low means, divided by the nominal 60 uA, reported in dBOhm. A step that moves ``out`` down or not at all is refused.
 
 Bandwidth
 ---------
 
-The samples from 2 ns before to 8 ns after each nominal edge are folded onto one time axis. Each edge's baseline (the mean over the 2 ns before it) is subtracted, the samples after a falling edge are negated, and the result is averaged in 10 ps bins, dropping empty ones. The sample interval need not divide the 10 ns between edges. With a 30 ps interval the edges land 10 ps apart in the fold, so every bin is filled.
+The samples from 2 ns before to 8 ns after each nominal edge are folded onto one time axis. Each edge's baseline (the mean over the 2 ns before it) is subtracted, the samples after a falling edge are negated, and the result is averaged in 10 ps bins. The sample interval need not divide the 10 ns between edges. With the 30 ps interval of the testbench the edges land 10 ps apart in the fold, so every bin is filled.
 
-We fit the averaged pulse with
+The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. On a rising edge the plate first dips by about 0.85 of the step, because the vlo switch opens before the vhi switch closes and the gate coupling pulls the floating plate down, so the edge carries much more high-frequency charge than a clean step. Dividing by a clean 50 ps edge read the bandwidth 12 to 29 % high.
+
+We then fit two poles, a pure delay and a level to the corrected response, from DC up to twice its own -3 dB point:
 
 .. math::
 
-   y(t) = A \, (h * e)(t - \tau)
+   H(s) = K \, \frac{\omega_0^2}{s^2 + 2 \zeta \omega_0 s + \omega_0^2} \, e^{-s \tau}
 
-where h is the impulse response of the unit-gain two-pole w0^2 / (s^2 + 2 zeta w0 s + w0^2) and e is the unit-area current of the nominal charge edge, the derivative of a raised-cosine edge with a 10-90 % time of 50 ps. Convolving with e is the correction for the spectrum of the step's nominal edge. A, tau, w0 and zeta are fitted with bounded least squares, started from the pulse's peak time and half-height width at three dampings (0.5, 0.8 and 1.2), and the lowest-cost result is kept. The reported bandwidth is the -3 dB frequency of the fitted two-pole, since the delay does not change the magnitude.
+The fit is a bounded least-squares fit of the complex response, started at three dampings (0.5, 0.8 and 1.2). The reported bandwidth is the -3 dB frequency of the fitted two-pole, because the delay does not change the magnitude. The level K is fitted rather than taken from the pulse's area, because the area carries the noise of every baseline.
 
-The pure delay takes up the driver's delay and the phase of the poles beyond the second. It must stay in the fit. On a synthetic four-pole response (a pair at 1.3 GHz with damping 0.55 and real poles at 1.2 and 2.5 GHz, 1079 MHz at -3 dB) the fit reads 1095 MHz, while the same fit with the delay held at the driver's 400 ps reads 902 MHz.
+The delay must stay in the fit, because it takes up the phase of the poles beyond the second. On a synthetic four-pole response (a pair at 1.3 GHz with damping 0.55 and real poles at 1.2 and 2.5 GHz, 1079 MHz at -3 dB) the fit reads 1102 MHz, and the same fit with the delay held at zero reads 900 MHz.
 
 Pad-only conversion
 -------------------
 
-At wafer test the photodiode is absent and only the 0.3 pF pad loads ``in``, so the fitted bandwidth is 1.75 to 1.93 times the bandwidth with the 2 pF photodiode. With ``--pad-only`` the tester divides the fit by 1.79, the ratio at tt. The tester does not know the corner, so the same factor is used at every corner. The spread of the ratio therefore shows up in the photodiode figure as -2 to +8 %, which uses most of the 10 % limit at the fast end until the conversion takes the fitted pole positions into account.
+At wafer test the photodiode is absent and only the 0.3 pF pad loads ``in``. The fitted bandwidth is then 1.77 to 1.93 times the bandwidth with the 2 pF photodiode over the corners (model bench, transistors' .ac). With ``--pad-only`` the tester divides its fit by
+
+.. math::
+
+   r = r_0 \left( \frac{Z_0}{Z} \right)^{0.34}
+
+where Z is the record's own DAC gain. r0 = 1.876 and Z0 = 65.63 dBOhm are the tester's readings of the nominal design at the typical corner (testmode_pad bench, core and injector extracted). The pad-only bandwidth leans on the output node, whose time constant follows R1, so the ratio grows as R1 falls, and the DAC gain carries R1. The exponent is the model's sensitivity of the ratio to R1 at the typical corner (the model bench prints it as ``pad_ratio_r1_sensitivity``). The tester does not know the corner, so the same function serves every die. A fixed ratio of 1.79 read the photodiode bandwidth up to 18 % high at ff_hot.
 
 Rejected records
 ----------------
@@ -123,19 +110,21 @@ The tester exits non-zero with a one-line reason on stderr, and prints no figure
 - the file is missing, or holds no samples
 - a line is not two numeric, finite columns (``#`` starts a comment)
 - time does not strictly increase
-- the record does not cover 250 to 1018 ns, or a gain window holds fewer than 10 samples
+- the record does not cover 250 to 1668 ns, or a gain window holds fewer than 10 samples
 - four or more samples sit exactly at the record's maximum, or at its minimum (clipped)
 - the fold fills fewer than 200 of its 1000 bins, as happens with a 100 ps interval, which divides the period
 - the DAC step is not positive
-- the folded pulse is not above ten times the bins' noise before the edge, or its largest excursion is negative
-- the fit does not converge, ends at a bound of its delay, w0 or damping, or leaves an rms residual above 10 % of the peak
+- the folded pulse is not above ten times the noise before the edge, or its largest excursion is negative
+- the corrected response has no -3 dB point, the fit does not converge or ends at a bound of its level, w0, damping or delay, or it leaves an rms residual above 10 % of the fitted level
 
-Note that the clipping rule also refuses a noise-free record whose highest or lowest plateau is exactly flat. A simulated record must carry its noise, or vary in its last digits, to be read.
+The clipping rule also refuses a noise-free record whose highest or lowest plateau is exactly flat.
 
 Limits
 ------
 
-The test-mode gain and bandwidth must lie within 10 % of the .ac figures, as the specification's rows Test-mode gain error and Test-mode bandwidth error require (queryable-nirs-frontend, Results). The bandwidth fit itself aims at an error under 5 %.
+The test-mode gain and bandwidth must lie within 10 % of the .ac transimpedance at 10 MHz and the .ac bandwidth, the specification's sixth row. With the pad alone, the converted bandwidth has the same 10 % limit against the .ac bandwidth with the photodiode. The bandwidth fit aims at under 5 %.
+
+The testmode benches give the tester records of the transistors' transient at each corner, sampled every 30 ps, with seeded Gaussian noise of the rms that .noise gives at ``out`` (1.1 to 1.5 mV over 1 MHz to 10 GHz), low-passed by one pole at the amplifier's bandwidth. Over ten noise seeds on the testmode records of tt, ff_hot and ss_cold_rclow, the bandwidth reads 2.5 to 2.7 % high on average with a standard deviation of 0.8 to 1.4 %, and 4.6 % high at worst. The mean is the fit's own error on this response, and the spread is the noise of one record.
 
 Running the tester
 ------------------
@@ -144,11 +133,6 @@ Running the tester
 
    python3 -m tester RECORD [--pad-only]
 
-RECORD holds two whitespace-separated columns, time in s and ``out`` in V. On success the tester prints two lines and exits 0. For a synthetic two-pole record (2 kOhm, 700 MHz at damping 0.707, 1 mV rms of noise) it prints:
+RECORD holds two whitespace-separated columns, time in s and ``out`` in V. On success the tester prints two lines and exits 0. For a synthetic two-pole record (2 kOhm, 700 MHz at damping 0.707, 1 mV rms of noise) it prints ``gain_dbohm = 66.021`` and ``bw_mhz = 703.0``.
 
-.. code-block:: text
-
-   gain_dbohm = 66.021
-   bw_mhz = 699.4
-
-The synthetic cases run with ``python3 -m pytest -q tests/test_tester.py``. They build records at a 30 ps interval from 0 to 1040 ns with the DAC plateaus and the 32 pulses, each pulse delayed 400 ps behind its edge and shaped by the model's impulse response convolved with the edge current.
+The synthetic cases run with ``python3 -m pytest -q tests/test_tester.py``. They build records at a 30 ps interval over the whole sequence, with the DAC plateaus and 96 pulses, each pulse the system's response to the nominal edge of its direction.

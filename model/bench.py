@@ -1,9 +1,3 @@
-"""Model bench: block runs at the sign-off corner, the model, and the transistors' own .ac to compare with.
-
-Run by the sign-off command as `python3 -m model.bench`, from the project root, with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set. Prints `name = value` lines.
-"""
-
 import os
 import subprocess
 import sys

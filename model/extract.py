@@ -1,10 +1,3 @@
-"""Lumped core parameters from node admittances, naming no device.
-
-A 1 A ac current is driven into one node at a time, and every probed node's voltage is written. The
-columns form the impedance matrix among the probed nodes, and the inverse of any sub-block of it is
-the admittance matrix of the circuit seen at those nodes, the other nodes left free as they are in use.
-"""
-
 import numpy as np
 
 from model.transfer import CoreParameters, SinkParameters
@@ -44,7 +37,12 @@ def read_complex(path, count):
 
 
 class Admittance:
-    """Impedance matrix among the probed nodes, one frequency a row."""
+    """Impedance matrix among the probed nodes, one frequency a row.
+
+    A 1 A ac current is driven into one node at a time, and every probed node's voltage is written. The
+    columns form the impedance matrix, and the inverse of any sub-block of it is the admittance matrix of
+    the circuit seen at those nodes, the other nodes left free as they are in use.
+    """
 
     def __init__(self, frequency, impedance, buffer_ratio):
         self.frequency = frequency

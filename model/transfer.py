@@ -1,10 +1,3 @@
-"""Transimpedance, pole-zero checks and input noise of the modified dual-feedback regulated cascode.
-
-Equation numbers are those of the reference, "Low-Noise Modified-RGC Transimpedance Amplifier With
-Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access), with two changes that
-the transistors need: the booster A1 is degenerated, and M1 has output and body conductance.
-"""
-
 from dataclasses import dataclass
 
 import control
@@ -81,7 +74,9 @@ def a2_transconductance(p, s):
 def core_transimpedance(p, s):
     """vo / iin of the core.
 
-    With gds1 = gmb1 = gin = 0 this is eq. 17. M1's drain current is gm1 (vx - vin) - gmb1 vin + gds1 (vo - vin),
+    Equation numbers here and below are those of "Low-Noise Modified-RGC Transimpedance Amplifier With
+    Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access). With gds1 = gmb1 = gin = 0
+    this is its eq. 17. M1's drain current is gm1 (vx - vin) - gmb1 vin + gds1 (vo - vin),
     and node X moves by -(A1 vin + A2 vo) R2 / (1 + s / w'p1).
     """
     g1 = p.gm1 + p.gmb1 + p.gds1

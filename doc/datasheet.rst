@@ -1,0 +1,372 @@
+queryable-nirs-frontend datasheet
+=================================
+
+The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 657 to 853 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light.
+
+The core is a modified dual-feedback regulated cascode after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access, Section II). M1 is the common-gate input, a degenerated common-source booster (M2, R2) regulates its gate, and a second path (M3 with R3 parallel to C3, drain on node X) adds the negative-RC network. Four blocks surround it: a mirror bias tree, a two-stage Miller OTA servo with a hold switch, an nfet_01v8_lvt source follower, and a test injector with a 4-bit current DAC and a 100 fF charge-step capacitor.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - in
+     - input
+     - photodiode; photocurrent flows into the IP
+   * - out
+     - output
+     - buffer output, 0.33 to 0.74 V DC over the corners, specified at a 150 fF load
+   * - iref
+     - input
+     - 20 uA bias current into the IP
+   * - en_bias
+     - input
+     - bias and core enable; low clamps ``in`` to vss
+   * - en_servo, hold
+     - input
+     - servo enable; hold freezes the servo's sink for test mode
+   * - en_buf
+     - input
+     - buffer enable
+   * - en_inj, dac3..dac0, step
+     - input
+     - injector enable, DAC code (dac3 is the MSB), charge step
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - en_bias
+     - en_servo
+     - hold
+     - en_buf
+     - en_inj
+   * - Off, ``in`` clamped, no branch current
+     - 0
+     - 0
+     - x
+     - 0
+     - 0
+   * - Normal
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - Test
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+The servo needs 10 to 16 us after power-up to settle (function bench). In test mode the DAC steps 60 uA into ``in`` at code 15, and each edge of ``step`` injects about 10 fC.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -20 to 85 C
+   * - Bias current into iref
+     - 20 uA
+   * - Source at ``in``
+     - 2 pF photodiode and 0.3 pF pad
+   * - Ambient photocurrent
+     - 0 to 50 uA
+   * - Load at ``out``
+     - 150 fF
+
+Nothing is trimmed.
+
+Results
+-------
+
+Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` with the core and the injector as extracted layout (capacitance only) and the bias tree, servo and buffer as schematic transistors, except the model rows, which come from the model bench of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Transimpedance at 10 MHz
+     - at least 63
+     - 64.0
+     - 65.7
+     - 66.4
+     - dBOhm
+   * - -3 dB bandwidth
+     - at least 200
+     - 657
+     - 721
+     - 853
+     - MHz
+   * - Peaking
+     - at most 1
+     - 0.27
+     - 0.33
+     - 0.79
+     - dB
+   * - Input-referred noise, rms over 1 to 200 MHz
+     - at most 12
+     - 7.17
+     - 7.73
+     - 8.63
+     - pA/sqrt(Hz)
+   * - Servo phase margin
+     - at least 55
+     - 83.4
+     - 87.4
+     - 87.4
+     - deg
+   * - Servo high-pass corner
+     - at most 1000
+     - 105
+     - 140
+     - 241
+     - kHz
+   * - Output shift, 0 to 50 uA of ambient
+     - at most 20
+     - 0.010
+     - 0.011
+     - 0.024
+     - mV
+   * - Overshoot after a current step
+     - at most 25
+     - 0.01
+     - 2.1
+     - 4.1
+     - %
+   * - 100 MHz tone from a transient, whole IP
+     - at least 62
+     - 63.8
+     - 65.5
+     - 66.2
+     - dBOhm
+   * - Power, all blocks on
+     - at most 6
+     -
+     - 2.16
+     -
+     - mW
+   * - Servo standing current at zero ambient
+     - at least 10
+     - 70.9
+     - 71.4
+     - 74.2
+     - uA
+   * - Test-mode gain error
+     - at most 10
+     - 0.39
+     - 0.91
+     - 2.29
+     - %
+   * - Test-mode bandwidth error
+     - at most 10
+     - 1.27
+     - 2.15
+     - 2.68
+     - %
+   * - Wafer-test bandwidth error, pad alone, converted
+     - at most 10
+     - 0.04
+     - 0.04
+     - 5.23
+     - %
+   * - Model bandwidth against the transistors
+     - at most 10
+     - 0.47
+     - 3.31
+     - 4.74
+     - %
+   * - Model bandwidth against the transistors, pad alone
+     - at most 10
+     - 2.26
+     - 4.06
+     - 5.46
+     - %
+
+Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.5 % and the bandwidth error under 4.5 %, and at ff_cold and ss_cold_rclow the standing current stays above 66 uA and the output shift under 0.05 mV. The stretch rows read 720 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.04 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
+
+One project row is unmet. At half the charge step the tester's bandwidth error moves by 2.2 to 3.3 percentage points against 1, because the injector's switching glitch does not halve with the step. The amplifier itself is linear at this step (design notes, section Half charge step).
+
+Test mode
+---------
+
+The production tester runs the sequence of the test procedure (settle, hold, DAC 0 to 15 and back, 48 periods of the charge step, release) and reads only ``out``. Gain comes from the DAC step against the nominal 60 uA, and bandwidth from a fit of two poles and a pure delay to the folded charge-step response, corrected for the nominal edge's spectrum. At wafer test, with the pad alone, the fit is converted to the photodiode load by the nominal design's ratio, scaled by the record's own DAC gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tester figure
+     - Limit
+     - Worst over the corners
+   * - Gain against the .ac transimpedance
+     - within 10 %
+     - 2.3 % (3.5 % over mismatch)
+   * - Bandwidth against the .ac bandwidth
+     - within 10 %
+     - 2.7 % (4.4 % over mismatch)
+   * - Converted pad-only bandwidth against the .ac bandwidth with the photodiode
+     - within 10 %
+     - 5.2 %
+   * - Peak excursion of ``out`` during the charge steps
+     - under 60 mV
+     - 53.5 mV
+
+The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``.
+
+Model
+-----
+
+model/ holds the transfer function of the reference's Appendix (eq. 17), with a degenerated booster (a1 = gm2 R2 / (1 + (gm2 + gmb2) Rs2)), M1's gds1 and gmb1, the input node's own conductance and the buffer's pole, and the input-referred noise of Section II-C with the booster's term across Cin and the sinks' current noise. Its parameters come from node admittances of the same netlist at each corner, which name no device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a1
+     - v(x)/v(in), model
+     - v(x)/v(in), transistors
+     - Bandwidth, model (MHz)
+     - Bandwidth, transistors (MHz)
+     - gm3 R2 over half the eq. 10 bound
+     - Zero against the eq. 9 pole
+   * - tt
+     - 3.56
+     - 4.18
+     - 4.18
+     - 746
+     - 722
+     - 0.45
+     - 3 %
+   * - ss_cold
+     - 2.97
+     - 3.65
+     - 3.64
+     - 692
+     - 661
+     - 0.54
+     - 14 %
+   * - ff_hot
+     - 3.75
+     - 4.23
+     - 4.22
+     - 714
+     - 711
+     - 0.34
+     - 12 %
+   * - ss_cold_rclow
+     - 2.92
+     - 3.49
+     - 3.48
+     - 791
+     - 772
+     - 0.47
+     - 22 %
+   * - ff_cold
+     - 3.87
+     - 4.50
+     - 4.50
+     - 875
+     - 854
+     - 0.51
+     - 17 %
+
+The model's input noise reads 5.7 to 6.7 pA/sqrt(Hz) against 7.2 to 8.6 from .noise. It leaves out flicker noise, which dominates below about 5 MHz, the buffer, the bias lines, the servo's input stage and any excess noise of the short-channel devices beyond a gamma of 1, and it is used for trends only.
+
+Figures of merit
+----------------
+
+With the reference's definitions (Section III, eqs. 15 and 16), at tt, with Z0 the transimpedance in ohm, BW in GHz, Cin the source's 2.3 pF, the noise density of the noise row and the supply power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Z0 (dBOhm)
+     - BW (GHz)
+     - Cin (pF)
+     - Noise (pA/sqrt(Hz))
+     - Power (mW)
+     - FOM1
+     - FOM2
+   * - This IP, tt
+     - 65.7
+     - 0.72
+     - 2.3
+     - 7.73
+     - 2.16
+     - 191
+     - 643
+   * - The reference's measured chip, 0.35 um CMOS (its Table 1)
+     - 69
+     - 1.7
+     - 0.45
+     - 6
+     - 7.4
+     - 54
+     - 647
+
+FOM1 rewards a large source capacitance, which is where this IP differs from the reference's 0.45 pF photodiode.
+
+Plots
+-----
+
+Each plot is made by doc/plots.py (``make plots``), which runs its own ``signoff sim`` and names the run on the figure.
+
+.. figure:: plot_transimpedance.png
+
+   Transimpedance at ``out`` at the five corners, no ambient (ac bench, core and injector extracted).
+
+.. figure:: plot_noise.png
+
+   Input-referred noise density at tt, ss_cold and ff_hot, at both ambient ends (noise bench, extracted), and the model's density at tt (model bench).
+
+.. figure:: plot_step.png
+
+   Response of ``out`` to a 10 uA input current step with the servo held, at tt, ss_cold and ff_hot (step bench, extracted).
+
+.. figure:: plot_servo_loop.png
+
+   Loop gain of the ambient servo at tt, at both ambient ends (servo bench, extracted).
+
+.. figure:: plot_negative_rc.png
+
+   Transimpedance at tt with the core as designed and with M3's gate held at its DC level, so that the negative-RC path carries no signal (schematic, every block).
+
+.. figure:: plot_model.png
+
+   The model against the transistors' .ac at tt, and the model with the pad alone (model bench, extracted).
+
+.. figure:: plot_tester_record.png
+
+   A tester record at tt folded over its 96 edges, and its corrected response with the fitted two poles and delay (testmode bench, extracted, seeded noise).
+
+.. figure:: nirs_core_layout.png
+
+   Layout of the core, 114.3 x 68.3 um (layout/render.py).
+
+.. figure:: nirs_injector_layout.png
+
+   Layout of the injector, 191.8 x 105.6 um (layout/render.py).

@@ -4,7 +4,7 @@ A photodiode transimpedance amplifier IP on SKY130 for a wearable frequency-doma
 
 The core is a modified dual-feedback regulated cascode. Besides its gm-boosting stage, a second feedback path (a common-source stage whose degeneration resistor carries a capacitor) forms a negative-RC network, after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access), Section II. In this design that path trims the response, and the gm-boosted input sets the bandwidth.
 
-Every block is hand-written SPICE on the PDK's devices. The core and the test injector are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from their extracted netlists (capacitance only), with the bias tree, the servo and the buffer as schematic transistors.
+Every block is hand-written SPICE on the PDK's devices. The core and the test injector are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from their extracted netlists (capacitance only), with the bias tree, the servo and the buffer as schematic transistors. A Python model of the core's transfer function and noise takes its parameters from node admittances of the same netlist at each corner, and a Python tester procedure measures gain and bandwidth from the `out` record alone. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -56,18 +56,18 @@ Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of amb
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Transimpedance at 10 MHz | at least 63 dBOhm | 64.0 dBOhm | ss_cold_rclow, 50 uA |
-| -3 dB bandwidth | at least 200 MHz | 656 MHz | ss_cold, 50 uA |
+| -3 dB bandwidth | at least 200 MHz | 657 MHz | ss_cold, 50 uA |
 | Peaking | at most 1 dB | 0.79 dB | ss_cold_rclow, 50 uA |
 | Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.63 pA/sqrt(Hz) | ff_hot, 50 uA |
 | Servo phase margin | at least 55 deg | 83.4 deg | ss_cold_rclow, 50 uA |
 | Servo high-pass corner | at most 1000 kHz | 241 kHz | ff_cold, 50 uA |
-| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.024 mV (0.049 mV over mismatch) | ss_cold_rclow |
-| Test-mode gain error | at most 10 % | 2.2 % (3.5 % over mismatch) | ss_cold_rclow |
-| Test-mode bandwidth error | at most 10 % | 3.3 % | ff_cold |
+| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.024 mV (0.012 mV over mismatch at tt) | ss_cold_rclow |
+| Test-mode gain error, production tester | at most 10 % | 2.3 % (3.5 % over mismatch) | ss_cold_rclow |
+| Test-mode bandwidth error, production tester | at most 10 % | 2.7 % | ff_cold |
 | Power, all blocks on, tt | at most 6 mW | 2.16 mW | tt |
 | Whole IP, 100 MHz tone from a transient | at least 62 dBOhm | 63.8 dBOhm | ss_cold_rclow |
-| Overshoot after a current step | at most 25 % | 4.0 % | ss_cold |
-| Model bandwidth against transistors | at most 10 % | not built yet | |
+| Overshoot after a current step | at most 25 % | 4.1 % | ss_cold |
+| Model bandwidth against transistors | at most 10 % | 4.7 % | ss_cold |
 | Bandwidth, stretch, tt | at least 300 MHz | 720 MHz | tt |
 | Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.04 deg | tt |
 
@@ -81,8 +81,24 @@ Project rows, from the same run:
 | Overshoot with the pad alone | at most 25 % | 4.4 % | ss_cold_rclow |
 | Core bandwidth at vo (signoff/nirs_core.toml) | at least 200 MHz | 718 MHz | ss_cold, 50 uA |
 | DAC full scale (signoff/nirs_injector.toml) | 58.2 to 61.8 uA | 58.5 uA | ss_cold |
+| Test-mode bandwidth error over mismatch | at most 10 % | 4.4 % | tt |
+| Peak excursion of out during the charge steps | at most 60 mV | 53.5 mV | ss_cold |
+| Wafer test, pad-only bandwidth converted by the tester | at most 10 % | 5.2 % | ff_cold |
+| Tester bandwidth error moved by half the charge step | at most 1 point | 3.3 points, unmet | ff_hot |
+| Model bandwidth against transistors, pad alone | at most 10 % | 5.5 % | ff_cold |
+| Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 0.10 % | ss_cold_rclow |
+| gm3 R2 over half the bound of eq. 10 | at most 1 | 0.54 | ss_cold |
+| Degeneration zero against the first pole of eq. 9 | within 25 % | 22 % | ss_cold_rclow |
 
-The test-mode figures come from a first-cut measurement (benches/testmode_measure.py) on noise-free simulation records. The production tester's procedure is still to be written. Each block's shortest bench was also run at seven crossings of the ranges, before and after this round's fixes, in doc/crossings.rst.
+The half-step row is the one figure not met: at half the charge step the injector's switching glitch stays at full size, so the shape of the injected charge changes and the tester reads 2.2 to 3.3 % faster. It stays in signoff/pending with three recorded attempts in doc/design_notes.rst. Each block's shortest bench was also run at seven crossings of the ranges, before and after the corner round, in doc/crossings.rst.
+
+## Model
+
+model/ holds the reference's transfer function (Appendix, eq. 17) with a degenerated booster, M1's gds1 and gmb1, and the buffer's pole, and the input noise of its Section II-C. The model bench (`python3 -m model.bench`, run by signoff as a command bench) drives a 1 A ac source into one node at a time (`in`, node X, `vo`, the sources of M2, M3, Mb and the servo sink, and the gates of Mb and the sink) with every block attached, and inverts the impedance matrix among those nodes. The conductances at 10 MHz and the capacitances at 300 MHz are the model's parameters. The nodes are named nets of the extracted core, so no device is probed. The same command runs the transistors' .ac, checks the model's v(x)/v(in) at 10 MHz against it, then compares the bandwidths with the photodiode and with the pad alone, and checks gm3 R2 against half the bound of eq. 10 and the degeneration zero against the first pole of eq. 9.
+
+## Test mode and the production tester
+
+tester/ is the production test procedure, `python3 -m tester RECORD [--pad-only]`, which reads a two-column record of `out` taken with the sequence of doc/test_procedure.rst and prints `gain_dbohm` and `bw_mhz`. It never sees an internal node or the corner. The testmode benches (testmode, testmode_pad and testmode_half) run it on the transistors' transient, sampled every 30 ps with seeded noise of the rms that .noise gives at `out`. `out` is specified at its 150 fF load, and a path from it to a tester must be de-embedded.
 
 ## Operating point
 
@@ -119,14 +135,15 @@ The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_RO
 make typical    # every bench at tt, printing its figures and rows
 make layout     # both layouts into build/layout/
 make crossings  # every bench at seven crossings of the ranges, outside CI
+make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/nirs_core.toml and signoff/nirs_injector.toml end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the items in signoff/pending (the model and its agreement row, the tester, the datasheet, the second planted circuit fault and two test-mode cases) are not built yet. `make test` prints that list last.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/nirs_core.toml and signoff/nirs_injector.toml end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last.
 
-`.ci/run` installs what it needs, calls `make test` and passed on a clean clone with an empty HOME in 5 minutes on 8 cores, most of it the sign-off of signoff/nirs_tia.toml.
+`.ci/run` installs what it needs, calls `make test` and passed on a clean clone with an empty HOME in CI_MINUTES minutes on 8 cores, most of it the test-mode transients of signoff/nirs_tia.toml.
 
-Planted faults are patches in tests/faults/ that signoff applies to a copy: the servo OTA's inputs swapped (caught by the ambient shift row) and one MSB unit of the DAC array wired to bit 2's drain (caught by the injector's LVS).
+Planted faults are patches in tests/faults/ that signoff applies to a copy: the servo OTA's inputs swapped (caught by the ambient shift row), R3 drawn and netlisted at half its length, which LVS passes and the model's zero placement row catches, and one MSB unit of the DAC array wired to bit 2's drain (caught by the injector's LVS).
 
 ## Repository
 
@@ -134,9 +151,11 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy: the 
 |---|---|
 | spice/ | one subcircuit a block, and the top |
 | layout/ | the Magic Tcl scripts of the core and the injector, and the script that renders their pictures |
-| benches/ | ngspice decks (ac, noise, servo, ambient, step, testmode, function, and the blocks' own core and dac), their shared fixture and the test-mode measurement |
+| benches/ | ngspice decks (ac, noise, servo, ambient, step, function, the three test-mode decks and the blocks' own core and dac), their shared fixture and test sequence, and the test-mode post script |
+| model/ | the model, its parameter extraction from node admittances, and its command bench |
+| tester/ | the production tester procedure |
 | signoff/ | the three configurations, their corners, the locked limits, the crossings sweep and the pending list |
-| tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
-| doc/ | the design review, the design notes, the crossings record and the layout pictures |
+| tests/ | pytest tests of the model, the tester and the test-mode post script, their input files in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet and its plots (doc/plots.py), the test procedure, the design review, the design notes, the crossings record and the layout pictures |
 
 The IP has no clocked logic, so no logic bench, reset test or flow run applies.
