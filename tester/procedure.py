@@ -16,9 +16,10 @@ HIGH_WINDOW = (550e-9, 595e-9)
 LOW_WINDOWS = ((250e-9, 295e-9), (650e-9, 695e-9))
 
 # CHARGE STEP
-# The step capacitor's driven plate in the nominal design (typical corner, extracted injector), as a
-# fraction of the step against the time from the pin's edge in ps. On a rising step the vlo switch opens
-# before the vhi switch closes, and the gate coupling pulls the floating plate down first.
+# The step capacitor's driven plate in the nominal design, as a fraction of the step against the time from
+# the pin's edge in ps, read off xdut.xinj.plate in a transient of the top at tt with the core and injector
+# extracted. On a rising step the vlo switch opens before the vhi switch closes, and the gate coupling
+# pulls the floating plate down first.
 RISING_PLATE = (
     (270, 0.0), (290, 0.0), (300, -0.02), (310, -0.05), (320, -0.09), (330, -0.14), (340, -0.22),
     (350, -0.35), (360, -0.54), (370, -0.73), (380, -0.83), (390, -0.82), (400, -0.70), (410, -0.49),
