@@ -130,3 +130,4 @@ Known deviations kept
 - The standing servo sink current is 71 to 74 uA at zero ambient, against a plan value of 30 uA, so that the 10 uA floor holds with 4 sigma of mismatch at every corner. The sink then carries about 122 uA at 50 uA of ambient. At ss_cold its degeneration drops 0.37 V, which leaves 0.26 V across the sink against a Vdsat of 0.09 V. Mb keeps 0.38 V against 0.13 V there (operating point of the ac deck at ss_cold, schematic).
 - The injector's extraction gives 5.5 fF from ``in`` to ``plate`` beside the 100 fF step capacitor. That is about the MIM's own edge term, so Magic may count it twice. It was not looked into. It adds about 5 % to the charge step, which the test-mode bandwidth measurement does not depend on.
 - No dummies stand at the ends of the Mb row or beside the four Rs2 units in the core's layout. The plan asks for none there.
+- The plan keeps each long transient under 3 minutes of one core. A test-mode transient of 48 step periods takes 2.9 minutes at tt with the core and injector extracted, and the half-step deck runs two of them, 6.1 minutes in all. CI took 21 minutes on 8 cores.

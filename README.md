@@ -141,7 +141,7 @@ make test       # what CI runs: pytest, the layouts, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/nirs_core.toml and signoff/nirs_injector.toml end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last.
 
-`.ci/run` installs what it needs, calls `make test` and passed on a clean clone with an empty HOME in 21 minutes on 8 cores, most of it the test-mode transients of signoff/nirs_tia.toml (each about 4 minutes of one core).
+`.ci/run` installs what it needs, calls `make test` and passed on a clean clone with an empty HOME in 21 minutes on 8 cores, most of it the test-mode transients of signoff/nirs_tia.toml. Each takes about 3 minutes of one core, and the half-step deck runs two.
 
 Planted faults are patches in tests/faults/ that signoff applies to a copy: the servo OTA's inputs swapped (caught by the ambient shift row), R3 drawn and netlisted at half its length, which LVS passes and the model's zero placement row catches, and one MSB unit of the DAC array wired to bit 2's drain (caught by the injector's LVS).
 
