@@ -71,17 +71,22 @@ def a2_transconductance(p, s):
 
 
 # TRANSFER FUNCTION (eq. 17)
+def feedback_paths(p, s):
+    """Node X's move per volt on in (A1) and per volt on vo (A2), each through R2 against C2."""
+    load = p.r2 / (1 + s / omega_p1_prime(p))
+    return booster_gain(p) / p.r2 * load, a2_transconductance(p, s) * load
+
+
 def core_transimpedance(p, s):
     """vo / iin of the core.
 
     Equation numbers here and below are those of "Low-Noise Modified-RGC Transimpedance Amplifier With
     Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access). With gds1 = gmb1 = gin = 0
     this is its eq. 17. M1's drain current is gm1 (vx - vin) - gmb1 vin + gds1 (vo - vin),
-    and node X moves by -(A1 vin + A2 vo) R2 / (1 + s / w'p1).
+    and node X moves by -(A1 vin + A2 vo). `s` may be an array or a python-control variable.
     """
     g1 = p.gm1 + p.gmb1 + p.gds1
-    a1_path = booster_gain(p) / (1 + s / omega_p1_prime(p))
-    a2_path = p.r2 * a2_transconductance(p, s) / (1 + s / omega_p1_prime(p))
+    a1_path, a2_path = feedback_paths(p, s)
     y_out = 1 / p.r1 + s * p.cl
     y_in = s * p.cin + p.gin
     return (p.gm1 * a1_path + g1) / (y_in * (y_out + p.gds1 - p.gm1 * a2_path) + y_out * (p.gm1 * a1_path + g1))
@@ -99,8 +104,7 @@ def transimpedance(p, s):
 def booster_ratio(p, s):
     """v(x) / v(in) with both feedback paths, the quantity the ac bench prints as a1_10mhz."""
     g1 = p.gm1 + p.gmb1 + p.gds1
-    a1_path = booster_gain(p) / (1 + s / omega_p1_prime(p))
-    a2_path = p.r2 * a2_transconductance(p, s) / (1 + s / omega_p1_prime(p))
+    a1_path, a2_path = feedback_paths(p, s)
     vo_per_vin = (p.gm1 * a1_path + g1) / (1 / p.r1 + s * p.cl + p.gds1 - p.gm1 * a2_path)
     return -(a1_path + a2_path * vo_per_vin)
 
@@ -111,15 +115,7 @@ def with_input_capacitance(p, cin):
 
 def as_system(p):
     """The transimpedance as a python-control transfer function, for its poles, zeros and step response."""
-    g1 = p.gm1 + p.gmb1 + p.gds1
-    s = control.tf("s")
-    a1_path = booster_gain(p) / (1 + s / omega_p1_prime(p))
-    g3 = p.gm3 * (1 + s / omega_z1_prime(p)) / ((1 + (p.gm3 + p.gmb3) * p.r3) * (1 + s / omega_p2_prime(p)))
-    a2_path = p.r2 * g3 / (1 + s / omega_p1_prime(p))
-    y_out = 1 / p.r1 + s * p.cl
-    y_in = s * p.cin + p.gin
-    core = (p.gm1 * a1_path + g1) / (y_in * (y_out + p.gds1 - p.gm1 * a2_path) + y_out * (p.gm1 * a1_path + g1))
-    return control.minreal(core * p.buffer_gain / (1 + s / (2 * np.pi * p.buffer_pole_hz)), verbose=False)
+    return control.minreal(transimpedance(p, control.tf("s")), verbose=False)
 
 
 def bandwidth_hz(frequency, response):
