@@ -80,7 +80,10 @@ def run_tester(folder, name, time, out, pad_only):
     figures = {}
     for line in result.stdout.splitlines():
         key, _, value = line.partition("=")
-        figures[key.strip()] = float(value)
+        try:
+            figures[key.strip()] = float(value)
+        except ValueError:
+            raise PostError(f"tester printed an unparsed line for {name}: {line!r}") from None
     if set(figures) != {"gain_dbohm", "bw_mhz"}:
         raise PostError(f"tester printed {sorted(figures)} for {name}")
     return figures["gain_dbohm"], figures["bw_mhz"]

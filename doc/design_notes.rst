@@ -84,6 +84,13 @@ The aim is 9.6 pA/sqrt(Hz) or less at every corner on the extracted core. The fi
 
 The extracted figures are in the README.
 
+Model parameters from the wrong sub-block
+-----------------------------------------
+
+- Seen: the first model read the bandwidth 16 % low at tt (a scratch run of the admittance probes on the extracted core).
+- Cause: R2 was taken from the admittance matrix with M2's source held, where M2's drain conductance is undegenerated, while the booster's transconductance was the degenerated one. The two disagreed about node X.
+- Fix: every entry of eq. 17 comes from the matrix among ``in``, X and ``vo`` with the other nodes free, as they are in use. The matrix with the sources held gives only gm2, gmb2 and Rs2, for a1's formula, which then gives the same a1 as the free matrix's booster transconductance times R2 (3.558 at tt). The model now reads 0.5 to 4.7 % from the transistors.
+
 Plate edge at ss_cold
 ---------------------
 

@@ -79,7 +79,7 @@ Bandwidth
 
 The samples from 2 ns before to 8 ns after each nominal edge are folded onto one time axis. Each edge's baseline (the mean over the 2 ns before it) is subtracted, the samples after a falling edge are negated, and the result is averaged in 10 ps bins. The sample interval need not divide the 10 ns between edges. With the 30 ps interval of the testbench the edges land 10 ps apart in the fold, so every bin is filled.
 
-The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. On a rising edge the plate first dips by about 0.85 of the step, because the vlo switch opens before the vhi switch closes and the gate coupling pulls the floating plate down, so the edge carries much more high-frequency charge than a clean step. Dividing by a clean 50 ps edge read the bandwidth 12 to 29 % high.
+The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. On a rising edge the plate first dips by about 0.85 of the step, because the vlo switch opens before the vhi switch closes and the gate coupling pulls the floating plate down, so the edge carries much more high-frequency charge than a clean step. Dividing by a clean 50 ps edge read the -3 dB point of the corrected response 12 to 29 % high (testmode records at the five corners, core and injector extracted, before the step levels were lowered).
 
 We then fit two poles, a pure delay and a level to the corrected response, from DC up to twice its own -3 dB point:
 
@@ -89,7 +89,7 @@ We then fit two poles, a pure delay and a level to the corrected response, from 
 
 The fit is a bounded least-squares fit of the complex response, started at three dampings (0.5, 0.8 and 1.2). The reported bandwidth is the -3 dB frequency of the fitted two-pole, because the delay does not change the magnitude. The level K is fitted rather than taken from the pulse's area, because the area carries the noise of every baseline.
 
-The delay must stay in the fit, because it takes up the phase of the poles beyond the second. On a synthetic four-pole response (a pair at 1.3 GHz with damping 0.55 and real poles at 1.2 and 2.5 GHz, 1079 MHz at -3 dB) the fit reads 1102 MHz, and the same fit with the delay held at zero reads 900 MHz.
+The delay must stay in the fit, because it takes up the phase of the poles beyond the second. On the synthetic four-pole record of tests/test_tester.py (a pair at 1.3 GHz with damping 0.55 and real poles at 1.2 and 2.5 GHz, 1079 MHz at -3 dB) the fit reads 1102 MHz, and the same fit with the delay held at zero reads 900 MHz.
 
 Pad-only conversion
 -------------------
@@ -124,7 +124,7 @@ Limits
 
 The test-mode gain and bandwidth must lie within 10 % of the .ac transimpedance at 10 MHz and the .ac bandwidth, the specification's sixth row. With the pad alone, the converted bandwidth has the same 10 % limit against the .ac bandwidth with the photodiode. The bandwidth fit aims at under 5 %.
 
-The testmode benches give the tester records of the transistors' transient at each corner, sampled every 30 ps, with seeded Gaussian noise of the rms that .noise gives at ``out`` (1.1 to 1.5 mV over 1 MHz to 10 GHz), low-passed by one pole at the amplifier's bandwidth. Over ten noise seeds on the testmode records of tt, ff_hot and ss_cold_rclow, the bandwidth reads 2.5 to 2.7 % high on average with a standard deviation of 0.8 to 1.4 %, and 4.6 % high at worst. The mean is the fit's own error on this response, and the spread is the noise of one record.
+The testmode benches give the tester records of the transistors' transient at each corner, sampled every 30 ps, with seeded Gaussian noise of the rms that .noise gives at ``out`` (1.1 to 1.5 mV over 1 MHz to 10 GHz), low-passed by one pole at the amplifier's bandwidth. Over ten noise seeds, added by the testbench's noise generator to the noise-free transients of the testmode bench at tt, ff_hot and ss_cold_rclow (core and injector extracted, run outside CI), the bandwidth reads 2.5 to 2.7 % high on average with a standard deviation of 0.8 to 1.4 %, and 4.6 % high at worst. The mean is the fit's own error on this response, and the spread is the noise of one record.
 
 Running the tester
 ------------------
