@@ -11,7 +11,6 @@ xminv2n enq enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * 0.5 V below the master's drain at 1.7 V.
 xmref iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 20 uA bench current
 xmref_low ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the stack
-ciref iref vss 5f $ estimated wiring to the pad
 
 * PFET TURN-AROUND
 xmn1 pm iref n1_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack copy, 20 uA
@@ -23,11 +22,9 @@ xmpstep vhi pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8
 
 * CORE LINE
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit diode of the core's mirrors, the size of their copies
-cnb nb vss 2f $ estimated wiring
 
 * BUFFER LINE
 xmnbuf nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode of the buffer's sink
-cnbuf nbuf vss 2f $ estimated wiring
 
 * DAC LINE
 * The DAC's pfet reference diodes sit in the injector, in one array with its units.
@@ -38,8 +35,6 @@ xmnpb_low pb_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.
 xrstep vhi vlo vss sky130_fd_pr__res_high_po_0p35 l=4.1 $ 5 kohm at 20 uA, 0.1 V between the levels
 xrlo1 vlo rl1 vss sky130_fd_pr__res_high_po_0p35 l=8.4 $ 18 kohm in two pieces, vlo near 0.37 V, where the lvt switches keep their overdrive at ss_cold
 xrlo2 rl1 vss vss sky130_fd_pr__res_high_po_0p35 l=8.4 $ second half
-cvlo vlo vss 2f $ estimated wiring
-cvhi vhi vss 2f $ estimated wiring
 
 * DISABLE
 xmoffref iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the master line down, carries the bench current when off
