@@ -20,9 +20,4 @@ xinv1p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xinv2n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, minimum size
 xinv2p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, minimum size
 
-* WIRE LOADS
-cwire_vo vo vss 3f $ core output to follower gate
-cwire_out out vss 5f $ follower source, sink drain and the pin
-cwire_gate gate_filtered vss 2f $ sink gate strap
-
 .ends
