@@ -27,7 +27,9 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-tran 10p 1680n 0 20p
+* Eight of the 48 step periods. The post script checks that the last two repeat, then copies the last.
+tran 10p 860n 0 20p
 wrdata testmode_wave.txt v(out)
+wrdata testmode_plate.txt v(xdut.xinj.plate)
 .endc
 .end

@@ -37,14 +37,15 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-tran 10p 1680n 0 20p
+* Eight of the 48 step periods. The post script checks that the last two repeat, then copies the last.
+tran 10p 860n 0 20p
 wrdata testmode_wave.txt v(out)
 
 alter rhalf = $r_step_ohm
 op
 let step_half_mv = 1e3 * (v(xdut.vhi) - v(xdut.vlo))
 echo "step_half_mv = $&step_half_mv" >> testmode_levels.txt
-tran 10p 1680n 0 20p
+tran 10p 860n 0 20p
 wrdata testmode_half_wave.txt v(out)
 .endc
 .end

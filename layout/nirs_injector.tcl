@@ -94,7 +94,7 @@ proc ring {diffusion contact x0 y0 x1 y1} {
 # The in track lies last, away from step and its NAND nets. Next to them it took 0.27 fF from step,
 # whose full-swing edge ahead of the plate's read as 8 % of error in the test-mode bandwidth.
 
-set tracks {step nand_step_mid step_n vss vdd en enable_n enable dac0 dac1 dac2 dac3
+set tracks {step nand_step_mid step_n step_n_late vss vdd en enable_n enable dac0 dac1 dac2 dac3
     select0_n select1_n select2_n select3_n select0 select1 select2 select3
     nand0_mid nand1_mid nand2_mid nand3_mid
     drive1 drive_n drive drain0 drain1 drain2 drain3 plate vhi vlo in}
@@ -120,7 +120,7 @@ proc stub {net x y} {
 # LOGIC ROWS
 
 set nfet_top 8.3
-set pfet_bottom 32.0
+set pfet_bottom 32.6
 set slot_gap 0.4
 
 proc mos {kind width fingers drain gate source} {
@@ -245,16 +245,22 @@ mos nfet 0.84 1 step_n enable nand_step_mid
 mos nfet 0.84 1 nand_step_mid step vss
 mos pfet 4 1 drive1 step_n vdd
 mos nfet 2 1 drive1 step_n vss
+mos pfet 4 1 step_n_late vss step_n
+mos nfet 2 1 step_n_late vdd step_n
 mos pfet 18 4 drive_n drive1 vdd
 mos nfet 9 2 drive_n drive1 vss
-mos pfet 12 4 drive drive_n vdd
-mos nfet 6 1 drive drive_n vss
+mos pfet 18 4 drive step_n_late vdd
+mos nfet 9 2 drive step_n_late vss
+mos pfet 2 1 drive drive_n vdd
+mos nfet 1 1 drive drive_n vss
+mos pfet 2 1 drive_n drive vdd
+mos nfet 1 1 drive_n drive vss
 
 # low-swing switches
-mos pfet 10 2 plate drive_n vhi
-mos pfet 10 2 plate drive vlo
-mos nlvt 30 6 plate drive vhi
-mos nlvt 30 6 plate drive_n vlo
+mos pfet 4 2 plate drive_n vhi
+mos pfet 4 2 plate drive vlo
+mos nlvt 15 6 plate drive vhi
+mos nlvt 15 6 plate drive_n vlo
 set logic_end $cursor
 
 # DAC ARRAY
@@ -348,7 +354,7 @@ rect m3 [expr {$feed_x(idac) - 0.15}] [expr {$dac_y + $dac_pitch + $row_offset(i
 # PFET ROW WELL AND TAP
 set well_top 39.2
 set tap_y 38.5
-rect nwell 8.0 30.9 [expr {$logic_end + 2.0}] $well_top
+rect nwell 8.0 31.5 [expr {$logic_end + 2.0}] $well_top
 tap nsd nsc 8.6 $tap_y [expr {$logic_end + 1.4}] $tap_y
 rect m1 [expr {$feed_x(vdd) - 0.2}] [expr {$tap_y - 0.115}] 8.6 [expr {$tap_y + 0.115}]
 stack $feed_x(vdd) $tap_y

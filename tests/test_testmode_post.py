@@ -64,3 +64,54 @@ def test_missing_wave_fails(tmp_path):
 def test_signed_error_keeps_its_sign():
     assert post.signed_error_pct(110.0, 100.0) == pytest.approx(10.0)
     assert post.signed_error_pct(90.0, 100.0) == pytest.approx(-10.0)
+
+
+def periodic_transient(drift_per_period=0.0):
+    end = post.STEP_START + post.SIMULATED_PERIODS * post.STEP_PERIOD
+    time = np.arange(0.0, end + 1e-12, 5e-12)
+    pulse = np.where(time >= post.STEP_START, 0.04 * np.sin(2 * np.pi * (time - post.STEP_START) / post.STEP_PERIOD) ** 3, 0.0)
+    return time, 0.5 + pulse + drift_per_period * time / post.STEP_PERIOD
+
+
+def test_repeated_periods_complete_the_sequence():
+    time, out = periodic_transient()
+    full_time, full_out, rms, drift = post.repeat_periods(time, out)
+    assert np.all(np.diff(full_time) > 0)
+    assert full_time[-1] == pytest.approx(post.STEP_START + post.STEP_PERIODS * post.STEP_PERIOD, abs=1e-11)
+    late = 1500e-9 + np.arange(0.0, 20e-9, 1e-9)
+    assert np.interp(late, full_time, full_out) == pytest.approx(np.interp(late - 40 * post.STEP_PERIOD, time, out), abs=1e-6)
+    assert rms < 1e-6 and abs(drift) < 1e-6
+
+
+def test_periods_that_drift_are_refused():
+    time, out = periodic_transient(drift_per_period=0.2e-3)
+    with pytest.raises(post.PostError):
+        post.repeat_periods(time, out)
+
+
+def test_transient_short_of_the_simulated_periods_is_refused():
+    time, out = periodic_transient()
+    keep = time < post.STEP_START + 5 * post.STEP_PERIOD
+    with pytest.raises(post.PostError):
+        post.repeat_periods(time[keep], out[keep])
+
+
+def plate_edges(dip):
+    time = np.arange(0.0, post.STEP_START + post.SIMULATED_PERIODS * post.STEP_PERIOD, 5e-12)
+    phase = np.mod(time - post.STEP_START, post.STEP_PERIOD)
+    high = (time >= post.STEP_START) & (phase >= 0.3e-9) & (phase < 10.3e-9)
+    plate = 0.37 + 0.1 * high
+    rising = (time >= post.STEP_START) & (phase >= 0.2e-9) & (phase < 0.3e-9)
+    plate = plate - dip * 0.1 * rising
+    return time, plate
+
+
+def test_plate_wrong_way_excursion_is_read_against_the_step():
+    assert post.plate_wrong_way_pct(*plate_edges(0.0)) == pytest.approx(0.0, abs=1e-9)
+    assert post.plate_wrong_way_pct(*plate_edges(0.85)) == pytest.approx(85.0, rel=1e-3)
+
+
+def test_plate_that_never_steps_fails():
+    time, plate = plate_edges(0.0)
+    with pytest.raises(post.PostError):
+        post.plate_wrong_way_pct(time, 0 * plate + 0.4)
