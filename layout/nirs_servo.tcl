@@ -16,7 +16,10 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The centre is snapped first, so that a cut's box keeps its exact size.
 proc centred {x y width height} {
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round($y * 200.0) / 200.0}]
     set hw [expr {$width / 2.0}]
     set hh [expr {$height / 2.0}]
     box values [um [expr {$x - $hw}]] [um [expr {$y - $hh}]] [um [expr {$x + $hw}]] [um [expr {$y + $hh}]]
@@ -98,7 +101,7 @@ foreach net {vo_filtered vset_filtered} {
     incr index
 }
 set index 0
-foreach net {stage1 mirror tail drive gate nbias nbias_filtered ref_top enb enp holdb holdp park en hold vdd} {
+foreach net {stage1 mirror tail drive gate nbias nbias_filtered ref_top enb enp holdb holdp park en hold vdd vset_mid} {
     set track_y($net) [expr {77.8 - 0.6 * $index}]
     incr index
 }
@@ -511,7 +514,7 @@ device n 0.42 4 1 5.2 park holdb vss
 set nfet_end $cursor
 
 # PFET ROW
-set cursor 24.0
+set cursor 33.5
 set pin_x(vdd) 40.0
 # en and hold come down from the top edge where the nfet row's and the band's stubs leave room
 set x 112.0
@@ -543,20 +546,27 @@ set row_end [expr {max($nfet_end, $pfet_end) + 0.5}]
 # strips and well
 tap psd psc 0.0 $ptap_y $ring_right $ptap_y
 rect m1 0.0 [expr {$ptap_y - 0.2}] $ring_right [expr {$ptap_y + 0.2}]
-rect nwell 23.0 81.3 [expr {$row_end + 0.6}] 92.6
-tap nsd nsc 23.6 $ntap_y $row_end $ntap_y
-rect m1 23.45 [expr {$ntap_y - 0.2}] [expr {$row_end + 0.145}] [expr {$ntap_y + 0.2}]
+rect nwell 32.5 81.3 [expr {$row_end + 0.6}] 92.6
+tap nsd nsc 33.1 $ntap_y $row_end $ntap_y
+rect m1 32.95 [expr {$ntap_y - 0.2}] [expr {$row_end + 0.145}] [expr {$ntap_y + 0.2}]
 
 
 # RESISTORS
-# One row of 0p35 units, each 33.335 um long: the bias filter, then the two input resistors
-# side by side. The reference resistor is a row of its own. Units are joined by m1 jumpers,
-# because the generator's snake extracts short of its length.
+# The two input resistors sit side by side in the top left corner, next to the vo and vset pins,
+# because a vo wire across the block cost the core 12 % of its bandwidth. Their units are short
+# to fit above the channel. The bias filter and the rest of the set-point filter share one row of
+# longer units on the right, and the reference resistor is a row of its own. Units are joined by
+# m1 jumpers, because the generator's snake extracts short of its length.
 
+set input_length 5.885
+set input_y 87.3
+set input_count 34
+set input_x [expr {2.6 + ($input_count - 1) / 2.0 * 0.83}]
+place sky130_fd_pr__res_high_po_0p35 [list l $input_length nx $input_count] $input_x $input_y
 set unit_length 33.335
 set res_y 73.0
 set res_x 167.2
-set res_count 53
+set res_count 47
 place sky130_fd_pr__res_high_po_0p35 [list l $unit_length nx $res_count] $res_x $res_y
 set ref_length 32.25
 set ref_x 135.0
@@ -567,48 +577,52 @@ proc unit_x {centre count k} {
     return [expr {$centre + ($k - ($count - 1) / 2.0) * 0.83}]
 }
 
-proc jumpers {centre count length first last} {
-    global res_y
+proc jumpers {centre y count length first last} {
     for {set k $first} {$k < $last} {incr k} {
         set side [expr {($k - $first) % 2 == 0 ? 1 : -1}]
-        set y [expr {$res_y + $side * ($length / 2.0 + 1.0)}]
-        rect m1 [expr {[unit_x $centre $count $k] - 0.125}] [expr {$y - 0.3}] \
-            [expr {[unit_x $centre $count [expr {$k + 1}]] + 0.125}] [expr {$y + 0.3}]
+        set py [expr {$y + $side * ($length / 2.0 + 1.0)}]
+        rect m1 [expr {[unit_x $centre $count $k] - 0.125}] [expr {$py - 0.3}] \
+            [expr {[unit_x $centre $count [expr {$k + 1}]] + 0.125}] [expr {$py + 0.3}]
     }
 }
 
-proc end {centre count length k side net} {
-    global res_y
+proc end {centre y count length k side net} {
     set x [unit_x $centre $count $k]
-    set y [expr {$res_y + $side * ($length / 2.0 + 1.0)}]
-    stack $x $y
-    stub $net $x $y
+    set py [expr {$y + $side * ($length / 2.0 + 1.0)}]
+    stack $x $py
+    stub $net $x $py
 }
 
+# input resistors: vo side units 0 to 16, vset side units 17 to 33
+jumpers $input_x $input_y $input_count $input_length 0 16
+end $input_x $input_y $input_count $input_length 0 -1 vo
+end $input_x $input_y $input_count $input_length 16 1 vo_filtered
+jumpers $input_x $input_y $input_count $input_length 17 33
+end $input_x $input_y $input_count $input_length 17 -1 vset
+end $input_x $input_y $input_count $input_length 33 1 vset_mid
 # bias filter, units 0 to 29
-jumpers $res_x $res_count $unit_length 0 29
-end $res_x $res_count $unit_length 0 -1 nbias
-end $res_x $res_count $unit_length 29 -1 nbias_filtered
-# vo side, units 30 to 32
-jumpers $res_x $res_count $unit_length 30 32
-end $res_x $res_count $unit_length 30 -1 vo
-end $res_x $res_count $unit_length 32 1 vo_filtered
-# vset side, units 33 to 52
-jumpers $res_x $res_count $unit_length 33 52
-end $res_x $res_count $unit_length 33 -1 vset
-end $res_x $res_count $unit_length 52 -1 vset_filtered
+jumpers $res_x $res_y $res_count $unit_length 0 29
+end $res_x $res_y $res_count $unit_length 0 -1 nbias
+end $res_x $res_y $res_count $unit_length 29 -1 nbias_filtered
+# set-point filter, units 30 to 46
+jumpers $res_x $res_y $res_count $unit_length 30 46
+end $res_x $res_y $res_count $unit_length 30 -1 vset_mid
+end $res_x $res_y $res_count $unit_length 46 1 vset_filtered
 # reference
-jumpers $ref_x $ref_count $ref_length 0 7
-end $ref_x $ref_count $ref_length 0 -1 ref_top
-end $ref_x $ref_count $ref_length 7 -1 nbias
+jumpers $ref_x $res_y $ref_count $ref_length 0 7
+end $ref_x $res_y $ref_count $ref_length 0 -1 ref_top
+end $ref_x $res_y $ref_count $ref_length 7 -1 nbias
 
-# resistor rings on the p-tap strip
+# resistor rings: the right-hand rows on the p-tap strip, the input row on the guard ring
 foreach {centre count length} [list $res_x $res_count $unit_length $ref_x $ref_count $ref_length] {
     set x [expr {[unit_x $centre $count 0] - 0.74}]
     set y [expr {$res_y - $length / 2.0 - 2.645}]
     mcon $x [expr {$y + 1.0}]
     rect m1 [expr {$x - 0.115}] $ptap_y [expr {$x + 0.115}] [expr {$y + 1.1}]
 }
+set x [expr {[unit_x $input_x $input_count 0] - 0.74}]
+mcon $x $input_y
+rect m1 -0.3 [expr {$input_y - 0.115}] [expr {$x + 0.115}] [expr {$input_y + 0.115}]
 
 # GUARD RING
 # P-tap on vss around the block, metal1 on top
@@ -645,7 +659,7 @@ foreach {net index} {vo 3 vset 4} {
     set y $track_y($net)
     claim 1.0 [expr {$y - 0.35}] [expr {$y + 0.35}]
     via2 2.0 $y
-    port_label $net $edge_left [expr {$y - 0.35}] 2.3 [expr {$y + 0.35}] $index input signal
+    port_label $net $edge_left [expr {$y - 0.35}] [expr {$net eq "vo" ? 2.75 : 2.3}] [expr {$y + 0.35}] $index input signal
 }
 claim 0.8 [expr {$sink_drain_y - 0.35}] [expr {$sink_drain_y + 0.35}]
 port_label sink $edge_left [expr {$sink_drain_y - 0.35}] 1.5 [expr {$sink_drain_y + 0.35}] 5 inout signal

@@ -32,7 +32,8 @@ xnbias_cap2 nbias_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ repeat
 * test-mode bandwidth read up to 11 % above the normal-mode .ac. The resistors hide it above about 15 MHz.
 * vset carries the nb line's noise at 13 R1 and is no part of the loop, so it is filtered hard.
 xin_res_plus vo vo_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ 93 kohm, pole near 15 MHz with the pair's gate, 100 times the crossover
-xin_res_minus vset vset_filtered vss sky130_fd_pr__res_high_po_0p35 l=666.7 $ 620 kohm in twenty units of xin_res_plus's third, drawn beside it
+xin_res_minus vset vset_mid vss sky130_fd_pr__res_high_po_0p35 l=100 $ matched to xin_res_plus and drawn beside it
+xvset_res vset_mid vset_filtered vss sky130_fd_pr__res_high_po_0p35 l=566.7 $ with xin_res_minus 620 kohm in all
 xvset_cap1 vset_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ four 1 pF units put the set-point corner near 64 kHz, which settles within 1 mV by 20 us after power-up
 xvset_cap2 vset_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ repeated unit
 xvset_cap3 vset_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ repeated unit
