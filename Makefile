@@ -3,8 +3,8 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/nirs_tia.toml signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml \
-	signoff/nirs_buffer.toml
-LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer
+	signoff/nirs_buffer.toml signoff/nirs_servo.toml
+LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
