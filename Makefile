@@ -3,7 +3,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/nirs_tia.toml signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml \
-	signoff/nirs_buffer.toml signoff/nirs_servo.toml
+	signoff/nirs_buffer.toml signoff/nirs_servo.toml signoff/nirs_tia_top.toml
 LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -43,7 +43,10 @@ crossings: setup
 	done; grep -H -E "^(row|[a-z]+ [a-z_]+ )" build/crossings/*.log > build/crossings/summary.txt
 
 # LAYOUT
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/nirs_tia.gds
+
+# The top reads the leaves' GDS, and writes its LEF abstract beside its own.
+build/layout/nirs_tia.gds: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@

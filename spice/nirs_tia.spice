@@ -4,10 +4,4 @@ xcore vdd vss in vo vset nb en_bias nirs_core
 xservo vdd vss vo vset in en_servo hold nirs_servo
 xbuf vdd vss vo out nbuf en_buf nirs_buffer
 xinj vdd vss in idac vlo vhi en_inj dac3 dac2 dac1 dac0 step nirs_injector
-
-* INTER-BLOCK WIRING
-* Estimates for the routes between blocks, which no drawn cell carries.
-cwire_in in vss 35f $ input bus from the pad past the core, the servo sink and the injector
-cwire_vo vo vss 8f $ core output to the buffer and the servo
-cwire_idac idac vss 5f $ bias tree to the injector
 .ends

@@ -1,0 +1,395 @@
+# HELPERS
+# Coordinates are in um of the top cell, on the 5 nm grid.
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc centered {x y width height} {
+    set w [expr {$width / 2.0}]
+    set h [expr {$height / 2.0}]
+    box [um [expr {$x - $w}]] [um [expr {$y - $h}]] [um [expr {$x + $w}]] [um [expr {$y + $h}]]
+}
+
+# The leaves' metal1 bars are narrower than via1, so metal1 is grown around it.
+proc via1 {x y} {
+    centered $x $y 0.32 0.32
+    paint metal1
+    centered $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    centered $x $y 0.28 0.28
+    sky130::via2_draw
+    centered $x $y 0.5 0.5
+    paint metal3
+}
+
+proc via3 {x y} {
+    centered $x $y 0.32 0.32
+    sky130::via3_draw
+}
+
+proc via4 {x y} {
+    centered $x $y 1.2 1.2
+    sky130::via4_draw
+}
+
+# metal2 to metal4
+proc stack24 {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+# metal2 to metal5, for the supplies
+proc stack25 {x y} {
+    via2 $x $y
+    via3 $x $y
+    via4 $x $y
+}
+
+# metal3 to metal5
+proc stack35 {x y} {
+    via3 $x $y
+    via4 $x $y
+}
+
+# LEAVES
+# Each leaf is read from its own GDS and placed by its origin.
+
+foreach cell {nirs_bias nirs_core nirs_servo nirs_buffer nirs_injector} {
+    gds read $cell.gds
+}
+
+load nirs_tia
+
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+set inj_x 12.0
+set inj_y 0.0
+set core_x 26.0
+set core_y 115.0                ;# core's in columns over the step capacitor
+set servo_x 146.0
+set servo_y 112.0
+set buf_x 146.0                 ;# left edge in line with the servo's
+set buf_y 216.0
+set bias_x 14.0
+set bias_y 190.0
+
+place nirs_injector xinj $inj_x $inj_y
+place nirs_core xcore $core_x $core_y
+place nirs_servo xservo $servo_x $servo_y
+place nirs_buffer xbuf $buf_x $buf_y
+place nirs_bias xbias $bias_x $bias_y
+
+proc inj {x y} {return [list [expr {$::inj_x + $x}] [expr {$::inj_y + $y}]]}
+proc core {x y} {return [list [expr {$::core_x + $x}] [expr {$::core_y + $y}]]}
+proc servo {x y} {return [list [expr {$::servo_x + $x}] [expr {$::servo_y + $y}]]}
+proc buf {x y} {return [list [expr {$::buf_x + $x}] [expr {$::buf_y + $y}]]}
+proc bias {x y} {return [list [expr {$::bias_x + $x}] [expr {$::bias_y + $y}]]}
+
+# OUTLINE
+set top_right 357.0
+set top_edge 270.0
+
+# INPUT BUS
+# One metal4 run in the gap between the injector and the core, from the pad pin on the left
+# edge past the step capacitor and the core's in columns, on to the servo's sink.
+set in_y 109.0
+set in_end 142.0
+hwire metal4 0 [expr {$in_end + 0.5}] $in_y 3.0
+
+# up from the step capacitor's top plate, which is free of injector metal4 above y 48
+lassign [inj 86.6 48.0] bus_left bus_low
+set bus_right [expr {$bus_left + 4.8}]
+lassign [core 0 29.6] dummy bus_high
+rect metal4 $bus_left $bus_low $bus_right [expr {$bus_high + 0.3}]
+
+foreach in_x {73.0 77.0} {
+    foreach dy {-2.4 -1.6 -0.8} {
+        lassign [core $in_x [expr {29.6 + $dy}]] x y
+        via3 $x $y
+    }
+}
+
+# sink: down to metal3 beside the core, then into the servo's left pin
+lassign [servo 0 12.5] dummy sink_y
+via3 $in_end $in_y
+via3 $in_end [expr {$in_y + 0.8}]
+vwire metal3 $in_end [expr {$in_y - 0.6}] [expr {$sink_y + 0.35}] 0.8
+hwire metal3 [expr {$in_end - 0.4}] [expr {$servo_x + 0.5}] $sink_y 0.7
+
+# VO AND VSET
+# Dropped from the core's metal2 lines, side by side on metal4 to the channel between core
+# and servo, then up on metal3 to the servo's pins; vo goes on to the buffer.
+lassign [core 88.0 40.6] vo_x vo_y
+lassign [core 95.0 43.81] vset_x vset_y
+set vo_column 139.5
+set vset_column 141.5
+lassign [servo 0 80.4] dummy servo_vo_y
+lassign [servo 0 78.4] dummy servo_vset_y
+lassign [buf 0 41.0] dummy buf_vo_y
+
+stack24 $vo_x $vo_y
+hwire metal4 [expr {$vo_x - 0.3}] [expr {$vo_column + 0.3}] $vo_y 0.6
+via3 $vo_column $vo_y
+vwire metal3 $vo_column [expr {$vo_y - 0.3}] [expr {$buf_vo_y + 0.4}] 0.5
+hwire metal3 [expr {$vo_column - 0.25}] [expr {$servo_x + 0.5}] $servo_vo_y 0.7
+hwire metal3 [expr {$vo_column - 0.25}] [expr {$buf_x + 0.5}] $buf_vo_y 0.8
+
+stack24 $vset_x $vset_y
+hwire metal4 [expr {$vset_x - 0.3}] [expr {$vset_column + 0.3}] $vset_y 0.5
+via3 $vset_column $vset_y
+vwire metal3 $vset_column [expr {$vset_y - 0.3}] [expr {$servo_vset_y + 0.35}] 0.5
+hwire metal3 [expr {$vset_column - 0.25}] [expr {$servo_x + 0.5}] $servo_vset_y 0.7
+
+# BIAS CHANNEL
+# Tracks on metal4 just above the bias tree. Each pin rises on metal3 to its track; nb and
+# nbuf run right, the injector's lines left into the left channel.
+set bias_top [lindex [bias 0 27.9] 1]
+set track(nb) 219.6
+set track(nbuf) 220.6
+set track(idac) 221.8
+set track(vlo) 222.8
+set track(vhi) 223.8
+
+# left channel columns of the injector's lines
+set channel_x(idac) 6.0
+set channel_x(vlo) 5.0
+set channel_x(vhi) 4.0
+
+foreach {net x} {nb 4.6 nbuf 7.6 idac 16.555 vlo 20.4 vhi 25.09} {
+    lassign [bias $x 27.1] pin_x($net) dummy
+    vwire metal3 $pin_x($net) [expr {$bias_top - 0.6}] [expr {$track($net) + 0.25}] 0.4
+    via3 $pin_x($net) $track($net)
+}
+
+# nb over the core to the replica's gate bar, clear of the core's metal4
+lassign [core 102.8 44.715] nb_x nb_y
+hwire metal4 [expr {$pin_x(nb) - 0.3}] [expr {$nb_x + 0.3}] $track(nb) 0.6
+vwire metal4 $nb_x [expr {$nb_y - 0.2}] [expr {$track(nb) + 0.3}] 0.6
+via1 $nb_x $nb_y
+stack24 $nb_x $nb_y
+
+# nbuf: past the vo column, down between servo and buffer to the buffer's bottom pin
+set nbuf_column 144.0
+set nbuf_y 209.5
+lassign [buf 21.0 0] nbuf_pin buf_bottom
+hwire metal4 [expr {$pin_x(nbuf) - 0.25}] [expr {$nbuf_column + 0.25}] $track(nbuf) 0.5
+via3 $nbuf_column $track(nbuf)
+vwire metal3 $nbuf_column [expr {$nbuf_y - 0.25}] [expr {$track(nbuf) + 0.25}] 0.4
+via3 $nbuf_column $nbuf_y
+hwire metal4 [expr {$nbuf_column - 0.25}] [expr {$nbuf_pin + 0.25}] $nbuf_y 0.5
+via3 $nbuf_pin $nbuf_y
+vwire metal3 $nbuf_pin [expr {$nbuf_y - 0.25}] [expr {$buf_bottom + 0.4}] 0.4
+
+# idac, vlo and vhi down the left channel, then on metal2 into the injector's left pins
+foreach {net pin_y reach} {idac 61.835 7.6 vlo 30.4 2.0 vhi 29.8 2.0} {
+    set x $channel_x($net)
+    hwire metal4 [expr {$x - 0.25}] [expr {$pin_x($net) + 0.25}] $track($net) 0.5
+    via3 $x $track($net)
+    lassign [inj $reach $pin_y] end y
+    vwire metal3 $x [expr {$y - 0.25}] [expr {$track($net) + 0.25}] 0.4
+    via2 $x $y
+    hwire metal2 [expr {$x - 0.2}] $end $y 0.3
+}
+
+# CONTROL PINS
+# The injector's lines come straight in on metal2 at the heights of its own pins.
+set injector_pins {step 10.0 en_inj 13.6 dac0 15.4 dac1 16.0 dac2 16.6 dac3 17.2}
+foreach {net y} $injector_pins {
+    lassign [inj 2.0 $y] end dummy
+    hwire metal2 0 $end $y 0.3
+}
+
+# en_bias to the bias tree's en and the core's en bar, iref to the bias tree
+set en_bias_y 186.0
+set iref_y 188.0
+lassign [core 1.8 57.525] core_en_x core_en_y
+lassign [bias 1.0 0] bias_en_x bias_bottom
+lassign [bias 14.6 0] iref_x dummy
+set bias_bottom [expr {$bias_bottom - 0.6}]
+
+hwire metal2 0 [expr {$core_en_x + 0.25}] $en_bias_y 0.3
+via1 $core_en_x $core_en_y
+via2 $core_en_x $core_en_y
+vwire metal3 $core_en_x $core_en_y $en_bias_y 0.4
+via2 $core_en_x $en_bias_y
+via2 $bias_en_x $en_bias_y
+vwire metal3 $bias_en_x $en_bias_y [expr {$bias_bottom + 1.0}] 0.4
+
+hwire metal2 0 [expr {$iref_x + 0.25}] $iref_y 0.3
+via2 $iref_x $iref_y
+vwire metal3 $iref_x $iref_y [expr {$bias_bottom + 1.0}] 0.4
+
+# en_servo and hold straight up from the servo's top pins to the top edge
+lassign [servo 0 94.6] dummy servo_top
+foreach {net x} {en_servo 112.85 hold 116.3} {
+    lassign [servo $x 0] control_x($net) dummy
+    vwire metal3 $control_x($net) [expr {$servo_top - 1.0}] $top_edge 0.4
+}
+
+# en_buf: under the buffer on metal2, then up to the top edge clear of it
+set en_buf_y 208.0
+set en_buf_column 200.0
+lassign [buf 23.0 0] en_buf_pin dummy
+vwire metal3 $en_buf_pin [expr {$en_buf_y - 0.25}] [expr {$buf_bottom + 0.4}] 0.4
+via2 $en_buf_pin $en_buf_y
+hwire metal2 $en_buf_pin $en_buf_column $en_buf_y 0.3
+via2 $en_buf_column $en_buf_y
+vwire metal3 $en_buf_column [expr {$en_buf_y - 0.25}] $top_edge 0.4
+set control_x(en_buf) $en_buf_column
+
+# OUTPUT
+lassign [buf 42.4 40.0] out_x out_y
+hwire metal4 [expr {$out_x - 1.6}] $top_right $out_y 2.4
+foreach dx {-1.2 -0.4} {
+    foreach dy {-0.8 0 0.8} {
+        via3 [expr {$out_x + $dx}] [expr {$out_y + $dy}]
+    }
+}
+
+# SUPPLY
+# Metal5 straps, 4.4 to 5 um wide. vdd comes from the bottom edge along the bottom and up both
+# sides; vss runs up the left edge and across above the core. Where the two cross, vdd drops to metal4.
+set vss_left_x1 0.0
+set vss_left_x2 5.0
+set vdd_left_x1 6.8
+set vdd_left_x2 11.2
+set vdd_right_x1 352.0
+set vdd_right_x2 $top_right
+
+# vdd: bottom, both sides, over the core's rail, across the servo's top and above the buffer
+rect metal5 $vdd_left_x1 0 $top_right 5.0
+rect metal5 $vdd_left_x1 0 $vdd_left_x2 181.0
+rect metal5 $vdd_right_x1 0 $vdd_right_x2 266.0
+set vdd_core_y1 176.0
+set vdd_core_y2 181.0
+rect metal5 $vdd_left_x1 $vdd_core_y1 122.0 $vdd_core_y2
+rect metal5 183.0 203.0 $top_right 207.0
+rect metal5 147.5 262.0 $top_right 266.0
+
+# vss: left side, above the core, down the servo's right part and under the servo
+set vss_core_y1 183.0
+set vss_core_y2 188.0
+rect metal5 $vss_left_x1 0 $vss_left_x2 $vss_core_y2
+rect metal5 $vss_left_x1 $vss_core_y1 345.0 $vss_core_y2
+rect metal5 340.0 107.0 345.0 $vss_core_y2
+rect metal5 145.0 107.0 345.0 110.5
+
+# injector: metal2 stubs from the left straps into its supply pins
+lassign [inj 2.0 12.4] end vss_y
+stack25 2.5 $vss_y
+hwire metal2 2.3 $end $vss_y 0.3
+lassign [inj 2.0 13.0] end vdd_y
+stack25 9.0 $vdd_y
+hwire metal2 8.8 $end $vdd_y 0.3
+
+# core: its metal2 vdd rail, and its vss guard ring raised on metal2 to the vss strap
+lassign [core 0 63.2] dummy rail_y
+lassign [core 0 64.6] dummy ring_y
+set vss_stack_y 185.5
+foreach x {47.0 70.0 95.0 118.0} {
+    stack25 $x $rail_y
+}
+foreach x {40.0 62.0 87.0 112.0} {
+    via1 $x $ring_y
+    vwire metal2 $x [expr {$ring_y - 0.16}] [expr {$vss_stack_y + 0.25}] 0.5
+    stack25 $x $vss_stack_y
+}
+
+# bias tree: vdd on metal4 from the left strap under the vss strap, vss down to the vss strap
+lassign [bias 2.0 27.1] bias_vdd_x dummy
+set bias_vdd_y 219.0
+via4 9.0 178.5
+vwire metal4 9.0 178.0 [expr {$bias_vdd_y + 0.4}] 0.8
+hwire metal4 8.6 [expr {$bias_vdd_x + 0.5}] $bias_vdd_y 0.8
+vwire metal3 $bias_vdd_x [expr {$bias_top - 1.0}] [expr {$bias_vdd_y + 0.4}] 1.0
+foreach dx {-0.2 0.2} {
+    via3 [expr {$bias_vdd_x + $dx}] $bias_vdd_y
+}
+lassign [bias 19.5 0] bias_vss_x dummy
+vwire metal3 $bias_vss_x [expr {$vss_stack_y - 0.6}] [expr {$bias_bottom + 1.0}] 2.0
+stack35 $bias_vss_x $vss_stack_y
+
+# servo: vdd from the strap across its top, vss from the strap under it
+lassign [servo 40.0 0] servo_vdd_x dummy
+set servo_vdd_y 205.0            ;# on the pin's wide top part
+foreach dx {-0.4 0.4} {
+    via3 [expr {$servo_vdd_x + $dx}] $servo_vdd_y
+}
+via4 $servo_vdd_x $servo_vdd_y
+lassign [servo 46.97 -0.6] servo_vss_x servo_bottom
+vwire metal3 $servo_vss_x 108.0 [expr {$servo_bottom + 1.0}] 3.0
+foreach dx {-1.0 1.0} {
+    stack35 [expr {$servo_vss_x + $dx}] 108.75
+}
+
+# buffer: vdd into the strap above it, vss on metal4 over the servo's top down to the vss strap
+lassign [buf 3.5 46.8] buf_vdd_x buf_vdd_y
+foreach dx {-0.6 0.6} {
+    via3 [expr {$buf_vdd_x + $dx}] 263.0
+}
+via4 $buf_vdd_x 263.2
+lassign [buf 26.2 0] buf_vss_x dummy
+vwire metal3 $buf_vss_x 211.4 [expr {$buf_bottom + 1.0}] 2.4
+foreach dx {-0.6 0.6} {
+    via3 [expr {$buf_vss_x + $dx}] 212.0
+}
+vwire metal4 $buf_vss_x [expr {$vss_stack_y - 0.6}] 212.4 1.6
+via4 $buf_vss_x $vss_stack_y
+
+# PORTS
+# Every port is a pin at the cell's edge, on the metal of its wire.
+proc pin {name layer x1 y1 x2 y2 index direction use} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+    port class $direction
+    port use $use
+}
+
+pin vdd metal5 $vdd_left_x1 0 $vdd_left_x2 1.6 1 inout power
+pin vss metal5 $vss_left_x1 0 $vss_left_x2 1.6 2 inout ground
+pin in metal4 0 [expr {$in_y - 1.5}] 1.6 [expr {$in_y + 1.5}] 3 inout signal
+pin out metal4 [expr {$top_right - 1.6}] [expr {$out_y - 1.2}] $top_right [expr {$out_y + 1.2}] 4 output signal
+pin iref metal2 0 [expr {$iref_y - 0.15}] 1.6 [expr {$iref_y + 0.15}] 5 input signal
+pin en_bias metal2 0 [expr {$en_bias_y - 0.15}] 1.6 [expr {$en_bias_y + 0.15}] 6 input signal
+set index 7
+foreach net {en_servo hold en_buf} {
+    set x $control_x($net)
+    pin $net metal3 [expr {$x - 0.2}] [expr {$top_edge - 1.6}] [expr {$x + 0.2}] $top_edge $index input signal
+    incr index
+}
+foreach net {en_inj dac3 dac2 dac1 dac0 step} {
+    set y [dict get $injector_pins $net]
+    pin $net metal2 0 [expr {$y - 0.15}] 1.6 [expr {$y + 0.15}] $index input signal
+    incr index
+}
+
+# WRITE
+select top cell
+puts "nirs_tia size [magic::i2u [box width]] x [magic::i2u [box height]] um"
+gds write nirs_tia.gds
+lef write nirs_tia -hide
+quit -noprompt
