@@ -102,6 +102,7 @@ place nirs_servo xservo $servo_x $servo_y
 place nirs_buffer xbuf $buf_x $buf_y
 place nirs_bias xbias $bias_x $bias_y
 
+# leaf coordinates to the top's
 proc inj {x y} {return [list [expr {$::inj_x + $x}] [expr {$::inj_y + $y}]]}
 proc core {x y} {return [list [expr {$::core_x + $x}] [expr {$::core_y + $y}]]}
 proc servo {x y} {return [list [expr {$::servo_x + $x}] [expr {$::servo_y + $y}]]}
@@ -119,7 +120,7 @@ set in_y 109.0
 set in_end 142.0
 hwire metal4 0 [expr {$in_end + 0.5}] $in_y 3.0
 
-# up from the step capacitor's top plate, which is free of injector metal4 above y 48
+# up from the step capacitor's top plate, through the injector's column free of metal4
 lassign [inj 86.6 48.0] bus_left bus_low
 set bus_right [expr {$bus_left + 4.8}]
 lassign [core 0 29.6] dummy bus_high
