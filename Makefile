@@ -12,7 +12,7 @@ BENCHES := ac noise servo ambient step testmode function
 TYPICAL_BENCHES := $(BENCHES) testmode_pad testmode_half model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup typical crossings layout layout-png plots test pytest signoff clean
+.PHONY: setup typical crossings layout layout-png routes plots test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -52,6 +52,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: $< wrote no $@, see build/layout/$*.log" >&2; exit 1; }
+
+# ROUTES OF THE DRAWN TOP
+# benches/routes.spice is committed. This writes it again from the top's and the leaves' extractions.
+routes: layout
+	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/nirs_tia_top.toml nirs_tia
+	python3 layout/routes.py
 
 # The pictures in doc/ need a Python with the klayout module.
 layout-png: layout

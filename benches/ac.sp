@@ -4,6 +4,7 @@ ac: transimpedance, bandwidth, peaking and servo high-pass at the buffer output
 .param supply_start=1 supply_ramp=1n
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+.include benches/routes_dut.spice
 
 .include benches/normal_mode.spice
 

@@ -4,6 +4,7 @@ ambient: output shift and 100 MHz phase change from 0 to 50 uA of ambient, then 
 .param supply_start=1 supply_ramp=1n
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+.include benches/routes_dut.spice
 
 .include benches/normal_mode.spice
 

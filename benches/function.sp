@@ -4,6 +4,7 @@ function: whole IP from power-up, 100 MHz photocurrent tone on 50 uA of ambient
 .param supply_start=0 supply_ramp=1u
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+.include benches/routes_dut.spice
 
 * NORMAL MODE, ENABLES RISE WITH THE SUPPLY
 ven_bias en_bias_level 0 pwl(0 0 1u {vdd})

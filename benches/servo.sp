@@ -9,6 +9,11 @@ xservo vdd vss vo_servo vset in en_servo hold nirs_servo
 xbuf vdd vss vo out nbuf en_buf nirs_buffer
 xinj vdd vss in idac vlo vhi en_inj dac3 dac2 dac1 dac0 step nirs_injector
 
+* ROUTES OF THE DRAWN TOP
+.include benches/routes.spice
+xroutes dac0 dac1 dac2 dac3 en_bias en_buf en_inj en_servo hold idac in iref nb nbuf out step vhi vlo vo vset vss
++ nirs_routes
+
 * LOOP BREAK
 * The inductor closes the loop for the operating point and opens it above 1 Hz.
 lbreak vo vo_servo 1e6

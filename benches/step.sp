@@ -4,6 +4,7 @@ step: output overshoot after an input current step, servo held, with the photodi
 .param supply_start=1 supply_ramp=1n
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+.include benches/routes_dut.spice
 
 * NORMAL MODE
 ven_bias en_bias_level 0 {vdd}

@@ -5,6 +5,7 @@ testmode: tester's gain and bandwidth from the test sequence against the normal-
 .param supply_start=1 supply_ramp=1n
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
+.include benches/routes_dut.spice
 
 * PHOTOCURRENT
 iambient bench in dc 0

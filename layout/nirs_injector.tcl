@@ -239,14 +239,14 @@ foreach bit {2 3} width {2 4} {
 }
 
 # step drive
-mos pfet 0.84 1 step_n enable vdd
-mos pfet 0.84 1 step_n step vdd
-mos nfet 0.84 1 step_n enable nand_step_mid
-mos nfet 0.84 1 nand_step_mid step vss
+mos pfet 3 1 step_n enable vdd
+mos pfet 3 1 step_n step vdd
+mos nfet 2 1 step_n enable nand_step_mid
+mos nfet 2 1 nand_step_mid step vss
 mos pfet 4 1 drive1 step_n vdd
 mos nfet 2 1 drive1 step_n vss
-mos pfet 4 1 step_n_late vss step_n
-mos nfet 2 1 step_n_late vdd step_n
+mos pfet 3 1 step_n_late vss step_n
+mos nfet 1.5 1 step_n_late vdd step_n
 mos pfet 18 4 drive_n drive1 vdd
 mos nfet 9 2 drive_n drive1 vss
 mos pfet 18 4 drive step_n_late vdd
@@ -257,10 +257,10 @@ mos pfet 2 1 drive_n drive vdd
 mos nfet 1 1 drive_n drive vss
 
 # low-swing switches
-mos pfet 4 2 plate drive_n vhi
-mos pfet 4 2 plate drive vlo
-mos nlvt 15 6 plate drive vhi
-mos nlvt 15 6 plate drive_n vlo
+mos pfet 1 1 plate drive_n vhi
+mos pfet 1 1 plate drive vlo
+mos nlvt 3 1 plate drive vhi
+mos nlvt 3 1 plate drive_n vlo
 set logic_end $cursor
 
 # DAC ARRAY

@@ -20,6 +20,7 @@ def probe_deck(header, netlist, root):
         f".include {root}/spice/nirs_tia.spice",
         f".include {root}/benches/fixture.spice",
         f".include {root}/benches/normal_mode.spice",
+        f".include {root}/benches/routes_dut.spice",
         ".param supply_start=1 supply_ramp=1n",
         "xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia",
         "iambient bench in dc 0",

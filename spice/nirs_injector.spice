@@ -71,17 +71,17 @@ xsteer3_in in select3_n drain3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.
 xsteer3_dump vss select3 drain3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as its pair
 
 * STEP DRIVE
-xnand_step_na step_n enable nand_step_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
-xnand_step_nb nand_step_mid step vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
-xnand_step_pa step_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
-xnand_step_pb step_n step vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static
+xnand_step_na step_n enable nand_step_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast edges on step_n, so the pass gate and drive1 delay it alike
+xnand_step_nb nand_step_mid step vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, as xnand_step_na
+xnand_step_pa step_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising step_n as fast as the falling one
+xnand_step_pb step_n step vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rising step_n as fast as the falling one
 xdrive1_n drive1 step_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper into drive2
 xdrive1_p drive1 step_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper into drive2
 * The pass gate stands in for drive1 on the other path, so drive and drive_n switch together and the two
 * switches' gate kicks on the plate cancel. The old chain made drive one inverter late, so the plate floated
 * between the switches and dipped by 0.85 of the step before every rising edge.
-xpass_n step_n_late vdd step_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same delay as drive1
-xpass_p step_n_late vss step_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same delay as drive1
+xpass_n step_n_late vdd step_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same delay as drive1 into the same load
+xpass_p step_n_late vss step_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same delay as drive1 into the same load
 xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ drives the vlo switch and its dummy
 xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ drives the vlo switch and its dummy
 xdrive3_n drive step_n_late vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ equal to drive2, so both edges line up
@@ -94,10 +94,10 @@ xalign2_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xalign2_p drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a tenth of drive2
 
 * LOW-SWING SWITCHES
-xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 $ lvt and levels near 0.4 V keep the overdrive at ss_cold, half the first width halves the gate kick
-xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ off at these levels, a dummy whose gate swing cancels the rest of the nfet's kick
-xlow_n plate drive_n vlo vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 $ same as the vhi switch
-xlow_p plate drive vlo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as the vhi switch
+xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for overdrive at levels near 0.4 V, narrow because its channel charge lands on the level and does not scale with the step
+xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at these levels, a dummy whose gate swing cancels the rest of the nfet's kick
+xlow_n plate drive_n vlo vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the vhi switch
+xlow_p plate drive vlo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the vhi switch
 
 * STEP CAPACITOR AND DECOUPLING
 xstep in plate sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF for a 10 fC step, bottom plate (c1) on the driven side

@@ -18,18 +18,18 @@ LOW_WINDOWS = ((250e-9, 295e-9), (650e-9, 695e-9))
 # CHARGE STEP
 # The step capacitor's driven plate in the nominal design, as a fraction of the step against the time from
 # the pin's edge in ps, read off xdut.xinj.plate in a transient of the top at tt with the core and injector
-# extracted. On a rising step the vlo switch opens before the vhi switch closes, and the gate coupling
-# pulls the floating plate down first.
+# extracted (the first three step periods, averaged). Both switch phases cross together, so the plate is
+# never left floating; what is left of the gate kicks is a few percent either way of the edge.
 RISING_PLATE = (
-    (270, 0.0), (290, 0.0), (300, -0.02), (310, -0.05), (320, -0.09), (330, -0.14), (340, -0.22),
-    (350, -0.35), (360, -0.54), (370, -0.73), (380, -0.83), (390, -0.82), (400, -0.70), (410, -0.49),
-    (420, -0.12), (430, 0.37), (440, 0.82), (450, 1.00), (460, 1.04), (470, 1.05), (480, 1.04),
-    (500, 1.02), (560, 1.0),
+    (420, 0.0), (460, 0.0), (500, 0.01), (540, 0.02), (580, 0.02), (600, 0.02), (610, 0.01), (620, -0.01),
+    (630, -0.03), (640, -0.04), (650, 0.01), (660, 0.15), (670, 0.36), (680, 0.58), (690, 0.74), (700, 0.86),
+    (710, 0.94), (720, 0.99), (730, 1.0), (760, 1.0), (800, 0.99), (900, 0.99),
 )
 FALLING_PLATE = (
-    (370, 0.0), (390, -0.01), (400, -0.02), (410, -0.04), (420, -0.06), (430, -0.08), (440, -0.10),
-    (450, -0.11), (460, -0.08), (470, 0.07), (480, 0.34), (490, 0.65), (500, 0.94), (510, 1.08),
-    (520, 1.08), (530, 1.03), (540, 0.99), (550, 0.98), (600, 1.0),
+    (480, 0.0), (540, 0.0), (600, 0.01), (650, 0.02), (700, 0.03), (750, 0.06), (780, 0.08), (800, 0.1),
+    (820, 0.12), (840, 0.12), (860, 0.12), (870, 0.1), (880, 0.07), (890, 0.02), (900, 0.01), (910, 0.16),
+    (920, 0.42), (930, 0.66), (940, 0.82), (950, 0.89), (960, 0.93), (980, 0.95), (1000, 0.96), (1100, 0.97),
+    (1300, 0.97),
 )
 
 # FOLDING, RELATIVE TO EACH NOMINAL EDGE
