@@ -360,6 +360,54 @@ foreach dx {-0.6 0.6} {
 vwire metal4 $buf_vss_x [expr {$vss_stack_y - 0.6}] 212.4 1.6
 via4 $buf_vss_x $vss_stack_y
 
+# DECOUPLING
+# MIM units from vdd to vss in the free area right of the injector and under the servo. The
+# generator joins each column's top plates in one metal4 sheet and its bottom plates in a metal4
+# line along the column's right side. The sheets reach under the vdd strap at the bottom edge;
+# the lines rise to a metal4 bar under the vss strap.
+set decouple_unit 25.0
+set decouple_columns 5
+set decouple_rows 4
+set decouple_x 279.0
+set decouple_y 53.6
+
+load nirs_tia_decouple -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $decouple_unit l $decouple_unit nx $decouple_columns ny $decouple_rows]]
+load nirs_tia
+place nirs_tia_decouple xdecouple $decouple_x $decouple_y
+
+# The generator steps columns by the plate, its 0.2 um surround, the bottom plate's contact
+# column and 1.2 um of spacing, and rows by the plate and 1.6 um.
+set column_pitch [expr {$decouple_unit + 3.06}]
+set row_pitch [expr {$decouple_unit + 1.6}]
+set array_left [expr {$decouple_x - ($decouple_columns * $column_pitch - 1.2) / 2.0}]
+set array_top [expr {$decouple_y + $decouple_rows * $row_pitch / 2.0}]
+
+# top plates into the vdd strap
+for {set k 0} {$k < $decouple_columns} {incr k} {
+    set plate_x [expr {$array_left + $k * $column_pitch + 0.2 + $decouple_unit / 2.0}]
+    for {set j -5} {$j <= 5} {incr j} {
+        via4 [expr {$plate_x + 2.0 * $j}] 2.5
+    }
+}
+
+# bottom plates up to the vss strap; the bar keeps 0.5 um from the sheets, where wide metal4 needs 0.4
+set bar_y1 [expr {$array_top + 0.5}]
+set bar_y2 [expr {$bar_y1 + 2.2}]
+set bar_y [expr {($bar_y1 + $bar_y2) / 2.0}]
+for {set k 0} {$k < $decouple_columns} {incr k} {
+    set line_x($k) [expr {$array_left + $k * $column_pitch + $decouple_unit + 1.6}]
+    vwire metal4 $line_x($k) [expr {$array_top - 0.6}] $bar_y2 0.52
+}
+set last [expr {$decouple_columns - 1}]
+rect metal4 [expr {$line_x(0) - 0.26}] $bar_y1 [expr {$line_x($last) + 0.26}] $bar_y2
+# via4 along the bar up to the strap's right end at x 345
+for {set x [expr {$line_x(0) + 0.6}]} {$x < 344.0} {set x [expr {$x + 2.0}]} {
+    via4 $x $bar_y
+}
+
 # PORTS
 # Every port is a pin at the cell's edge, on the metal of its wire.
 proc pin {name layer x1 y1 x2 y2 index direction use} {

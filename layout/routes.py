@@ -19,12 +19,13 @@ def subckt_ports(path, name):
 
 
 def instances(path):
-    """Leaf instances of the top schematic: instance name, leaf name and the top's nets on its ports."""
+    """Leaf instances of the top schematic: instance name, leaf name and the top's nets on its ports.
+    Kit devices, such as the supply decoupling, are no leaves."""
     found = []
     with open(path) as handle:
         for line in handle:
-            words = line.split("$")[0].split()
-            if words and words[0].lower().startswith("x"):
+            words = [word for word in line.split("$")[0].split() if "=" not in word]
+            if words and words[0].lower().startswith("x") and not words[-1].startswith("sky130_fd_pr__"):
                 found.append((words[0], words[-1], words[1:-1]))
     if not found:
         raise SystemExit(f"routes: no instances in {path}")

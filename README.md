@@ -28,7 +28,7 @@ Every block is hand-written SPICE on the PDK's devices. The core and the test in
 | nirs_servo | spice/nirs_servo.spice | two-stage Miller OTA on vo and vset behind 93 kohm input resistors, hold switch and 4 pF hold capacitor, degenerated sink into `in`, its own resistor-fed reference |
 | nirs_buffer | spice/nirs_buffer.spice | nfet_01v8_lvt source follower and its 400 uA sink on a filtered line |
 | nirs_injector | spice/nirs_injector.spice, layout/nirs_injector.tcl | 4-bit pfet current DAC (4 uA units, 60 uA full scale) with its five reference diodes in one array, steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi |
-| nirs_tia | spice/nirs_tia.spice | top level, wiring and the estimated loads of the routes between blocks |
+| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | top level: the five blocks wired, and 25.4 pF of MIM supply decoupling (20 units of 25 by 25 um) right of the injector |
 
 ## Ports
 
