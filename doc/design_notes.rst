@@ -130,6 +130,106 @@ The half-step case halves the charge step by placing a copy of the bias tree's s
 
 Analysis: the plate's dip before a rising edge is set by the switches' gate coupling, not by the step, so at half the step it is twice as large against the step. The edge's shape changes and the tester, which divides by the nominal edge, reads the half step faster. The amplifier itself is linear at this step: a clean current pulse of 10 fC and one of 5 fC, injected by the testbench at ``in``, give fitted bandwidths 0.26 % apart (scratch deck, tt). A make-before-break drive, two cross-coupled NOR gates that close one switch before the other opens, removed the dip in the same edited netlist and moved the half-step reading by 0.86 points with switches of W 10. It also shorts vhi to vlo briefly on every edge, which pulled their difference from 100 to 80 mV. The ladder restores it with a time constant near 10 ns (5 kohm against the two 4 pF decoupling capacitors, by hand). That drive has not been drawn or run at the corners, so the row stays unmet.
 
+Switch channel charge on the step levels
+---------------------------------------
+
+- Seen: with the two switch gates crossing together and switches of W 15, the plate settled 4 % short of the step after each falling edge and crept the rest of the way over several nanoseconds, at both step sizes by the same few millivolts (scratch deck of the bias tree and the injector with ``in`` held by 60 ohm, tt). The half step read 3.05 points slower than the full one in the testmode_half bench at tt with the core and injector extracted.
+- Cause: a switch that turns on takes its channel charge from the level it joins, about 25 fC at W 15, and vlo rose by 7 mV on its 4 pF. The ladder restores the level with a time constant near 16 ns, so the plate carries a slow tail whose size is set by the switch and not by the step.
+- Fix: switches of W 3, where the plate's time constant is still near 30 ps, and a faster step NAND so that both drive paths see the same edge. The tail fell below 1 mV.
+
+Noise below 5 MHz
+-----------------
+
+The input noise density at tt rose towards low frequency, and ngspice's summary over 1 to 3 MHz put about 40 % of it on the bias tree's nb diode and master stack, carried to the servo through the replica's set-point vset, and most of the rest on the servo's reference diode, its second-stage load and its input pair. Density from the noise bench at tt with no ambient (``signoff sim signoff/nirs_tia.toml noise --corner tt``, noise_spectrum.txt), before on the landed design with the core and injector extracted, after with all five leaves extracted and the routes included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - 1
+     - 1.5
+     - 2
+     - 3
+     - 5
+     - 10
+     - 100
+     - 200
+   * - Before (pA/sqrt(Hz))
+     - 23.8
+     - 16.0
+     - 12.7
+     - 9.8
+     - 7.9
+     - 6.5
+     - 7.0
+     - 10.5
+   * - After (pA/sqrt(Hz))
+     - 14.1
+     - 10.3
+     - 8.7
+     - 7.4
+     - 6.5
+     - 5.9
+     - 7.0
+     - 10.5
+
+The aim was half of 24 at 1 MHz. Three attempts were recorded, at tt:
+
+1. vset filtered inside the servo, 930 kohm and 4 pF (scratch deck built from the noise bench's run folder): 15.3 pA/sqrt(Hz). An ideal 1 uF in place of the 4 pF gave the same figure, so vset's share was gone, and the reference diode then led the summary with 21 % over 1 to 3 MHz.
+2. The reference line to the tail and the second-stage load filtered as well, 925 kohm and 2 pF (noise bench, servo schematic): 14.5. Ideal 1 uF on both lines reached only 14.4.
+3. The hold capacitor tripled (scratch deck only, not kept): 14.1. The pair's noise reaches the sink inside the integrator's band, so it follows the crossover, not the hold pole.
+
+The design keeps the first two, with vset's resistor cut to 620 kohm (64 kHz) so that start-up settles within 1 mV by 20 us. At 1 MHz the summary now puts 14 % on the buffer's bias filter resistor, 19 % on the servo's input pair, 4.5 % on Mb and about 4.4 % on each of the bias tree's xmref, xmn1 and xmnb. With no servo noise at all the rest gives about 11.5. The remaining step would be a lower servo crossover or a pole near 1 MHz in the loop, and the servo's first cut showed a peaking bump with a pole that close, so neither was taken. The rms row, 1 to 200 MHz, moved from 7.73 to 7.59 pA/sqrt(Hz) at tt.
+
+Servo start-up with the set-point filter
+---------------------------------------
+
+- Seen: the function bench's settling time at tt rose from 13.8 to 18.4 us with the filters in, and past 20 us with 930 kohm on vset (servo schematic).
+- Cause: vset starts from the supply ramp and settles with the filter's time constant, and the loop follows it.
+- Fix: 620 kohm and 4 pF on vset. The tone at 100 MHz (65.50 dBOhm) and the power (2.165 mW) did not move.
+
+vo across the servo
+-------------------
+
+- Seen: the bandwidth at tt fell from 742 to 652 MHz with the first servo layout extracted (ac bench).
+- Cause: the input resistors sat at the right of the block, so vo crossed the whole block to reach them and carried 24.7 fF.
+- Fix: the resistors moved beside the vo and vset pins. vo now carries 1.6 fF inside the servo and the bandwidth came back to 731 MHz.
+
+MIM spacing in the new blocks
+-----------------------------
+
+- Seen: capm.2b and capm.11 errors in the servo and the buffer, and metal3 minimum-area errors at stacked vias (KLayout and Magic DRC).
+- Cause: metal3 must stay 1.2 um from a MIM's bottom plate and 1.34 um from capm, and a via2 on a via3 leaves a metal3 pad under the minimum area.
+- Fix: the servo joins its bottom plates in metal4 through the generator's contact strips, and the buffer's MIM and device rows moved apart. Each stacked via has a 0.5 um metal3 pad.
+
+Via cuts on the half grid
+-------------------------
+
+- Seen: the servo's LVS found opens where via1 cuts should have been.
+- Cause: cuts centred on a half-grid point were dropped when Magic wrote the GDS.
+- Fix: the servo script snaps each cut's centre to the grid before drawing it.
+
+Resistor string with an odd count
+---------------------------------
+
+- Seen: LVS of the buffer shorted the filter resistor's tap to its last jumper.
+- Cause: with 15 segments the string's far end came out at the top, where the tap to the sink gates runs.
+- Fix: 12 segments of 25 um, so both ends lie at the bottom.
+
+Injector track into the pfet row
+--------------------------------
+
+- Seen: LVS of the injector put ``in`` on switch gates and sources after the pass gate's net was added to the channel.
+- Cause: one more track moved the ``in`` track, the last in the channel, under the pfet row.
+- Fix: the pfet row moved up by one track pitch (0.6 um).
+
+Repeated periods and the tester's clipping check
+------------------------------------------------
+
+- Seen: the tester refused the noise-free half-step record as clipped, 14 samples at the same minimum.
+- Cause: a record completed with copies of one simulated period repeats its samples exactly, which the tester takes for a flat top.
+- Fix: the records used for the half-step linearity carry 1 uV of seeded noise, three decades under the amplifier's own.
+
 Known deviations kept
 ---------------------
 

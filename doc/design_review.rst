@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, with real loads and parasitics). Only faults that could be shown with a failing case were kept. A second reading of the plan and the specification added one more case (W1). The table keeps each finding, the fix taken in the plan or the circuit, and the bench or test that covers it now. Figures quoted here come from ``signoff run signoff/nirs_tia.toml``, on the schematic for the first cut and with the core and injector extracted since they were drawn, as each row says.
 
-R1 to R9 and W1 are the review of the plan before the first cut. The second table keeps the review of the first cut as it landed (F1 to F5) and of the plan's later sections on layout, model and tester (P1 to P6).
+R1 to R9 and W1 are the review of the plan before the first cut. The second table keeps the review of the first cut as it landed (F1 to F5) and of the plan's later sections on layout, model and tester (P1 to P6). The third keeps the review of the drawn core and injector and of the plan for every block, the top and a second channel (D1 to D8).
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +134,58 @@ The first cut was read device by device and run as it landed, at seven added cro
      - moderate
      - Four 22.5 x 22.5 um units in an array.
      - drc of the core in signoff/nirs_core.toml
+
+Third round
+-----------
+
+The design with the core and the injector drawn was run on a clean clone and its netlists, plots and notes were read, with the noise summary over 1 to 3 MHz at tt. The plan's sections on drawing every block, the top and a second channel were then read by hand against the kit's figures. Figures in this table come from ``signoff run`` with all five leaves extracted and the top's routes included, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The step capacitor's driven plate dipped by 0.85 of the step before each rising edge, because the vlo switch opened an inverter delay before the vhi switch closed. The dip does not scale with the step, so the tester read the half step 2.2 to 3.3 points faster.
+     - serious
+     - The two switch gates now come from equal inverters, one fed through a pass gate that stands in for the other's first stage, with a weak cross-coupled pair between them, so both cross together and the plate is never left floating. The switches are narrowed from W 30 to W 3, because their channel charge lands on the level capacitors and its slow recovery did not scale with the step either. The tester's nominal edges were read again. HALF_STEP_FIGURES
+     - project rows testmode_plate_clean and testmode_half_step at five corners; design notes, Half charge step
+   * - D2
+     - The input noise density at 1 MHz was 24 to 32 pA/sqrt(Hz) against a floor near 5. The set-point vset carried the nb line's noise at 13 R1 into the servo, and the servo's own reference diode reached the sink through the tail and the second-stage load.
+     - moderate
+     - vset is filtered inside the servo (620 kohm and 4 pF, 64 kHz) and so is the reference line to the tail and the second-stage load (925 kohm and 2 pF, 85 kHz). At tt the density at 1 MHz fell from 23.8 to 14.1 pA/sqrt(Hz). The aim of half is not met; what is left is the OTA's input pair inside the loop's band, the buffer's bias filter resistor, Mb and the bias tree, and the three attempts are in the design notes.
+     - noise row at five corners; the spectrum before and after in the design notes, Noise below 5 MHz
+   * - D3
+     - CI took 18.8 minutes on 8 cores with two leaves extracted, most of it test-mode transients of 2.9 minutes each.
+     - serious
+     - The test-mode decks simulate 8 of the 48 step periods. The post script checks that the last two simulated periods agree (under 0.1 mV rms and 0.05 mV in level, about 0.01 mV seen) and completes the record with copies of the last one. The leaves are checked in their own configurations only, and the top's configuration lists the top alone.
+     - the repeat check in benches/testmode_post.py, which fails the run when the periods drift; the CPU time of each bench in the README
+   * - D4
+     - The model's noise reads about 20 % low and is trend-only, without flicker, buffer, bias-line or servo-path terms.
+     - moderate
+     - Not taken in this round. It stays documented as trend-only and listed in signoff/pending.
+     - signoff/pending
+   * - D5
+     - A shared ground between two channels carries each channel's signal current and gives about -65 dB of crosstalk on a 1 nH wire.
+     - serious
+     - Belongs to the second channel, not built yet. The single top keeps the bias tree's outputs on a side left free.
+     - signoff/pending
+   * - D6
+     - A route capacitance to ground per net would hide couplings between routes, such as ``step`` or ``out`` crossing ``in``.
+     - serious
+     - benches/routes.spice is written by layout/routes.py from the extracted top: each route's capacitance less its leaves' own, and every coupling between routes above 0.01 fF. The largest couplings onto ``in`` are from vhi (0.87 fF) and vlo (0.68 fF), where the left channel crosses the ``in`` run; ``step`` stays under 0.01 fF.
+     - every bench of signoff/nirs_tia.toml includes the routes; test-mode rows at five corners
+   * - D7
+     - The time budget was spent before the new work started.
+     - serious
+     - Measured with all five leaves extracted; see the README for each bench's CPU time and the CI time. The second channel's corners beyond three go in a make target when it lands.
+     - CI time in the README
+   * - D8
+     - A receiver-sized diode on nb or nbuf shares the bias tree's own diode current, and the servo's DC transconductance does not contain the Miller capacitor.
+     - moderate
+     - The bias row measures idac into the injector's five pfet diodes, and prints mirror copies on nb and nbuf with their drains held at the receivers' levels. The servo's row is its transconductance from vo to the sink current at 150 kHz about the closed loop's operating point, 130 to 1050 uS.
+     - bias_idac (signoff/nirs_bias.toml); servo_gm_150khz (signoff/nirs_servo.toml), which catches the planted half Miller array

@@ -245,16 +245,16 @@ mos nfet 2 1 step_n enable nand_step_mid
 mos nfet 2 1 nand_step_mid step vss
 mos pfet 4 1 drive1 step_n vdd
 mos nfet 2 1 drive1 step_n vss
-mos pfet 3 1 step_n_late vss step_n
-mos nfet 1.5 1 step_n_late vdd step_n
+mos pfet 2.8 1 step_n_late vss step_n
+mos nfet 1.4 1 step_n_late vdd step_n
 mos pfet 18 4 drive_n drive1 vdd
 mos nfet 9 2 drive_n drive1 vss
 mos pfet 18 4 drive step_n_late vdd
 mos nfet 9 2 drive step_n_late vss
-mos pfet 2 1 drive drive_n vdd
-mos nfet 1 1 drive drive_n vss
-mos pfet 2 1 drive_n drive vdd
-mos nfet 1 1 drive_n drive vss
+mos pfet 4 1 drive drive_n vdd
+mos nfet 2 1 drive drive_n vss
+mos pfet 4 1 drive_n drive vdd
+mos nfet 2 1 drive_n drive vss
 
 # low-swing switches
 mos pfet 1 1 plate drive_n vhi

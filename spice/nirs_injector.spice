@@ -80,18 +80,19 @@ xdrive1_p drive1 step_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 * The pass gate stands in for drive1 on the other path, so drive and drive_n switch together and the two
 * switches' gate kicks on the plate cancel. The old chain made drive one inverter late, so the plate floated
 * between the switches and dipped by 0.85 of the step before every rising edge.
-xpass_n step_n_late vdd step_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same delay as drive1 into the same load
-xpass_p step_n_late vss step_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same delay as drive1 into the same load
+xpass_n step_n_late vdd step_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same delay as drive1 into the same load, trimmed on the extracted plate
+xpass_p step_n_late vss step_n vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ twice the nfet
 xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ drives the vlo switch and its dummy
 xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ drives the vlo switch and its dummy
 xdrive3_n drive step_n_late vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ equal to drive2, so both edges line up
 xdrive3_p drive step_n_late vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ equal to drive2, so both edges line up
-* Weak cross-coupled pair: whichever phase leads pulls the other along, which keeps the crossing within a few
-* ps over the corners. Twice this width made the rising plate overshoot the wrong way by a quarter of the step.
-xalign1_n drive drive_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, a tenth of drive3
-xalign1_p drive drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a tenth of drive3
-xalign2_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, a tenth of drive2
-xalign2_p drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a tenth of drive2
+* Weak cross-coupled pair: whichever phase leads pulls the other along, so both switch gates cross together.
+* It is sized against the switches: with switches of W 30 this pair pushed the rising plate the wrong way by a
+* quarter of the step.
+xalign1_n drive drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a fifth of drive3
+xalign1_p drive drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, a fifth of drive3
+xalign2_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a fifth of drive2
+xalign2_p drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, a fifth of drive2
 
 * LOW-SWING SWITCHES
 xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for overdrive at levels near 0.4 V, narrow because its channel charge lands on the level and does not scale with the step
