@@ -48,6 +48,8 @@ layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/nirs_tia.gds
 # The top reads the leaves' GDS, and writes its LEF abstract beside its own.
 build/layout/nirs_tia.gds: $(LAYOUTS:%=build/layout/%.gds)
 
+build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_tia.gds: layout/geometry.tcl
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
@@ -62,7 +64,7 @@ routes: layout
 
 # The pictures in doc/ need a Python with the klayout module.
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py $(LAYOUTS)
+	$(PYTHON_EXE) layout/render.py $(LAYOUTS) nirs_tia
 
 # DATASHEET PLOTS
 plots: setup layout-png

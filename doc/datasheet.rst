@@ -1,7 +1,7 @@
 queryable-nirs-frontend datasheet
 =================================
 
-The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 657 to 853 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light.
+The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 647 to 836 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light.
 
 The core is a modified dual-feedback regulated cascode after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access, Section II). M1 is the common-gate input, a degenerated common-source booster (M2, R2) regulates its gate, and a second path (M3 with R3 parallel to C3, drain on node X) adds the negative-RC network. Four blocks surround it: a mirror bias tree, a two-stage Miller OTA servo with a hold switch, an nfet_01v8_lvt source follower, and a test injector with a 4-bit current DAC and a 100 fF charge-step capacitor.
 
@@ -70,7 +70,7 @@ Modes
      - 1
      - 1
 
-The servo needs 10 to 16 us after power-up to settle (function bench). In test mode the DAC steps 60 uA into ``in`` at code 15, and each edge of ``step`` injects about 10 fC.
+The servo needs up to about 18 us after power-up to settle, most of it the set-point filter's (function bench). In test mode the DAC steps 60 uA into ``in`` at code 15, and each edge of ``step`` injects about 10 fC.
 
 Operating conditions
 --------------------
@@ -98,7 +98,7 @@ Nothing is trimmed.
 Results
 -------
 
-Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` with the core and the injector as extracted layout (capacitance only) and the bias tree, servo and buffer as schematic transistors, except the model rows, which come from the model bench of the same run.
+Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` (``make test``) with every block as extracted layout (capacitance only) and the top's routes from its own extraction, except the model rows, which come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -113,49 +113,49 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - at least 63
      - 64.0
      - 65.7
-     - 66.4
+     - 66.3
      - dBOhm
    * - -3 dB bandwidth
      - at least 200
-     - 657
-     - 721
-     - 853
+     - 647
+     - 708
+     - 836
      - MHz
    * - Peaking
      - at most 1
-     - 0.27
-     - 0.33
-     - 0.79
+     - 0.31
+     - 0.36
+     - 0.78
      - dB
    * - Input-referred noise, rms over 1 to 200 MHz
      - at most 12
-     - 7.17
-     - 7.73
-     - 8.63
+     - 6.89
+     - 7.59
+     - 8.39
      - pA/sqrt(Hz)
    * - Servo phase margin
      - at least 55
      - 83.4
-     - 87.4
-     - 87.4
+     - 87.2
+     - 87.2
      - deg
    * - Servo high-pass corner
      - at most 1000
-     - 105
-     - 140
-     - 241
+     - 94
+     - 125
+     - 215
      - kHz
    * - Output shift, 0 to 50 uA of ambient
      - at most 20
-     - 0.010
      - 0.011
-     - 0.024
+     - 0.011
+     - 0.022
      - mV
    * - Overshoot after a current step
      - at most 25
      - 0.01
-     - 2.1
-     - 4.1
+     - 2.0
+     - 5.0
      - %
    * - 100 MHz tone from a transient, whole IP
      - at least 62
@@ -166,7 +166,7 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
    * - Power, all blocks on
      - at most 6
      -
-     - 2.16
+     - 2.17
      -
      - mW
    * - Servo standing current at zero ambient
@@ -177,38 +177,40 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - uA
    * - Test-mode gain error
      - at most 10
-     - 0.39
-     - 0.91
-     - 2.29
+     - 0.06
+     - 0.49
+     - 1.94
      - %
    * - Test-mode bandwidth error
      - at most 10
-     - 1.27
-     - 2.15
-     - 2.68
+     - 0.07
+     - 1.53
+     - 4.50
      - %
    * - Wafer-test bandwidth error, pad alone, converted
      - at most 10
-     - 0.04
-     - 0.04
-     - 5.23
+     - 0.02
+     - 0.02
+     - 5.19
      - %
    * - Model bandwidth against the transistors
      - at most 10
-     - 0.47
-     - 3.31
-     - 4.74
+     - 0.46
+     - 2.99
+     - 4.45
      - %
    * - Model bandwidth against the transistors, pad alone
      - at most 10
-     - 2.26
-     - 4.06
-     - 5.46
+     - 2.53
+     - 4.13
+     - 4.95
      - %
 
-Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.5 % and the bandwidth error under 4.5 %, and at ff_cold and ss_cold_rclow the standing current stays above 66 uA and the output shift under 0.05 mV. The stretch rows read 720 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.04 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
+Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.0 % and the bandwidth error under 4.1 %, and at ff_cold and ss_cold_rclow the standing current stays above 67 uA and the output shift under 0.04 mV. The stretch rows read 707 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.04 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
 
-One project row is unmet. At half the charge step the tester's bandwidth error moves by 2.2 to 3.3 percentage points against 1, because the injector's switching glitch does not halve with the step. The amplifier itself is linear at this step (design notes, section Half charge step).
+One project row is unmet. At half the charge step the tester's bandwidth error moves by 1.21 percentage points at ff_cold against 1, and by 0.16 to 0.96 points at the other four corners. The step capacitor's plate now moves as one edge, its excursion against the edge under 10 % of the step at every corner (9.9 % at ff_cold), but at the fast corners the switches' gate kicks and the drive lines' wiring to the plate still add a charge that does not halve with the step (design notes, section Half charge step).
+
+Each drawn block also holds one row of its own in its own configuration, from the same run: the core's bandwidth at vo 748 to 1001 MHz, the DAC's full scale 58.5 to 60.1 uA, idac into the injector's diodes 19.6 to 20.1 uA, the servo's transconductance at 150 kHz 281 to 808 uS, the buffer's bandwidth into 150 fF 2867 to 3108 MHz, and the bandwidth at ``out`` of the top's flat extraction 646 to 835 MHz.
 
 Test mode
 ---------
@@ -223,18 +225,23 @@ The production tester runs the sequence of the test procedure (settle, hold, DAC
      - Worst over the corners
    * - Gain against the .ac transimpedance
      - within 10 %
-     - 2.3 % (3.5 % over mismatch)
+     - 1.9 % (3.0 % over mismatch)
    * - Bandwidth against the .ac bandwidth
      - within 10 %
-     - 2.7 % (4.4 % over mismatch)
+     - 4.5 % (4.1 % over mismatch at tt)
    * - Converted pad-only bandwidth against the .ac bandwidth with the photodiode
      - within 10 %
      - 5.2 %
    * - Peak excursion of ``out`` during the charge steps
      - under 60 mV
-     - 53.5 mV
+     - 45.8 mV
+   * - Step plate's excursion against its edge (design figure, not seen by the tester)
+     - under 10 % of the step
+     - 9.9 %
 
-The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``.
+The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``. The benches simulate 8 of the 48 step periods and complete the record with copies of the last one, once the last two are shown to agree within 0.1 mV rms.
+
+The step capacitor's far plate is driven between vlo and vhi by two narrow low-threshold switches whose gates cross together: one gate line is driven through a pass gate that matches the other's first inverter, and a weak cross-coupled pair keeps the two in step. The plate never floats, so its edge scales with the step.
 
 Model
 -----
@@ -255,45 +262,45 @@ model/ holds the transfer function of the reference's Appendix (eq. 17), with a 
    * - tt
      - 3.56
      - 4.18
-     - 4.18
-     - 746
-     - 722
-     - 0.45
-     - 3 %
+     - 4.17
+     - 730
+     - 708
+     - 0.43
+     - 1 %
    * - ss_cold
      - 2.97
      - 3.65
      - 3.64
-     - 692
-     - 661
-     - 0.54
-     - 14 %
+     - 678
+     - 649
+     - 0.52
+     - 12 %
    * - ff_hot
      - 3.75
      - 4.23
      - 4.22
-     - 714
-     - 711
+     - 701
+     - 697
      - 0.34
-     - 12 %
+     - 14 %
    * - ss_cold_rclow
      - 2.92
      - 3.49
      - 3.48
-     - 791
-     - 772
-     - 0.47
-     - 22 %
+     - 776
+     - 760
+     - 0.46
+     - 24 %
    * - ff_cold
      - 3.87
      - 4.50
      - 4.50
-     - 875
-     - 854
-     - 0.51
-     - 17 %
+     - 855
+     - 837
+     - 0.49
+     - 20 %
 
-The model's input noise reads 5.7 to 6.7 pA/sqrt(Hz) against 7.2 to 8.6 from .noise. It leaves out flicker noise, which dominates below about 5 MHz, the buffer, the bias lines, the servo's input stage and any excess noise of the short-channel devices beyond a gamma of 1, and it is used for trends only.
+The model's input noise reads 5.7 to 6.7 pA/sqrt(Hz) against 6.9 to 8.4 from .noise. It leaves out flicker noise, which dominates below about 5 MHz, the buffer, the bias lines, the servo's input stage and any excess noise of the short-channel devices beyond a gamma of 1, and it is used for trends only.
 
 Figures of merit
 ----------------
@@ -313,12 +320,12 @@ With the reference's definitions (Section III, eqs. 15 and 16), at tt, with Z0 t
      - FOM2
    * - This IP, tt
      - 65.7
-     - 0.72
+     - 0.71
      - 2.3
-     - 7.73
-     - 2.16
-     - 191
-     - 643
+     - 7.59
+     - 2.17
+     - 190
+     - 627
    * - The reference's measured chip, 0.35 um CMOS (its Table 1)
      - 69
      - 1.7
@@ -330,6 +337,11 @@ With the reference's definitions (Section III, eqs. 15 and 16), at tt, with Z0 t
 
 FOM1 rewards a large source capacitance, which is where this IP differs from the reference's 0.45 pF photodiode.
 
+Layout
+------
+
+Every block is drawn in Magic from the kit's device generators and placed by the top's script. The IP measures 357 x 270 um. Its pins are on metal at its edges: ``in`` on metal4 at the left edge (the photodiode pad side), ``out`` on metal4 at the right edge, vdd and vss on metal5 at the bottom edge, the injector's controls, iref and en_bias on metal2 at the left edge, and en_servo, hold and en_buf on metal3 at the top edge. The bias tree's outputs face the top edge, which is left free for a second channel. ``make layout`` writes the abstract for placement as build/layout/nirs_tia.lef.
+
 Plots
 -----
 
@@ -337,7 +349,7 @@ Each plot is made by doc/plots.py (``make plots``), which runs its own ``signoff
 
 .. figure:: plot_transimpedance.png
 
-   Transimpedance at ``out`` at the five corners, no ambient (ac bench, core and injector extracted).
+   Transimpedance at ``out`` at the five corners, no ambient (ac bench, every block extracted, with the routes).
 
 .. figure:: plot_noise.png
 
@@ -369,4 +381,20 @@ Each plot is made by doc/plots.py (``make plots``), which runs its own ``signoff
 
 .. figure:: nirs_injector_layout.png
 
-   Layout of the injector, 191.8 x 105.6 um (layout/render.py).
+   Layout of the injector, 192.1 x 105.9 um (layout/render.py).
+
+.. figure:: nirs_servo_layout.png
+
+   Layout of the servo, 203.4 x 95.2 um (layout/render.py).
+
+.. figure:: nirs_buffer_layout.png
+
+   Layout of the buffer, 43.8 x 48.2 um (layout/render.py).
+
+.. figure:: nirs_bias_layout.png
+
+   Layout of the bias tree, 28.5 x 28.5 um (layout/render.py).
+
+.. figure:: nirs_tia_layout.png
+
+   Layout of the IP, 357 x 270 um: the injector at the bottom left, the core above it against the photodiode pad side, the bias tree at the top left, the servo and the buffer on the right, and 25.4 pF of supply decoupling under the servo (layout/render.py).

@@ -117,18 +117,21 @@ Pad-only conversion
 
 - Seen: dividing the pad-only fit by the typical ratio of 1.79 read the photodiode bandwidth 18 % high at ff_hot and 11 % high at ss_cold_rclow and ff_cold (testmode_pad bench, first tester).
 - Cause: the ratio itself runs from 1.75 to 1.93 over the corners, and it is highest at the corners with low resistors. With the pad alone the output node, whose time constant follows R1, sets much of the bandwidth, and with the photodiode the input pair does.
-- Fix: the ratio is the tester's own reading of the nominal design at the typical corner, 1.876, scaled by the record's DAC gain against the nominal gain to the power 0.34, the model's sensitivity of the ratio to R1. Scaling the nominal model's transconductances, or its resistors and capacitances, to match the pad-only fit did worse (up to 38 % off, model parameters of the five corners). The converted figure is 0.04 to 5.2 % off the .ac bandwidth with the photodiode at the five corners (signoff run, core and injector extracted).
+- Fix: the ratio is the tester's own reading of the nominal design at the typical corner (1.876 then, 1.777 since the step drive and the routes changed), scaled by the record's DAC gain against the nominal gain to the power 0.34, the model's sensitivity of the ratio to R1. Scaling the nominal model's transconductances, or its resistors and capacitances, to match the pad-only fit did worse (up to 38 % off, model parameters of the five corners). The converted figure is 0.04 to 5.2 % off the .ac bandwidth with the photodiode at the five corners (signoff run, core and injector extracted), and 0.02 to 5.2 % with the ratio read again on the design with every block extracted (testmode_pad bench at the five corners).
 
 Half charge step
 ----------------
 
-The half-step case halves the charge step by placing a copy of the bias tree's step resistor across vhi and vlo inside the top, and asks that the tester's bandwidth error move by under one percentage point. Three attempts were recorded, all on the current design with the core and injector extracted:
+The half-step case halves the charge step by placing a copy of the bias tree's step resistor across vhi and vlo inside the top, and asks that the tester's bandwidth error move by under one percentage point. With the first step drive it moved by 2.2 to 3.3 points at every corner, after three attempts recorded then (noisy records, noise-free records, and two drive variants in an edited netlist). The plate dipped by 0.85 of the step before every rising edge, because the vlo switch opened an inverter delay before the vhi switch closed and the gate coupling pulled the floating plate. The amplifier itself is linear at this step: a clean current pulse of 10 fC and one of 5 fC, injected by the testbench at ``in``, give fitted bandwidths 0.26 % apart (scratch deck, tt).
 
-1. Noisy records, the same seed at both steps (testmode_half bench, 48 periods): the error moved by 1.7 to 2.7 points at four corners.
-2. Noise-free records at both steps, so that only the circuit differs: 2.2 to 3.3 points at the same four corners (testmode_half bench, ``bw_err_shift_pct``).
-3. The injector's drive changed in an edited copy of the extracted netlist at tt (scratch deck, 3 periods, noise-free): without the pfets of the transmission gates 2.24 points, with a weak cross-coupled inverter pair aligning the two gate lines 2.19 points.
+The drive was redesigned in four recorded attempts. The first was judged in a scratch deck of the bias tree and the injector with ``in`` held by 60 ohm and 2.3 pF, the others in the testmode_half bench (noise-free records, ``bw_err_shift_pct``):
 
-Analysis: the plate's dip before a rising edge is set by the switches' gate coupling, not by the step, so at half the step it is twice as large against the step. The edge's shape changes and the tester, which divides by the nominal edge, reads the half step faster. The amplifier itself is linear at this step: a clean current pulse of 10 fC and one of 5 fC, injected by the testbench at ``in``, give fitted bandwidths 0.26 % apart (scratch deck, tt). A make-before-break drive, two cross-coupled NOR gates that close one switch before the other opens, removed the dip in the same edited netlist and moved the half-step reading by 0.86 points with switches of W 10. It also shorts vhi to vlo briefly on every edge, which pulled their difference from 100 to 80 mV. The ladder restores it with a time constant near 10 ns (5 kohm against the two 4 pF decoupling capacitors, by hand). That drive has not been drawn or run at the corners, so the row stays unmet.
+1. Make-before-break from two NOR gates, each switch closing on the early copy of the step and opening on a late one, switches of W 10 behind 200 ohm (scratch deck, schematic, tt): the rising plate stayed within 1 % of its path, but the vlo switch's own turn-on kicked the falling plate the wrong way by 13 to 24 % of the step, and the two levels were joined for up to 200 ps on each edge. Not kept.
+2. Both switch gates from equal inverters, one fed through a pass gate that stands in for the other's first inverter, with a weak cross-coupled pair between them, switches of W 15 (drawn, core and injector extracted, tt): the plate's excursion against the edge fell to 3.4 %, but the half step read 3.05 points slower, from the switches' channel charge on the levels (next note).
+3. Switches of W 3 and a step NAND of W 2 and 3, so that both drive paths see the same edge (drawn, every leaf extracted): 0.72, 0.06, 1.59, 0.68 and 1.79 points at tt, ss_cold, ff_hot, ss_cold_rclow and ff_cold, and an excursion of 8.9 % at most.
+4. The pass gate trimmed to W 1.4 and the cross-coupled pair doubled, against a scratch deck of the injector's extraction, where the drive lines put 2.4 and 2.2 fF of wiring on the plate: 0.23, 0.23, 0.96, 0.16 and 1.21 points, and an excursion of 9.9 % at ff_cold. This is the design.
+
+Analysis: at the fast corners the pass gate and the inverter it stands in for are not exactly equal delays, so one gate line moves a few picoseconds ahead of the other, and its kick through the switch's overlap and the drive lines' wiring to the plate is not cancelled. That charge is fixed, so it weighs twice at half the step. A smaller pass gate moves the balance further (W 1.25 brought the scratch deck's half-to-full spectrum ratio within 0.5 % at tt, ss_cold and ff_hot), but it raised the slow corners' wrong-way excursion to 14 %, over the 10 % row. Taking both gate lines from the complementary outputs of one stage, or drawing the plate's track away from the drive lines, is left for a later round. The row stays unmet at ff_cold and is listed in signoff/pending.
 
 Switch channel charge on the step levels
 ---------------------------------------
@@ -237,4 +240,5 @@ Known deviations kept
 - The standing servo sink current is 71 to 74 uA at zero ambient, against a plan value of 30 uA, so that the 10 uA floor holds with 4 sigma of mismatch at every corner. The sink then carries about 122 uA at 50 uA of ambient. At ss_cold its degeneration drops 0.37 V, which leaves 0.26 V across the sink against a Vdsat of 0.09 V. Mb keeps 0.38 V against 0.13 V there (operating point of the ac deck at ss_cold, schematic).
 - The injector's extraction gives 5.5 fF from ``in`` to ``plate`` beside the 100 fF step capacitor. That is about the MIM's own edge term, so Magic may count it twice. It was not looked into. It adds about 5 % to the charge step, which the test-mode bandwidth measurement does not depend on.
 - No dummies stand at the ends of the Mb row or beside the four Rs2 units in the core's layout. The plan asks for none there.
-- The plan keeps each long transient under 3 minutes of one core. A test-mode transient of 48 step periods takes 2.9 minutes at tt with the core and injector extracted, and the half-step deck runs two of them, 6.1 minutes in all. CI took 21 minutes on 8 cores.
+- The plan keeps each long transient under 3 minutes of one core. The test-mode decks now simulate 8 of the 48 step periods, and a whole testmode run (its .ac, .noise and transient) takes about 2 minutes of one core at tt with every leaf extracted; the half-step deck runs two transients. The README gives each bench's CPU time.
+- The top has no planted fault of its own. The one planted fault of the three new blocks is the servo's half Miller array, caught by its transconductance row at the fast corners only, where the figure doubles past its limit; at tt and ss the doubled figure stays inside the row's window, which follows the loop's crossover budget.

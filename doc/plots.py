@@ -94,6 +94,8 @@ def netlist_source(folders):
         extracted.update(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.M))
     if not extracted:
         return "Every block schematic"
+    if extracted >= {"nirs_core", "nirs_bias", "nirs_servo", "nirs_buffer", "nirs_injector"}:
+        return "Every block from extracted layout (capacitance only), with the top's routes"
     return f"{' and '.join(sorted(extracted))} from extracted layout (capacitance only), other blocks schematic"
 
 

@@ -79,7 +79,7 @@ Bandwidth
 
 The samples from 2 ns before to 8 ns after each nominal edge are folded onto one time axis. Each edge's baseline (the mean over the 2 ns before it) is subtracted, the samples after a falling edge are negated, and the result is averaged in 10 ps bins. The sample interval need not divide the 10 ns between edges. With the 30 ps interval of the testbench the edges land 10 ps apart in the fold, so every bin is filled.
 
-The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. On a rising edge the plate first dips by about 0.85 of the step, because the vlo switch opens before the vhi switch closes and the gate coupling pulls the floating plate down, so the edge carries much more high-frequency charge than a clean step. Dividing by a clean 50 ps edge read the -3 dB point of the corrected response 12 to 29 % high (testmode records at the five corners, core and injector extracted, before the step levels were lowered).
+The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. The two level switches' gates cross together, so the plate moves as one edge of about 100 ps, 400 ps after the pin's edge, with a few percent of the step left over from the gate kicks either side of it (testmode bench's ``plate_wrong_pct``, 3.5 to 9.9 % at the five corners). The tables were read off the plate in a transient of the top at tt with every block extracted. With the first step drive the plate dipped by 0.85 of the step before each rising edge, and dividing by a clean 50 ps edge then read the -3 dB point 12 to 29 % high.
 
 We then fit two poles, a pure delay and a level to the corrected response, from DC up to twice its own -3 dB point:
 
@@ -100,7 +100,7 @@ At wafer test the photodiode is absent and only the 0.3 pF pad loads ``in``. The
 
    r = r_0 \left( \frac{Z_0}{Z} \right)^{0.34}
 
-where Z is the record's own DAC gain. r0 = 1.876 and Z0 = 65.63 dBOhm are the tester's readings of the nominal design at the typical corner (testmode_pad bench, core and injector extracted). The pad-only bandwidth leans on the output node, whose time constant follows R1, so the ratio grows as R1 falls, and the DAC gain carries R1. The exponent is the model's sensitivity of the ratio to R1 at the typical corner (the model bench prints it as ``pad_ratio_r1_sensitivity``). The tester does not know the corner, so the same function serves every die. A fixed ratio of 1.79 read the photodiode bandwidth up to 18 % high at ff_hot.
+where Z is the record's own DAC gain. r0 = 1.777 and Z0 = 65.61 dBOhm are the tester's readings of the nominal design at the typical corner (testmode_pad bench, every block extracted with the top's routes). The pad-only bandwidth leans on the output node, whose time constant follows R1, so the ratio grows as R1 falls, and the DAC gain carries R1. The exponent is the model's sensitivity of the ratio to R1 at the typical corner (the model bench prints it as ``pad_ratio_r1_sensitivity``). The tester does not know the corner, so the same function serves every die. A fixed ratio of 1.79 read the photodiode bandwidth up to 18 % high at ff_hot.
 
 Rejected records
 ----------------

@@ -4,7 +4,7 @@ A photodiode transimpedance amplifier IP on SKY130 for a wearable frequency-doma
 
 The core is a modified dual-feedback regulated cascode. Besides its gm-boosting stage, a second feedback path (a common-source stage whose degeneration resistor carries a capacitor) forms a negative-RC network, after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access), Section II. In this design that path trims the response, and the gm-boosted input sets the bandwidth.
 
-Every block is hand-written SPICE on the PDK's devices. The core and the test injector are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from their extracted netlists (capacitance only), with the bias tree, the servo and the buffer as schematic transistors. A Python model of the core's transfer function and noise takes its parameters from node admittances of the same netlist at each corner, and a Python tester procedure measures gain and bandwidth from the `out` record alone. The datasheet is doc/datasheet.rst.
+Every block is hand-written SPICE on the PDK's devices, and every block and the top are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from the extracted leaves (capacitance only) with the top's routes, which benches/routes.spice holds as capacitors between named nets, written from the top's own extraction. A Python model of the core's transfer function and noise takes its parameters from node admittances of the same netlist at each corner, and a Python tester procedure measures gain and bandwidth from the `out` record alone. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -24,11 +24,11 @@ Every block is hand-written SPICE on the PDK's devices. The core and the test in
 | Block | File | Contents |
 |---|---|---|
 | nirs_core | spice/nirs_core.spice, layout/nirs_core.tcl | M1 common gate (nfet_01v8_lvt), R1 2.2 kohm, booster M2 (300 uA) with degeneration and R2, negative-RC path M3 with R3 and C3, input sink Mb (200 uA, 10 fingers) on a filtered gate line, set-point replica (13 R1 units at 20 uA), Off-mode clamp |
-| nirs_bias | spice/nirs_bias.spice | mirrors from the 20 uA bench current, a 20 uA current for the DAC (`idac`), the two charge-step levels, rail pull-downs when disabled |
-| nirs_servo | spice/nirs_servo.spice | two-stage Miller OTA on vo and vset behind 93 kohm input resistors, hold switch and 4 pF hold capacitor, degenerated sink into `in`, its own resistor-fed reference |
-| nirs_buffer | spice/nirs_buffer.spice | nfet_01v8_lvt source follower and its 400 uA sink on a filtered line |
-| nirs_injector | spice/nirs_injector.spice, layout/nirs_injector.tcl | 4-bit pfet current DAC (4 uA units, 60 uA full scale) with its five reference diodes in one array, steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi |
-| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | top level: the five blocks wired, and 25.4 pF of MIM supply decoupling (20 units of 25 by 25 um) right of the injector |
+| nirs_bias | spice/nirs_bias.spice, layout/nirs_bias.tcl | mirrors from the 20 uA bench current, a 20 uA current for the DAC (`idac`), the two charge-step levels, rail pull-downs when disabled |
+| nirs_servo | spice/nirs_servo.spice, layout/nirs_servo.tcl | two-stage Miller OTA on vo and vset behind 93 kohm input resistors, vset and its reference line filtered below 100 kHz, hold switch and 4 pF hold capacitor, degenerated sink into `in` |
+| nirs_buffer | spice/nirs_buffer.spice, layout/nirs_buffer.tcl | nfet_01v8_lvt source follower and its 400 uA sink on a filtered line |
+| nirs_injector | spice/nirs_injector.spice, layout/nirs_injector.tcl | 4-bit pfet current DAC (4 uA units, 60 uA full scale) with its five reference diodes in one array, steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi by two switches whose gates cross together |
+| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | top level, the five leaves and 25.4 pF of supply decoupling |
 
 ## Ports
 
@@ -51,24 +51,24 @@ Every block is hand-written SPICE on the PDK's devices. The core and the test in
 
 ## Results
 
-Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with the core and the injector extracted and the other blocks as schematics. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners. signoff labels these rows "met on the schematic" because three blocks stay schematic. The run's netlists hold the extracted core and injector.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all five leaves extracted and benches/routes.spice included (run of `make test` on the committed design, 8 cores). Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Transimpedance at 10 MHz | at least 63 dBOhm | 64.0 dBOhm | ss_cold_rclow, 50 uA |
-| -3 dB bandwidth | at least 200 MHz | 657 MHz | ss_cold, 50 uA |
-| Peaking | at most 1 dB | 0.79 dB | ss_cold_rclow, 50 uA |
-| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.63 pA/sqrt(Hz) | ff_hot, 50 uA |
+| -3 dB bandwidth | at least 200 MHz | 647 MHz | ss_cold, 50 uA |
+| Peaking | at most 1 dB | 0.78 dB | ss_cold_rclow, 50 uA |
+| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.39 pA/sqrt(Hz) | ff_hot, 50 uA |
 | Servo phase margin | at least 55 deg | 83.4 deg | ss_cold_rclow, 50 uA |
-| Servo high-pass corner | at most 1000 kHz | 241 kHz | ff_cold, 50 uA |
-| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.024 mV (0.012 mV over mismatch at tt) | ss_cold_rclow |
-| Test-mode gain error, production tester | at most 10 % | 2.3 % (3.5 % over mismatch) | ss_cold_rclow |
-| Test-mode bandwidth error, production tester | at most 10 % | 2.7 % | ff_cold |
-| Power, all blocks on, tt | at most 6 mW | 2.16 mW | tt |
+| Servo high-pass corner | at most 1000 kHz | 215 kHz | ff_cold, 50 uA |
+| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.022 mV (0.012 mV over mismatch at tt) | ss_cold_rclow |
+| Test-mode gain error, production tester | at most 10 % | 1.9 % (3.0 % over mismatch) | ss_cold_rclow |
+| Test-mode bandwidth error, production tester | at most 10 % | 4.5 % | ff_cold |
+| Power, all blocks on, tt | at most 6 mW | 2.17 mW | tt |
 | Whole IP, 100 MHz tone from a transient | at least 62 dBOhm | 63.8 dBOhm | ss_cold_rclow |
-| Overshoot after a current step | at most 25 % | 4.1 % | ss_cold |
-| Model bandwidth against transistors | at most 10 % | 4.7 % | ss_cold |
-| Bandwidth, stretch, tt | at least 300 MHz | 720 MHz | tt |
+| Overshoot after a current step | at most 25 % | 5.0 % | ss_cold |
+| Model bandwidth against transistors | at most 10 % | 4.4 % | ss_cold |
+| Bandwidth, stretch, tt | at least 300 MHz | 707 MHz | tt |
 | Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.04 deg | tt |
 
 Project rows, from the same run:
@@ -76,21 +76,31 @@ Project rows, from the same run:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Servo standing current at zero ambient | at least 10 uA | 70.9 uA | ff_hot |
-| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 66.1 uA | ss_cold_rclow |
-| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.049 mV | ss_cold_rclow |
-| Overshoot with the pad alone | at most 25 % | 4.4 % | ss_cold_rclow |
-| Core bandwidth at vo (signoff/nirs_core.toml) | at least 200 MHz | 718 MHz | ss_cold, 50 uA |
-| DAC full scale (signoff/nirs_injector.toml) | 58.2 to 61.8 uA | 58.5 uA | ss_cold |
-| Test-mode bandwidth error over mismatch | at most 10 % | 4.4 % | tt |
-| Peak excursion of out during the charge steps | at most 60 mV | 53.5 mV | ss_cold |
-| Wafer test, pad-only bandwidth converted by the tester | at most 10 % | 5.2 % | ff_cold |
-| Tester bandwidth error moved by half the charge step | at most 1 point | 3.3 points, unmet | ff_hot |
-| Model bandwidth against transistors, pad alone | at most 10 % | 5.5 % | ff_cold |
+| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 67.3 uA | ss_cold_rclow |
+| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.032 mV | ss_cold_rclow |
+| Overshoot with the pad alone | at most 25 % | 4.8 % | ss_cold_rclow |
+| Test-mode bandwidth error over mismatch | at most 10 % | 4.1 % | tt |
+| Peak excursion of out during the charge steps | at most 60 mV | 45.8 mV | ss_cold |
+| Step plate's excursion against its edge | at most 10 % of the step | 9.9 % | ff_cold |
+| Wafer test, pad-only bandwidth converted by the tester | at most 10 % | 5.2 % | ff_hot |
+| Tester bandwidth error moved by half the charge step | at most 1 point | 1.21 points, unmet (0.16 to 0.96 elsewhere) | ff_cold |
+| Model bandwidth against transistors, pad alone | at most 10 % | 4.9 % | ff_hot |
 | Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 0.10 % | ss_cold_rclow |
-| gm3 R2 over half the bound of eq. 10 | at most 1 | 0.54 | ss_cold |
-| Degeneration zero against the first pole of eq. 9 | within 25 % | 22 % | ss_cold_rclow |
+| gm3 R2 over half the bound of eq. 10 | at most 1 | 0.52 | ss_cold |
+| Degeneration zero against the first pole of eq. 9 | within 25 % | 24 % | ss_cold_rclow |
 
-The half-step row is the one figure not met: at half the charge step the injector's switching glitch stays at full size, so the shape of the injected charge changes and the tester reads 2.2 to 3.3 % faster. It stays in signoff/pending with three recorded attempts in doc/design_notes.rst. Each block's shortest bench was also run at seven crossings of the ranges, before and after the corner round, in doc/crossings.rst.
+Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All six end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, from the same `make test` run:
+
+| Configuration | Row | Limit | Worst | Where |
+|---|---|---|---|---|
+| signoff/nirs_core.toml | core bandwidth at vo | at least 200 MHz | 748 MHz | ss_cold, 50 uA |
+| signoff/nirs_injector.toml | DAC full scale | 58.2 to 61.8 uA | 58.5 uA | ss_cold_rclow |
+| signoff/nirs_bias.toml | idac into the injector's five pfet diodes | 19 to 21 uA | 19.6 uA | ss_cold_rclow |
+| signoff/nirs_servo.toml | transconductance from vo to the sink at 150 kHz | 130 to 1050 uS | 281 to 808 uS | ss_cold to ff_cold |
+| signoff/nirs_buffer.toml | bandwidth into 150 fF from 2.2 kohm | at least 2000 MHz | 2867 MHz | ff_hot |
+| signoff/nirs_tia_top.toml | bandwidth at out of the drawn IP, flat extraction | at least 200 MHz | 646 MHz | ss_cold, 50 uA |
+
+The top's flat extraction reads 646.3 MHz where the leaves extracted apart with the routes of benches/routes.spice read 646.7 MHz, so the routes file carries what the top adds. The half-step row is the one figure not met. The step drive now crosses its two switch gates together and the plate never floats, and the row holds at four corners (0.16 to 0.96 points), but at ff_cold the switch kicks and the drive lines' wiring to the plate still leave a charge that does not halve with the step. It stays in signoff/pending after four recorded attempts in doc/design_notes.rst. The noise density at 1 MHz at tt fell from 23.8 to 14.1 pA/sqrt(Hz) with the servo's set-point and reference line filtered, short of the aim of half (design notes, Noise below 5 MHz).
 
 ## Model
 
@@ -100,32 +110,46 @@ model/ holds the reference's transfer function (Appendix, eq. 17) with a degener
 
 tester/ is the production test procedure, `python3 -m tester RECORD [--pad-only]`, which reads a two-column record of `out` taken with the sequence of doc/test_procedure.rst and prints `gain_dbohm` and `bw_mhz`. It never sees an internal node or the corner. The testmode benches (testmode, testmode_pad and testmode_half) run it on the transistors' transient, sampled every 30 ps with seeded noise of the rms that .noise gives at `out`. `out` is specified at its 150 fF load, and a path from it to a tester must be de-embedded.
 
+The benches simulate 8 of the sequence's 48 step periods. With the servo held the periods repeat, so benches/testmode_post.py checks that the last two simulated periods agree (under 0.1 mV rms and 0.05 mV in level, or the run fails; about 0.01 mV is seen) and completes the record with copies of the last one. The testmode deck also writes the step capacitor's driven plate, and the post script prints its largest excursion against the direction of each edge (`plate_wrong_pct`).
+
 ## Operating point
 
-From the ac bench's log in the same run (`build/signoff/nirs_tia/spec/ac/CORNER_iamb_0/run.log`, core and injector extracted, no ambient).
+From the ac bench's log in the same run (`build/signoff/nirs_tia/spec/ac/CORNER_iamb_0/run.log`, every leaf extracted with the routes, no ambient).
 
 | Corner | in (V) | node X (V) | across R2 (V) | a1 at 10 MHz | vo (V) | out (V) | servo sink (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.605 | 1.352 | 0.42 | 4.18 | 1.220 | 0.522 | 71.4 |
-| ss_cold | 0.626 | 1.457 | 0.23 | 3.65 | 1.075 | 0.326 | 72.2 |
-| ff_hot | 0.578 | 1.232 | 0.63 | 4.22 | 1.374 | 0.738 | 70.9 |
-| ss_cold_rclow | 0.635 | 1.459 | 0.22 | 3.48 | 1.227 | 0.457 | 74.0 |
-| ff_cold | 0.615 | 1.315 | 0.55 | 4.50 | 1.401 | 0.724 | 74.2 |
+| tt | 0.604 | 1.352 | 0.42 | 4.17 | 1.220 | 0.522 | 71.4 |
+| ss_cold | 0.626 | 1.457 | 0.23 | 3.64 | 1.075 | 0.324 | 72.2 |
+| ff_hot | 0.578 | 1.232 | 0.63 | 4.22 | 1.374 | 0.739 | 70.9 |
+| ss_cold_rclow | 0.635 | 1.459 | 0.22 | 3.48 | 1.227 | 0.456 | 74.0 |
+| ff_cold | 0.615 | 1.315 | 0.55 | 4.50 | 1.401 | 0.726 | 74.2 |
 
 ## Layout
 
-The core and the injector are drawn by short Magic Tcl scripts in layout/, with every device from the kit's generators, placed by coordinates and joined by explicit wires. `make layout` writes build/layout/CELL.gds. Each block has its own configuration of kind analog (signoff/nirs_core.toml, signoff/nirs_injector.toml), in which DRC (KLayout deck and Magic's full rules), LVS (Magic and netgen) and extraction pass. Both share their corners with signoff/nirs_tia.toml through signoff/analog_corners.toml.
+Every block and the top are drawn by short Magic Tcl scripts in layout/, with every device from the kit's generators, placed by coordinates and joined by explicit wires. `make layout` writes build/layout/CELL.gds, and the top's LEF abstract (Magic's `lef write -hide`). Each leaf has a p-tap guard ring on vss and brings its ports to its edge on metal3, where the top's wires meet them.
 
-| Cell | Size | Matching |
+The top places the five cells with the core against the photodiode pad side (left). `in` is one metal4 run, 4.8 um wide, from the pad pin straight up over the injector's step capacitor into the core's input columns, and 3 um wide along the gap between the injector and the core to the servo's sink, with no logic wire beside it. vo and vset run side by side from the core to the servo's input resistors, and vo on to the buffer. The bias tree sits at the top left, and its five outputs leave its top edge into a channel along the top's upper edge, left free so that a second channel can take the same lines. Supplies run on metal5, and 20 MIM units (25.4 pF) between vdd and vss fill the free area under the servo. Every top port is a pin on metal at the cell's edge.
+
+| Cell | Size | Matching and placement |
 |---|---|---|
+| nirs_tia | 357 x 270 um | the five cells, the routes and the supply decoupling; signoff/nirs_tia_top.toml checks drc, lvs, pex and its LEF |
 | nirs_core | 114.3 x 68.3 um | R1 in the middle of its 13 replica units with an end dummy each side, Mb's halves around its diode finger in one row, their 11 degeneration units in one row with end dummies, M2 and M3 side by side, the 4 pF filter as four MIM units |
-| nirs_injector | 191.8 x 105.6 um | the 5 reference diodes and 15 units of the DAC in one 4 x 5 common-centroid array inside a ring of 22 dummies |
+| nirs_injector | 192.1 x 105.9 um | the 5 reference diodes and 15 units of the DAC in one 4 x 5 common-centroid array inside a ring of 22 dummies, the step drive and its switches in the logic row |
+| nirs_servo | 203.4 x 95.2 um | the input pair as a crossed quad of halves with a dummy at each row end, the mirror loads side by side, the two input resistors side by side beside the vo and vset pins, Miller, hold and filter capacitors as 14 MIM units, the hold switch beside the hold capacitor, the sink's 10 fingers with their degeneration in one row |
+| nirs_buffer | 43.8 x 48.2 um | the follower's 6 fingers and the sink's 16 in one row, the 1.25 pF filter MIM under the sink, the 300 kohm filter as 12 straight units |
+| nirs_bias | 28.5 x 28.5 um | the master stack in the middle of its stacked copies with an end dummy each side, the pfet diode among its four copies with end dummies, the step ladder's units in one row with end dummies |
 
-![nirs_core layout](doc/nirs_core_layout.png)
+![nirs_tia layout](doc/nirs_tia_layout.png)
 
-![nirs_injector layout](doc/nirs_injector_layout.png)
+| | |
+|---|---|
+| ![nirs_core layout](doc/nirs_core_layout.png) | ![nirs_injector layout](doc/nirs_injector_layout.png) |
+| ![nirs_servo layout](doc/nirs_servo_layout.png) | ![nirs_buffer layout](doc/nirs_buffer_layout.png) |
+| ![nirs_bias layout](doc/nirs_bias_layout.png) | |
 
 The pictures are made by layout/render.py (`make layout-png`, with a Python that has the klayout module).
+
+benches/routes.spice holds the top's routes: for each net between blocks, the top's extracted capacitance less its leaves' own, to ground, and every coupling between two such nets above 0.01 fF. `make routes` writes it again from the extractions (layout/routes.py). Every bench of signoff/nirs_tia.toml includes it, through benches/routes_dut.spice where the bench instantiates the top. The largest couplings onto `in` come from vhi (0.87 fF) and vlo (0.68 fF), where the left channel crosses the `in` run; `step` stays under 0.01 fF.
 
 ## Running it
 
@@ -133,28 +157,51 @@ The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_RO
 
 ```
 make typical    # every bench at tt, printing its figures and rows
-make layout     # both layouts into build/layout/
+make layout     # the five leaves and the top into build/layout/, with the top's LEF
+make routes     # benches/routes.spice again from the extracted top and leaves
 make crossings  # every bench at seven crossings of the ranges, outside CI
 make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/nirs_core.toml and signoff/nirs_injector.toml end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The six analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer and nirs_tia_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the noise aim of this round, the model's noise and the second channel, none of which is a row yet.
 
-`.ci/run` installs what it needs, calls `make test` and passed on a clean clone with an empty HOME in 21 minutes on 8 cores, most of it the test-mode transients of signoff/nirs_tia.toml. Each takes about 3 minutes of one core, and the half-step deck runs two.
+`.ci/run` installs what it needs and calls `make test`. On this machine `make test` took 12.7 minutes of wall time and 75 minutes of CPU on 8 cores, and `.ci/run` on a clean clone with an empty HOME took CLEAN_CI minutes. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
-Planted faults are patches in tests/faults/ that signoff applies to a copy: the servo OTA's inputs swapped (caught by the ambient shift row), R3 drawn and netlisted at half its length, which LVS passes and the model's zero placement row catches, and one MSB unit of the DAC array wired to bit 2's drain (caught by the injector's LVS).
+| Bench | CPU at tt (s) | Runs in CI | What one run holds |
+|---|---|---|---|
+| ac | 14 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
+| noise | 15 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
+| servo | 11 | 10 | the servo's loop gain, at both ambient ends |
+| ambient | 10 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
+| step | 42 | 5 | two 120 ns transients, with the photodiode and with the pad alone |
+| testmode | 123 | 15 | .ac, .noise and 860 ns of the test sequence (5 corners and 10 samples at tt) |
+| testmode_pad | 122 | 5 | the same with the pad alone |
+| testmode_half | 248 | 5 | the same with two transients, at the full and at half the charge step |
+| function | 104 | 5 | 20.3 us from power-up with a 100 MHz tone |
+| model | 17 | 5 | the model's admittance probes and the transistors' .ac |
+
+The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The three test-mode benches are most of the time. Each simulates 8 step periods instead of the sequence's 48, which the post script checks and completes as described above.
+
+Planted faults are patches in tests/faults/ that signoff applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| servo_inputs_swapped.patch | the servo OTA's inputs swapped, in the layout script's input quad and the schematic alike, so LVS passes | ambient_shift (signoff/nirs_tia.toml) |
+| r3_half_length.patch | R3 drawn and netlisted at half its length, so LVS passes | the model's zero_on_first_pole row |
+| dac_msb_unit_on_bit2.patch | one MSB unit of the DAC array wired to bit 2's drain | the injector's LVS |
+| servo_miller_half.patch | half of the Miller capacitor's MIM units left out, in the layout and the schematic alike, so LVS passes | servo_gm_150khz (signoff/nirs_servo.toml), at the fast corners where the transconductance doubles past 1050 uS |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top |
-| layout/ | the Magic Tcl scripts of the core and the injector, and the script that renders their pictures |
-| benches/ | ngspice decks (ac, noise, servo, ambient, step, function, the three test-mode decks and the blocks' own core and dac), their shared fixture and test sequence, and the test-mode post script |
+| layout/ | the Magic Tcl scripts of the five blocks and the top, the script that writes the routes file, and the one that renders the pictures |
+| benches/ | ngspice decks (ac, noise, servo, ambient, step, function, the three test-mode decks, the top's own and each block's own), their shared fixture, test sequence and routes, and the test-mode post script |
 | model/ | the model, its parameter extraction from node admittances, and its command bench |
 | tester/ | the production tester procedure |
-| signoff/ | the three configurations, their corners, the locked limits, the crossings sweep and the pending list |
+| signoff/ | the configurations, their corners, the locked limits, the crossings sweep and the pending list |
 | tests/ | pytest tests of the model, the tester and the test-mode post script, their input files in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots (doc/plots.py), the test procedure, the design review, the design notes, the crossings record and the layout pictures |
 
