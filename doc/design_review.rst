@@ -152,7 +152,7 @@ The design with the core and the injector drawn was run on a clean clone and its
    * - D1
      - The step capacitor's driven plate dipped by 0.85 of the step before each rising edge, because the vlo switch opened an inverter delay before the vhi switch closed. The dip does not scale with the step, so the tester read the half step 2.2 to 3.3 points faster.
      - serious
-     - The two switch gates now come from equal inverters, one fed through a pass gate that stands in for the other's first stage, with a weak cross-coupled pair between them, so both cross together and the plate is never left floating. The switches are narrowed from W 30 to W 3, because their channel charge lands on the level capacitors and its slow recovery did not scale with the step either. The tester's nominal edges were read again. HALF_STEP_FIGURES
+     - The two switch gates now come from equal inverters, one fed through a pass gate that stands in for the other's first stage, with a weak cross-coupled pair between them, so both cross together and the plate is never left floating. The switches are narrowed from W 30 to W 3, because their channel charge lands on the level capacitors and its slow recovery did not scale with the step either. The tester's nominal edges were read again. The plate's excursion against its edge is 3.5 to 9.9 % of the step, and the half step moves the tester's error by 0.16 to 0.96 points at four corners and 1.21 at ff_cold, which stays unmet after four recorded attempts.
      - project rows testmode_plate_clean and testmode_half_step at five corners; design notes, Half charge step
    * - D2
      - The input noise density at 1 MHz was 24 to 32 pA/sqrt(Hz) against a floor near 5. The set-point vset carried the nb line's noise at 13 R1 into the servo, and the servo's own reference diode reached the sink through the tail and the second-stage load.
