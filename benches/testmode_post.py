@@ -23,8 +23,8 @@ SIMULATED_PERIODS = 8
 REPEAT_RMS_MAX = 0.1e-3
 REPEAT_DRIFT_MAX = 0.05e-3
 
-# Repeated periods give a noise-free record exactly equal samples, which the tester reads as clipping, so the
-# records used for linearity carry 1 uV of noise, three decades under the amplifier's own.
+# A noise-free record of repeated periods holds exactly equal samples, which the tester reads as clipping, so
+# the records used for linearity carry 1 uV of noise, three decades under the amplifier's own.
 CLEAN_RMS = 1e-6
 
 
@@ -176,8 +176,8 @@ def main(folder, mode):
         "bw_err_pct": abs(signed_error_pct(tester_bw_mhz, bw_mhz)),
     }
     if mode == "half":
-        # Linearity is judged on noise-free records, because the noise of one record moves the reading by
-        # about as much as the row allows. The noisy half-step reading is printed beside it.
+        # Linearity is judged on records without the amplifier's noise, because the noise of one record moves
+        # the reading by about as much as the row allows. The noisy half-step reading is printed beside it.
         full_mv, half_mv = read_figures(os.path.join(folder, "testmode_levels.txt"), ["step_full_mv", "step_half_mv"])
         half_time, half_out, _, _ = repeat_periods(*read_wave(os.path.join(folder, "testmode_half_wave.txt")))
         half_record = tester_record(half_time, half_out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
