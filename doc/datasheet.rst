@@ -98,7 +98,7 @@ Nothing is trimmed.
 Results
 -------
 
-Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` (``make test``) with every block as extracted layout (capacitance only) and the top's routes from its own extraction, except the model rows, which come from the model bench of the same run.
+Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` (``.ci/run`` on a clean clone) with every block as extracted layout (capacitance only) and the top's routes from its own extraction, except the model rows, which come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1

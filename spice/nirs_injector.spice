@@ -82,8 +82,8 @@ xdrive1_p drive1 step_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 * between the switches and dipped by 0.85 of the step before every rising edge.
 xpass_n step_n_late vdd step_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same delay as drive1 into the same load, trimmed on the extracted plate
 xpass_p step_n_late vss step_n vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ twice the nfet
-xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ drives the vlo switch and its dummy
-xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ drives the vlo switch and its dummy
+xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ drives the vlo switch and the vhi switch's dummy
+xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ drives the vlo switch and the vhi switch's dummy
 xdrive3_n drive step_n_late vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ equal to drive2, so both edges line up
 xdrive3_p drive step_n_late vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ equal to drive2, so both edges line up
 * Weak cross-coupled pair: whichever phase leads pulls the other along, so both switch gates cross together.
@@ -96,7 +96,7 @@ xalign2_p drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 
 * LOW-SWING SWITCHES
 xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for overdrive at levels near 0.4 V, narrow because its channel charge lands on the level and does not scale with the step
-xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at these levels, a dummy whose gate swing cancels the rest of the nfet's kick
+xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at these levels, a dummy whose gate swing cancels part of the nfet's kick
 xlow_n plate drive_n vlo vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the vhi switch
 xlow_p plate drive vlo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the vhi switch
 

@@ -51,7 +51,7 @@ Every block is hand-written SPICE on the PDK's devices, and every block and the 
 
 ## Results
 
-Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all five leaves extracted and benches/routes.spice included (run of `make test` on the committed design, 8 cores). Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all five leaves extracted and benches/routes.spice included, in the `.ci/run` of the committed design on a clean clone. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -89,7 +89,7 @@ Project rows, from the same run:
 | gm3 R2 over half the bound of eq. 10 | at most 1 | 0.52 | ss_cold |
 | Degeneration zero against the first pole of eq. 9 | within 25 % | 24 % | ss_cold_rclow |
 
-Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All six end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, from the same `make test` run:
+Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All six end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the same run:
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ make test       # what CI runs: pytest, the layouts, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The six analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer and nirs_tia_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the noise aim of this round, the model's noise and the second channel, none of which is a row yet.
 
-`.ci/run` installs what it needs and calls `make test`. On this machine `make test` took 12.7 minutes of wall time and 75 minutes of CPU on 8 cores, and `.ci/run` on a clean clone with an empty HOME took CLEAN_CI minutes. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
+`.ci/run` installs what it needs and calls `make test`. `.ci/run` passed on a clean clone with an empty HOME in 14.9 minutes of wall time and 86 minutes of CPU on 8 cores. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
 | Bench | CPU at tt (s) | Runs in CI | What one run holds |
 |---|---|---|---|
