@@ -166,7 +166,7 @@ make test       # what CI runs: pytest, the layouts, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The six analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer and nirs_tia_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the noise aim of this round, the model's noise and the second channel, none of which is a row yet.
 
-`.ci/run` installs what it needs and calls `make test`. `.ci/run` passed on a clean clone with an empty HOME in 14.9 minutes of wall time and 86 minutes of CPU on 8 cores. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
+`.ci/run` installs what it needs and calls `make test`; it passed on a clean clone with an empty HOME in 14.9 minutes of wall time and 86 minutes of CPU on 8 cores. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
 | Bench | CPU at tt (s) | Runs in CI | What one run holds |
 |---|---|---|---|
