@@ -226,6 +226,27 @@ Injector track into the pfet row
 - Cause: one more track moved the ``in`` track, the last in the channel, under the pfet row.
 - Fix: the pfet row moved up by one track pitch (0.6 um).
 
+First DRC of the bias tree
+--------------------------
+
+- Seen: metal1 slivers at the diode fills (m1.1), via pads too close in the logic channel (m2.2), a pfet's poly contact 0.14 um from the n-tap (licon.14), and the logic n-tap past its well (diff/tap.10), in KLayout's DRC of the first drawing.
+- Cause: the diodes' drain-to-gate fills only touched their gate pads, the enable tracks were 0.5 um apart, and the tap and well edges were drawn from the first row heights.
+- Fix: the fills overlap the pads, the tracks moved to 0.7 um apart, the tap moved up to y 7.0 with the well to 7.39, and the tap was shortened. The generator's options are now passed as one dict (a bare ``guard 0`` stopped Magic).
+
+Servo supply pin in the top
+---------------------------
+
+- Seen: a metal3 minimum-area error at the top's via stack onto the servo's vdd pin.
+- Cause: the pin is wide only in its last 3 um, so the stack below it left a lone metal3 pad.
+- Fix: the vias moved onto the wide part and the strap with them.
+
+Routes script and the top's decoupling
+--------------------------------------
+
+- Seen: ``make routes`` stopped, looking for a leaf ``spice/l=25.spice``, once the top's schematic held its 20 decoupling units.
+- Cause: layout/routes.py took every instance of the top schematic for a leaf and its last word for the leaf's name.
+- Fix: parameter words and the kit's devices are skipped. The routes file came out the same as before.
+
 Repeated periods and the tester's clipping check
 ------------------------------------------------
 
