@@ -23,13 +23,6 @@ cpad in 0 0.3p
 cload out 0 150f
 
 * PIN DRIVERS
-rpin_en_bias en_bias_level en_bias 1k
-rpin_en_servo en_servo_level en_servo 1k
-rpin_hold hold_level hold 1k
-rpin_en_buf en_buf_level en_buf 1k
-rpin_en_inj en_inj_level en_inj 1k
-rpin_dac3 dac3_level dac3 1k
-rpin_dac2 dac2_level dac2 1k
-rpin_dac1 dac1_level dac1 1k
-rpin_dac0 dac0_level dac0 1k
-rpin_step step_level step 200
+.include benches/pins.spice
+xpins en_bias_level en_servo_level hold_level en_buf_level en_inj_level dac3_level dac2_level dac1_level
++ dac0_level step_level en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step pin_drivers

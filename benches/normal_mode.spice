@@ -1,11 +1,3 @@
 * NORMAL MODE
-ven_bias en_bias_level 0 {vdd}
-ven_servo en_servo_level 0 {vdd}
-vhold hold_level 0 0
-ven_buf en_buf_level 0 {vdd}
-ven_inj en_inj_level 0 0
-vdac3 dac3_level 0 0
-vdac2 dac2_level 0 0
-vdac1 dac1_level 0 0
-vdac0 dac0_level 0 0
-vstep step_level 0 0
+xmode en_bias_level en_servo_level hold_level en_buf_level en_inj_level dac3_level dac2_level dac1_level
++ dac0_level step_level normal_mode
