@@ -12,7 +12,7 @@ BENCHES := ac noise servo ambient step testmode function
 TYPICAL_BENCHES := $(BENCHES) testmode_pad testmode_half model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup typical crossings layout layout-png routes plots test pytest signoff clean
+.PHONY: setup typical crossings dual-corners layout layout-png routes plots test pytest signoff clean
 
 setup: $(VENV)/.installed
 
@@ -41,6 +41,17 @@ crossings: setup
 			--out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
 		echo "$$name: signoff sim exit $$?, $$(grep -c -E '^row .*(missed|not measured)' build/crossings/$$name.log) rows missed or not measured"; \
 	done; grep -H -E "^(row|[a-z]+ [a-z_]+ )" build/crossings/*.log > build/crossings/summary.txt
+
+# DUAL MISMATCH AT THE PROJECT CORNERS, OUTSIDE CI
+# CI runs the dual's mismatch rows at tt, ss_cold and ff_hot; these are the other two corners.
+DUAL_CORNERS := ss_cold_rclow ff_cold
+
+dual-corners: setup
+	@mkdir -p build/dual_corners; for corner in $(DUAL_CORNERS); do \
+		signoff sim signoff/nirs_tia.toml dual --corner $$corner --samples 10 -j $(JOBS) \
+			--out build/dual_corners/$$corner > build/dual_corners/$$corner.log 2>&1; \
+		echo "$$corner: signoff sim exit $$?"; grep -E "^row " build/dual_corners/$$corner.log; \
+	done
 
 # LAYOUT
 layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/nirs_tia.gds

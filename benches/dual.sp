@@ -1,0 +1,46 @@
+dual: phase and gain match between the channels, and tracking of channel b's ambient
+.include spice/nirs_tia.spice
+.include spice/nirs_dual.spice
+.include benches/dual_fixture.spice
+.include benches/dual_modes.spice
+.include benches/dual_routes.spice
+.param supply_start=1 supply_ramp=1n
+
+* PHOTOCURRENT
+* Each channel's photocurrent returns to its own ground.
+iambient_a vss_a in_a dc 0
+iambient_b vss_b in_b dc 0
+isignal_a vss_a in_a dc 0 ac 1
+isignal_b vss_b in_b dc 0 ac 0
+
+.control
+* Each channel is driven alone, so that crosstalk does not enter its phase. The four .ac runs
+* make the plots ac1 to ac4, at 10 and 100 MHz.
+op
+print v(in_a) v(in_b) v(out_a) v(out_b)
+ac dec 1 10e6 100e6
+alter isignal_a acmag=0
+alter isignal_b acmag=1
+ac dec 1 10e6 100e6
+
+* CHANNEL B AT 50 UA OF AMBIENT
+alter iambient_b dc=50u
+alter isignal_b acmag=0
+alter isignal_a acmag=1
+ac dec 1 10e6 100e6
+alter isignal_a acmag=0
+alter isignal_b acmag=1
+ac dec 1 10e6 100e6
+
+* FIGURES
+let zt_a_10mhz_dbohm = db(ac1.out_a[0] - ac1.vss_a[0])
+let zt_b_10mhz_dbohm = db(ac2.out_b[0] - ac2.vss_b[0])
+let dgain_db = abs(zt_a_10mhz_dbohm - zt_b_10mhz_dbohm)
+let dphase_dark = 180 / pi * (cph(ac1.out_a - ac1.vss_a)[1] - cph(ac2.out_b - ac2.vss_b)[1])
+let dphase_ambient = 180 / pi * (cph(ac3.out_a - ac3.vss_a)[1] - cph(ac4.out_b - ac4.vss_b)[1])
+let dphase_deg = abs(dphase_dark)
+let ambient_track_deg = abs(dphase_ambient - dphase_dark)
+print zt_a_10mhz_dbohm zt_b_10mhz_dbohm dphase_dark dphase_ambient
+print dgain_db dphase_deg ambient_track_deg
+.endc
+.end
