@@ -3,7 +3,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/nirs_tia.toml signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml \
-	signoff/nirs_buffer.toml signoff/nirs_servo.toml signoff/nirs_tia_top.toml
+	signoff/nirs_buffer.toml signoff/nirs_servo.toml signoff/nirs_tia_top.toml signoff/nirs_dual_top.toml
 LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -43,12 +43,14 @@ crossings: setup
 	done; grep -H -E "^(row|[a-z]+ [a-z_]+ )" build/crossings/*.log > build/crossings/summary.txt
 
 # LAYOUT
-layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/nirs_tia.gds
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/nirs_tia.gds build/layout/nirs_dual.gds
 
-# The top reads the leaves' GDS, and writes its LEF abstract beside its own.
+# The top reads the leaves' GDS and the dual reads the top's. Each writes its LEF abstract beside its GDS.
 build/layout/nirs_tia.gds: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/nirs_dual.gds: build/layout/nirs_tia.gds
 
-build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_tia.gds: layout/geometry.tcl
+build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_tia.gds build/layout/nirs_dual.gds: \
+	layout/geometry.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
@@ -64,7 +66,7 @@ routes: layout
 
 # The pictures in doc/ need a Python with the klayout module.
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py $(LAYOUTS) nirs_tia
+	$(PYTHON_EXE) layout/render.py $(LAYOUTS) nirs_tia nirs_dual
 
 # DATASHEET PLOTS
 plots: setup layout-png
