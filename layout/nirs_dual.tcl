@@ -38,13 +38,14 @@ set gap 20.0                    ;# bare substrate between the two columns
 set left_lines {step 10.0 -1.5 en_inj 13.6 -2.5 dac0 15.4 -3.5 dac1 16.0 -4.5 dac2 16.6 -5.5
     dac3 17.2 -6.5 en_bias 186.0 -17.5 iref 188.0 -18.5}
 set line_width 0.5              ;# as wide as the via2 pad
-set in_y 109.0
+set in_y 109.0                  ;# the channel's in pin
 set in_column -12.0
 set in_width 3.0
-set out_y 256.0
-set out_column [expr {$channel_width + 2.5}]
+set out_y 256.0                 ;# the channel's out pin
+set out_column [expr {$channel_width + 2.5}]    ;# riser 1.3 um clear of the channel's edge
 set out_width 2.4
-set top_pins {en_servo 258.85 hold 262.3 en_buf 200.0}
+set top_pins {en_servo 258.85 hold 262.3 en_buf 200.0}  ;# the channel's metal3 pins at its top edge
+set supply_pins {vdd 6.8 11.2 vss 0.0 5.0}              ;# its metal5 pins at its bottom edge
 
 # Each column runs from the outer edge of its last pin line, iref's, to that of its out riser.
 set strip_left [expr {$line_width / 2.0 - [lindex $left_lines end]}]
@@ -62,7 +63,7 @@ place nirs_tia xb $origin(b) 0
 # Drawn by one procedure from the channel's origin, so that the two channels differ only in position.
 proc channel_routes {suffix x0} {
     global left_lines line_width in_y in_column in_width out_y out_column out_width top_pins channel_width
-    global channel_height pins
+    global channel_height supply_pins pins
 
     # control lines, metal2 out of the channel's pins and metal3 down to the bottom edge
     foreach {net y column} $left_lines {
@@ -96,10 +97,12 @@ proc channel_routes {suffix x0} {
         set pins(${net}_$suffix) [list metal3 [expr {$x - 0.2}] [expr {$channel_height - 1.6}] \
             [expr {$x + 0.2}] $channel_height input signal]
     }
-    rect metal5 [expr {$x0 + 6.8}] 0 [expr {$x0 + 11.2}] 1.6
-    set pins(vdd_$suffix) [list metal5 [expr {$x0 + 6.8}] 0 [expr {$x0 + 11.2}] 1.6 inout power]
-    rect metal5 $x0 0 [expr {$x0 + 5.0}] 1.6
-    set pins(vss_$suffix) [list metal5 $x0 0 [expr {$x0 + 5.0}] 1.6 inout ground]
+    foreach {net left right} $supply_pins use {power ground} {
+        set x1 [expr {$x0 + $left}]
+        set x2 [expr {$x0 + $right}]
+        rect metal5 $x1 0 $x2 1.6
+        set pins(${net}_$suffix) [list metal5 $x1 0 $x2 1.6 inout $use]
+    }
 }
 
 channel_routes a $origin(a)
