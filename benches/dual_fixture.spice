@@ -17,7 +17,7 @@ xbond_vdd_b vdd_board vdd_b bond_wire
 xbond_vss_b 0 vss_b bond_wire
 
 * SUBSTRATE
-* The two grounds meet under the gap between the channels; the design notes derive the value.
+* The two grounds meet under the gap between the channels (design notes, Substrate between the channels).
 .param rsubstrate=1.4k
 rsubstrate vss_a vss_b {rsubstrate}
 

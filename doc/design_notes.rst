@@ -254,6 +254,54 @@ Repeated periods and the tester's clipping check
 - Cause: a record completed with copies of one simulated period repeats its samples exactly, which the tester takes for a flat top.
 - Fix: the records used for the half-step linearity carry 1 uV of seeded noise, three decades under the amplifier's own.
 
+Bias for the second channel
+---------------------------
+
+The dual copies the whole channel, bias tree and decoupling included, rather than running one bias tree's lines to both channels with a filter at each receiver. A shared tree would tie the channels' grounds together through its mirrors and put channel b's supply and ground bounce on channel a's nb line, and its lines would have to cross between the channels. The copy costs one more 20 uA bench current and about 0.1 mA of bias per channel. The channels' bias currents then mismatch through two master stacks instead of one, and the match rows carry that. The crosstalk that remains is the dual_crosstalk row of signoff/nirs_dual_top.toml: -70.1 dB at ss_cold and -71.7 dB at tt, largest at 200 MHz, on the dual's flat extraction (``signoff run signoff/nirs_dual_top.toml``). It comes from the board rail that both channels share, not from the chip. With a rail of its own for each channel the same extraction reads -91 dB at tt (scratch run of the dual_top deck), and an open substrate resistance moves it by 0.01 dB.
+
+Substrate between the channels
+------------------------------
+
+The substrate marker over channel b keeps vss_a and vss_b apart in extraction, and the fixture joins them through ``rsubstrate``. The kit gives the p-well surface under the taps 4.4 kohm per square (the resistance rules of its Magic technology file), and we treat the substrate between the guard rings as that sheet. Facing ring edges of length L at a spacing d then give R = 4.4 kohm x d / L. The drawn dual has three such pairs (layout/nirs_dual.tcl, spacing and facing length measured on the drawn rings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel a's ring
+     - Channel b's ring
+     - d (um)
+     - L (um)
+     - R (kohm)
+   * - servo
+     - core
+     - 74.2
+     - 67.7
+     - 4.8
+   * - servo
+     - bias tree
+     - 64.7
+     - 16.6
+     - 17.1
+   * - injector
+     - injector
+     - 207.7
+     - 105.6
+     - 8.7
+
+In parallel they give 2.6 kohm. The current that spreads beyond the facing edges and the bulk under the surface can only lower this, so the fixture takes 1.4 kohm, about half. The figure does not hang on it: the crosstalk moves by 0.01 dB between 1.4 kohm and an open. Note that Magic's capacitance extraction still puts channel b's well and wiring capacitance to the substrate on the substrate outside the marker, which is vss_a (806 fF from vdd_b, 81 fF from vss_b, 9.8 fF from in_b and 6.6 fF from out_b). Moving those to vss_b improves the crosstalk by 0.8 dB at tt, so the extracted figure is on the safe side, and we leave it.
+
+Bond wires and the channel's decoupling
+---------------------------------------
+
+- Seen: channel a's bandwidth in the dual's fixture is 766 MHz at tt against 707 MHz with the bond wires shorted, with the same 0.36 dB of peaking (scratch .ac of the dual's deck at tt, leaves extracted with the routes).
+- Cause: the two 1 nH wires of a channel and its 25.4 pF of decoupling resonate near 700 MHz. Near that frequency the channel's vdd moves against its vss, and R1 carries that onto vo, which lifts the response at the band edge.
+- Fix: none in this round. The single channel's rows are taken on an ideal supply, and the dual's rows on the wires. Supply rejection is the next design step.
+
+Temperature drift on one draw
+-----------------------------
+
+The temperature row needs the same mismatch draw at -20 and at 85 C. ngspice evaluates the kit's mismatch parameters once when the netlist is read, and ``option temp`` between analyses changes the devices' temperature without drawing again. The dual_temperature deck therefore runs both channels at -20 C, then at 85 C, then at -20 C again, and the project row temperature_draw_held asks the two cold differences to agree within 0.002 deg. Over ten samples they agree exactly, while the cold difference itself spreads from -0.23 to +0.14 deg between samples and channel a's own phase moves with temperature, so the draw is real and held. The drift is 0.001 to 0.028 deg against 0.2 (``signoff sim signoff/nirs_tia.toml dual_temperature --corner tt --samples 10``, leaves extracted with the routes).
+
 Known deviations kept
 ---------------------
 
