@@ -33,8 +33,16 @@ def probe_deck(header, netlist, root):
     for name in names:
         lines += [f"alter iprobe_{name} acmag=1", "ac dec 20 1e6 10e9",
                   f"wrdata probe_{name}.txt {vectors} v(out)", f"alter iprobe_{name} acmag=0"]
+    # Each noise run leaves its integrated plot current, and the spectrum is the plot before it.
+    lines += ["", "* NOISE AT OUT AND AT NAMED NETS",
+              "alter isignal acmag=1",
+              f"noise v(out) isignal lin 400 {NOISE_SPAN_HZ[0]:g} {NOISE_SPAN_HZ[1]:g}",
+              "setplot previous", "wrdata noise_out.txt onoise_spectrum inoise_spectrum"]
+    for name in extract.NOISE_NODES:
+        lines += [f"noise v({extract.NODES[name]}) isignal dec 20 {NOISE_SPAN_HZ[0]:g} {NOISE_SPAN_HZ[1]:g}",
+                  "setplot previous", f"wrdata noise_{name}.txt onoise_spectrum"]
     lines += ["", "* TRANSISTORS, WITH THE PHOTODIODE AND WITH THE PAD ALONE",
-              "alter isignal acmag=1", "ac dec 40 1e6 20e9",
+              "ac dec 40 1e6 20e9",
               "wrdata transistors.txt v(out) v(in) v(xdut.xcore.x)",
               "alter cphotodiode = 1e-21", "ac dec 40 1e6 20e9",
               "wrdata transistors_pad.txt v(out)", ".endc", ".end"]
@@ -75,8 +83,8 @@ def main():
     # MODEL
     admittance = extract.Admittance.from_runs(folder)
     core = extract.core_parameters(admittance)
-    sinks = {"Mb": extract.sink_parameters(admittance, "nbf", "sb"),
-             "servo sink": extract.sink_parameters(admittance, "sink_gate", "sink_source")}
+    sinks = {name: extract.sink_parameters(admittance, gate, source)
+             for name, (gate, source, _) in extract.SINKS.items()}
     pad = transfer.with_input_capacitance(core, core.cin - PHOTODIODE_F)
     s = 2j * np.pi * frequency
     response = transfer.transimpedance(core, s)
@@ -85,9 +93,24 @@ def main():
     bw_pad = transfer.bandwidth_hz(frequency, response_pad)
     a1_10mhz = float(np.abs(transfer.booster_ratio(core, 2j * np.pi * frequency[ten])))
 
-    noise_frequency = np.linspace(*NOISE_SPAN_HZ, 400)
-    parts = transfer.input_noise_density(core, sinks, temperature, noise_frequency)
+    # NOISE
+    noise_frequency, (out_noise, tr_noise) = extract.read_noise(os.path.join(folder, "noise_out.txt"), 2)
+    net_noise = {}
+    for name in extract.NOISE_NODES:
+        net_frequency, (net_noise[name],) = extract.read_noise(os.path.join(folder, f"noise_{name}.txt"), 1)
+    parts = transfer.input_noise_density(core, temperature, noise_frequency)
+    sink_noise = {}
+    for name, (gate, source, line_name) in extract.SINKS.items():
+        sink_noise[name] = extract.sink_noise(admittance, sinks[name], gate, source, temperature, net_frequency,
+                                              net_noise[source], net_noise[gate])
+        parts[name], parts[f"{name} flicker"], parts[line_name] = transfer.sink_noise_density(
+            sinks[name], sink_noise[name], admittance.referral(source, noise_frequency),
+            admittance.referral(gate, noise_frequency), temperature, noise_frequency)
+    vo_noise = np.interp(noise_frequency, net_frequency, net_noise["vo"])
+    parts["buffer"] = transfer.buffer_noise_density(core, noise_frequency, out_noise, vo_noise)
     total = sum(parts.values())
+    in_rms = transfer.rms_density(noise_frequency, total)
+    tr_in_rms = transfer.rms_density(noise_frequency, tr_noise)
 
     gm3r2 = core.gm3 * core.r2
     zero = transfer.degeneration_zero(core)
@@ -96,14 +119,18 @@ def main():
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
         for name, value in core.__dict__.items():
             handle.write(f"{name} = {value:.6g}\n")
+        kt4 = 4 * transfer.BOLTZMANN * temperature
         for sink_name, sink in sinks.items():
-            handle.write(f"{sink_name}: gm = {sink.gm:.6g}, gs = {sink.gs:.6g}, rs = {sink.rs:.6g}\n")
+            noise = sink_noise[sink_name]
+            handle.write(f"{sink_name}: gm = {sink.gm:.6g}, gs = {sink.gs:.6g}, rs = {sink.rs:.6g}, "
+                         f"gamma = {noise.thermal / (kt4 * sink.gm):.4g}, kf = {noise.flicker:.4g}\n")
     np.savetxt(os.path.join(folder, "model_response.txt"),
                np.column_stack([frequency, np.abs(response), np.abs(out), np.abs(response_pad)]),
                header="frequency_hz model_ohm transistors_ohm model_pad_ohm")
     np.savetxt(os.path.join(folder, "model_noise.txt"),
-               np.column_stack([noise_frequency, np.sqrt(total)] + [np.sqrt(part) for part in parts.values()]),
-               header="frequency_hz total " + " ".join(name.replace(" ", "_") for name in parts))
+               np.column_stack([noise_frequency, np.sqrt(total), np.sqrt(tr_noise)]
+                               + [np.sqrt(part) for part in parts.values()]),
+               header="frequency_hz total transistors " + " ".join(name.replace(" ", "_") for name in parts))
 
     figures = {
         "a1": transfer.booster_gain(core),
@@ -125,7 +152,9 @@ def main():
         "zero_mhz": zero / (2 * np.pi * 1e6),
         "first_pole_mhz": pole / (2 * np.pi * 1e6),
         "zero_pole_err_pct": percent_error(zero, pole),
-        "in_rms_pa": 1e12 * transfer.rms_density(noise_frequency, total),
+        "in_rms_pa": 1e12 * in_rms,
+        "tr_in_rms_pa": 1e12 * tr_in_rms,
+        "noise_err_pct": percent_error(in_rms, tr_in_rms),
         "pad_ratio_r1_sensitivity": -transfer.pad_ratio_r1_sensitivity(core, frequency, PHOTODIODE_F),
     }
     for name, value in figures.items():

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.transfer import CoreParameters, SinkParameters
+from model.transfer import BOLTZMANN, CoreParameters, SinkNoise, SinkParameters
 
 # PROBED NODES
 # Names as the top-level bench sees them. Every one is a net of the drawn core or of a schematic block, never a device.
@@ -15,6 +15,13 @@ NODES = {
     "sink_gate": "xdut.xservo.gate",
     "sink_source": "xdut.xservo.degen",
 }
+
+# Gate and source nodes of the two sinks into the input, and the name of the gate line's noise term
+SINKS = {
+    "Mb": ("nbf", "sb", "bias line"),
+    "servo sink": ("sink_gate", "sink_source", "servo path"),
+}
+NOISE_NODES = ["vo", "nbf", "sb", "sink_gate", "sink_source"]
 
 LOW_FREQUENCY = 10e6  # conductances, above the servo's loop and its input filter
 HIGH_FREQUENCY = 300e6  # capacitances, near the bandwidth
@@ -34,6 +41,17 @@ def read_complex(path, count):
         raise ExtractError(f"{path}: expected {3 * count} columns, got {data.shape}")
     frequency = data[:, 0]
     return frequency, np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)])
+
+
+def read_noise(path, count):
+    """ngspice wrdata of noise densities: frequency and value for each, returned squared (per Hz)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ExtractError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 10:
+        raise ExtractError(f"{path}: expected {2 * count} columns, got {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] ** 2 for k in range(count)]
 
 
 class Admittance:
@@ -71,6 +89,16 @@ class Admittance:
         omega = 2 * np.pi * self.frequency[row]
         return {(a, b): (matrix[i, j].real, matrix[i, j].imag / omega)
                 for i, a in enumerate(nodes) for j, b in enumerate(nodes)}
+
+    def between(self, a, b, frequency):
+        """Z(a, b) interpolated onto `frequency`."""
+        names = list(NODES)
+        column = self.impedance[:, names.index(a), names.index(b)]
+        return np.interp(frequency, self.frequency, column.real) + 1j * np.interp(frequency, self.frequency, column.imag)
+
+    def referral(self, node, frequency):
+        """r = Z(vo, node) / Z(vo, in): the input current that moves vo as 1 A into `node` does."""
+        return self.between("vo", node, frequency) / self.between("vo", "in", frequency)
 
 
 def conductance(table, a, b):
@@ -138,3 +166,29 @@ def sink_parameters(admittance, gate, source):
     gs = -conductance(table, "in", source)
     rs = 1 / (conductance(table, source, source) - gs)
     return SinkParameters(gm=gm, gs=gs, rs=rs)
+
+
+def sink_noise(admittance, sink, gate, source, temperature, frequency, source_noise, gate_noise):
+    """Channel and gate-line noise currents of a sink, from the noise voltages of its source and gate.
+
+    The two voltages come from three independent currents: the channel's from `in` to the source, the
+    degeneration resistor's (4kT/Rs) into the source, and the line's into the gate. The resistor's is
+    known, so the other two follow at each frequency. The channel's is then fitted as thermal + Kf / f.
+    What reaches the two nodes from the rest of the circuit is small beside these and is left out.
+    """
+    def gain(a, b, c=None):
+        z = admittance.between(a, b, frequency)
+        return np.abs(z if c is None else z - admittance.between(a, c, frequency)) ** 2
+
+    resistor = 4 * BOLTZMANN * temperature / sink.rs
+    gains = np.array([[gain(source, source, "in"), gain(source, gate)],
+                      [gain(gate, source, "in"), gain(gate, gate)]])
+    measured = np.array([source_noise - gain(source, source) * resistor,
+                         gate_noise - gain(gate, source) * resistor])
+    channel, line = np.linalg.solve(np.moveaxis(gains, 2, 0), measured.T[..., None])[..., 0].T
+
+    basis = np.column_stack([np.ones_like(frequency), 1 / np.asarray(frequency)])
+    thermal, flicker = np.linalg.lstsq(basis, channel, rcond=None)[0]
+    if thermal <= 0 or flicker < 0:
+        raise ExtractError(f"channel noise at {source} fits as {thermal:.3g} + {flicker:.3g} / f")
+    return SinkNoise(thermal=float(thermal), flicker=float(flicker), line_frequency=np.asarray(frequency), line=line)

@@ -186,13 +186,12 @@ def degenerated_noise(gm, gs, rs, gamma, temperature):
     return (kt4 * gamma * gm + loop**2 * kt4 / rs) / (1 + loop) ** 2
 
 
-def input_noise_density(p, sinks, temperature, frequency, gamma_short=1.0, gamma_long=2 / 3):
-    """Input-referred current noise in A^2/Hz of each source, by name.
+def input_noise_density(p, temperature, frequency, gamma_short=1.0, gamma_long=2 / 3):
+    """Input-referred current noise in A^2/Hz of each core source, by name.
 
     Each source is a current between two nodes of the lumped core, carried to vo through the nodal
     matrix and back to the input through eq. 17. The booster's sources sit at node X, so across Cin
-    they rise with frequency. The sinks into the input (Mb and the servo's) add their current noise
-    as it is. The buffer and the bias lines are not modelled.
+    they rise with frequency.
     """
     s = 2j * np.pi * np.asarray(frequency)
     kt4 = 4 * BOLTZMANN * temperature
@@ -203,16 +202,46 @@ def input_noise_density(p, sinks, temperature, frequency, gamma_short=1.0, gamma
     def referred(transfer):
         return np.abs(transfer / gain) ** 2
 
-    parts = {
+    return {
         "R1": kt4 / p.r1 * referred(to_output["vo"]),
         "M1": kt4 * gamma_short * p.gm1 * referred(to_output["in"] - to_output["vo"]),
         "R2": kt4 / p.r2 * referred(to_output["x"]),
         "M2 and Rs2": degenerated_noise(p.gm2, p.gm2 + p.gmb2, p.rs2, gamma_short, temperature) * referred(to_output["x"]),
         "M3 and R3": degenerated_noise(p.gm3, p.gm3 + p.gmb3, p.r3, gamma_long, temperature) * referred(to_output["x"]),
     }
-    for name, sink in sinks.items():
-        parts[name] = degenerated_noise(sink.gm, sink.gs, sink.rs, gamma_long, temperature) * np.ones(len(s))
-    return parts
+
+
+# SINK, GATE-LINE AND BUFFER NOISE
+@dataclass
+class SinkNoise:
+    """Noise currents of a sink into the input, measured at its source and gate nodes."""
+    thermal: float  # channel, 4kT gamma gm, A^2/Hz
+    flicker: float  # channel, Kf / f at 1 Hz, A^2
+    line_frequency: np.ndarray
+    line: np.ndarray  # A^2/Hz that the gate line injects into the gate node
+
+
+def sink_noise_density(sink, noise, source_referral, gate_referral, temperature, frequency):
+    """Input-referred channel, flicker and gate-line noise of a degenerated sink, in A^2/Hz.
+
+    A current injected at node n reaches the input as r_n = Z(vo, n) / Z(vo, in). The channel's current
+    flows from the input to the source, so it refers as 1 - r_source, and the resistor's (4kT/Rs) as
+    r_source. At low frequency these are the 1 / (1 + gs Rs) and gs Rs / (1 + gs Rs) of a degenerated
+    device. Above a few tens of MHz the source capacitance bypasses Rs, and the channel noise rises.
+    """
+    kt4 = 4 * BOLTZMANN * temperature
+    channel = np.abs(1 - source_referral) ** 2
+    thermal = noise.thermal * channel + kt4 / sink.rs * np.abs(source_referral) ** 2
+    flicker = noise.flicker / np.asarray(frequency) * channel
+    line = np.interp(frequency, noise.line_frequency, noise.line) * np.abs(gate_referral) ** 2
+    return thermal, flicker, line
+
+
+def buffer_noise_density(p, frequency, out_noise, vo_noise):
+    """The buffer's own noise at out (out's less its copy of vo's), referred to the input through Zt."""
+    s = 2j * np.pi * np.asarray(frequency)
+    own = out_noise - np.abs(buffer_response(p, s)) ** 2 * vo_noise
+    return own / np.abs(transimpedance(p, s)) ** 2
 
 
 def rms_density(frequency, density):

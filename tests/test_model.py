@@ -95,14 +95,61 @@ def test_eq10_bound_and_eq9_pole():
 
 def test_resistor_noise_alone_refers_to_itself():
     p = nominal()
-    parts = transfer.input_noise_density(p, {}, 300.0, np.array([1e6]))
-    assert parts["R1"][0] == pytest.approx(4 * transfer.BOLTZMANN * 300 / p.r1, rel=0.05)
+    parts = transfer.input_noise_density(p, 300.0, np.array([1e6]))
+    assert parts["R1"][0] == pytest.approx(4 * transfer.BOLTZMANN * 300 / p.r1, rel=0.05, abs=0)
 
 
 def test_booster_noise_rises_across_cin():
     p = nominal()
-    parts = transfer.input_noise_density(p, {}, 300.0, np.array([10e6, 200e6]))
+    parts = transfer.input_noise_density(p, 300.0, np.array([10e6, 200e6]))
     assert parts["M2 and Rs2"][1] > 10 * parts["M2 and Rs2"][0]
+
+
+# SINK, GATE-LINE AND BUFFER TERMS
+KT4 = 4 * transfer.BOLTZMANN * 300.0
+SINK = transfer.SinkParameters(gm=2.3e-3, gs=2.8e-3, rs=1200.0)
+
+
+def sink_noise(thermal=0.0, flicker=0.0, line=0.0):
+    frequency = np.array([1e6, 1e9])
+    return transfer.SinkNoise(thermal=thermal, flicker=flicker, line_frequency=frequency,
+                              line=line * np.ones(2))
+
+
+def test_sink_at_low_frequency_is_a_degenerated_device():
+    loop = SINK.gs * SINK.rs
+    frequency = np.array([1e6, 5e6])
+    thermal, _, _ = transfer.sink_noise_density(SINK, sink_noise(thermal=KT4 * 2 * SINK.gm),
+                                                np.full(2, loop / (1 + loop)), np.zeros(2), 300.0, frequency)
+    expected = transfer.degenerated_noise(SINK.gm, SINK.gs, SINK.rs, 2.0, 300.0)
+    assert thermal == pytest.approx([expected, expected], rel=1e-9, abs=0)
+
+
+def test_sink_flicker_falls_as_one_over_f():
+    loop = SINK.gs * SINK.rs
+    frequency = np.array([1e6, 4e6])
+    _, flicker, _ = transfer.sink_noise_density(SINK, sink_noise(flicker=6e-17), np.full(2, loop / (1 + loop)),
+                                                np.zeros(2), 300.0, frequency)
+    assert flicker == pytest.approx(6e-17 / frequency / (1 + loop) ** 2, rel=1e-9, abs=0)
+
+
+def test_gate_line_refers_through_the_gate():
+    frequency = np.array([2e6, 20e6])
+    _, _, line = transfer.sink_noise_density(SINK, sink_noise(line=1e-25), np.full(2, 0.7), np.full(2, 0.5j),
+                                             300.0, frequency)
+    assert line == pytest.approx([0.25e-25, 0.25e-25], rel=1e-9, abs=0)
+
+
+def test_buffer_term_is_out_less_the_copy_of_vo():
+    p = nominal()
+    frequency = np.array([1e6, 100e6])
+    s = 2j * np.pi * frequency
+    vo_noise = 4e-16 * np.ones(2)
+    copy = np.abs(transfer.buffer_response(p, s)) ** 2 * vo_noise
+    own = np.array([3e-18, 1e-18])
+    assert transfer.buffer_noise_density(p, frequency, copy, vo_noise) == pytest.approx([0, 0], abs=1e-40)
+    buffer = transfer.buffer_noise_density(p, frequency, copy + own, vo_noise)
+    assert buffer == pytest.approx(own / np.abs(transfer.transimpedance(p, s)) ** 2, rel=1e-9, abs=0)
 
 
 # EXTRACTION FROM A NETWORK OF KNOWN PARAMETERS
@@ -114,7 +161,7 @@ def stamp_transistor(matrix, drain, gate, source, gm, gmb, gds):
         matrix[row, drain] += sign * gds
 
 
-def network(p, sink_gm, sink_rs, s):
+def network(p, sink_gm, sink_rs, s, gate_source=0.0):
     node = {name: k for k, name in enumerate(NAMES)}
     y = np.zeros((len(NAMES), len(NAMES)), dtype=complex)
     stamp_transistor(y, node["vo"], node["x"], node["in"], p.gm1, p.gmb1, p.gds1)
@@ -127,15 +174,21 @@ def network(p, sink_gm, sink_rs, s):
               "sink_gate": 1e-6 + s * 4e-12, "sink_source": 1 / (2 * sink_rs)}
     for name, admittance in shunts.items():
         y[node[name], node[name]] += admittance
+    for a, b in (("nbf", "sb"), ("sb", "nbf")):
+        y[node[a], node[a]] += s * gate_source
+        y[node[a], node[b]] -= s * gate_source
     return y
 
 
-def write_probe_runs(folder, p, sink_gm, sink_rs):
-    frequency = np.logspace(6, 10, 81)
+PROBE_FREQUENCY = np.logspace(6, 10, 81)
+
+
+def write_probe_runs(folder, p, sink_gm, sink_rs, gate_source=0.0):
+    frequency = PROBE_FREQUENCY
     columns = {name: [] for name in NAMES}
     for f in frequency:
         s = 2j * np.pi * f
-        impedance = np.linalg.inv(network(p, sink_gm, sink_rs, s))
+        impedance = np.linalg.inv(network(p, sink_gm, sink_rs, s, gate_source))
         buffer = p.buffer_gain / (1 + s / (2 * np.pi * p.buffer_pole_hz))
         for k, name in enumerate(NAMES):
             voltages = list(impedance[:, k]) + [buffer * impedance[NAMES.index("vo"), k]]
@@ -184,6 +237,49 @@ def test_garbled_probe_run_fails(tmp_path):
     (tmp_path / "probe_x.txt").write_text("1e6 0.1 oops\n")
     with pytest.raises(extract.ExtractError):
         extract.Admittance.from_runs(str(tmp_path))
+
+
+def test_source_referral_of_a_degenerated_sink(tmp_path):
+    write_probe_runs(tmp_path, nominal(), sink_gm=2.3e-3, sink_rs=1200.0)
+    admittance = extract.Admittance.from_runs(str(tmp_path))
+    frequency = np.array([1e6])
+    loop = 2.76e-3 * 1200.0
+    assert admittance.referral("in", frequency) == pytest.approx([1.0], rel=1e-9)
+    assert admittance.referral("sb", frequency) == pytest.approx([loop / (1 + loop)], rel=1e-3)
+
+
+def test_sink_noise_is_recovered_from_its_source_and_gate(tmp_path):
+    p = nominal()
+    write_probe_runs(tmp_path, p, sink_gm=2.3e-3, sink_rs=1200.0, gate_source=1e-12)
+    admittance = extract.Admittance.from_runs(str(tmp_path))
+    sink = extract.sink_parameters(admittance, "nbf", "sb")
+    frequency = PROBE_FREQUENCY[PROBE_FREQUENCY <= 2e8]
+    thermal, flicker = 9e-23, 6e-17
+    line = 1e-25 * (1 + (5e6 / frequency) ** 2)
+
+    node = {name: k for k, name in enumerate(NAMES)}
+    source_noise, gate_noise = [], []
+    for f, line_density in zip(frequency, line):
+        impedance = np.linalg.inv(network(p, 2.3e-3, 1200.0, 2j * np.pi * f, gate_source=1e-12))
+        currents = [(impedance[:, node["sb"]] - impedance[:, node["in"]], thermal + flicker / f),
+                    (impedance[:, node["sb"]], KT4 / 1200.0),
+                    (impedance[:, node["nbf"]], line_density)]
+        voltage = sum(np.abs(column) ** 2 * density for column, density in currents)
+        source_noise.append(voltage[node["sb"]])
+        gate_noise.append(voltage[node["nbf"]])
+
+    found = extract.sink_noise(admittance, sink, "nbf", "sb", 300.0, frequency, np.array(source_noise),
+                               np.array(gate_noise))
+    assert found.thermal == pytest.approx(thermal, rel=0.01, abs=0)
+    assert found.flicker == pytest.approx(flicker, rel=0.02, abs=0)
+    assert found.line == pytest.approx(line, rel=0.01, abs=0)
+
+
+def test_noise_run_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "noise_out.txt"
+    np.savetxt(path, np.column_stack([np.linspace(1e6, 2e8, 20), np.ones(20) * 1e-11]))
+    with pytest.raises(extract.ExtractError):
+        extract.read_noise(str(path), 2)
 
 
 def test_control_system_matches_the_closed_form():
