@@ -205,6 +205,14 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - 4.13
      - 4.95
      - %
+   * - Model rms input noise against .noise, 1 to 200 MHz
+     - at most 10
+     - 0.93
+     - 2.10
+     - 2.10
+     - %
+
+The model noise row was added after that run. Its figures come from ``signoff sim signoff/nirs_tia.toml model --corner CORNER`` at each of the five corners, on the same extracted netlist with the routes.
 
 Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.0 % and the bandwidth error under 4.1 %, and at ff_cold and ss_cold_rclow the standing current stays above 67 uA and the output shift under 0.04 mV. The stretch rows read 707 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.04 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
 
@@ -246,7 +254,7 @@ The step capacitor's far plate is driven between vlo and vhi by two narrow low-t
 Model
 -----
 
-model/ holds the transfer function of the reference's Appendix (eq. 17), with a degenerated booster (a1 = gm2 R2 / (1 + (gm2 + gmb2) Rs2)), M1's gds1 and gmb1, the input node's own conductance and the buffer's pole, and the input-referred noise of Section II-C with the booster's term across Cin and the sinks' current noise. Its parameters come from node admittances of the same netlist at each corner, which name no device.
+model/ holds the transfer function of the reference's Appendix (eq. 17), with a degenerated booster (a1 = gm2 R2 / (1 + (gm2 + gmb2) Rs2)), M1's gds1 and gmb1, the input node's own conductance and the buffer's pole, and the input-referred noise of Section II-C with the booster's term across Cin. Its parameters come from node admittances of the same netlist at each corner, which name no device.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +308,55 @@ model/ holds the transfer function of the reference's Appendix (eq. 17), with a 
      - 0.49
      - 20 %
 
-The model's input noise reads 5.7 to 6.7 pA/sqrt(Hz) against 6.9 to 8.4 from .noise. It leaves out flicker noise, which dominates below about 5 MHz, the buffer, the bias lines, the servo's input stage and any excess noise of the short-channel devices beyond a gamma of 1, and it is used for trends only.
+The model's noise adds, to the core terms of eq. 12, the terms that the reference's circuit does not have. Each is a noise source times the square of its transfer to the input:
+
+- Mb and the servo sink: channel noise 4kT gamma gm + Kf / f and the degeneration resistor's 4kT/Rs, referred through the measured impedances between the input and the source node, so that the source capacitance's bypass of Rs above a few tens of MHz is kept.
+- Bias line and servo path: the noise current that Mb's filtered gate line and the servo's output inject into each sink's gate.
+- Buffer: the noise at ``out`` less the buffer's copy of the noise at vo, referred through the model's transimpedance.
+
+The channel and gate-line currents are solved at each frequency from .noise runs whose output is the sink's source or gate net, with the impedances of the admittance probes. No run names a device. The model bench compares the result with its own .noise run at ``out`` (``noise v(out) isignal lin 400 1e6 200e6``), at zero ambient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (pA/sqrt(Hz))
+     - .noise (pA/sqrt(Hz))
+     - Error
+     - gamma of Mb
+     - gamma of the servo sink
+   * - tt
+     - 7.43
+     - 7.59
+     - 2.1 %
+     - 2.22
+     - 1.96
+   * - ss_cold
+     - 6.98
+     - 7.13
+     - 2.0 %
+     - 2.12
+     - 1.89
+   * - ff_hot
+     - 8.19
+     - 8.36
+     - 2.0 %
+     - 2.33
+     - 2.02
+   * - ss_cold_rclow
+     - 7.20
+     - 7.33
+     - 1.8 %
+     - 2.14
+     - 1.90
+   * - ff_cold
+     - 6.83
+     - 6.89
+     - 0.9 %
+     - 2.14
+     - 1.89
+
+The rms is over 1 to 200 MHz, from the model bench at each corner (extracted, with the routes). Both sinks are long devices with a channel gamma near 2 in the PDK's models, three times the 2/3 of a long channel, and their current noise was the larger part of what the earlier model missed. At tt the sinks with their resistors give 26 of the 55 pA^2/Hz, the buffer 2.1, the servo path 0.8, the bias line 0.2 and the flicker of both sinks 0.2. Below 3 MHz the servo path is the largest term. The model stays about 2 % low because its core terms take M1 and M2 with a gamma of 1, which at tt gives about 2 pA^2/Hz less than the noise bench's per-device summary for them.
 
 Figures of merit
 ----------------
@@ -353,7 +409,7 @@ Each plot is made by doc/plots.py (``make plots``), which runs its own ``signoff
 
 .. figure:: plot_noise.png
 
-   Input-referred noise density at tt, ss_cold and ff_hot, at both ambient ends (noise bench, extracted), and the model's density at tt (model bench).
+   Input-referred noise density at tt, ss_cold and ff_hot, at both ambient ends (noise bench, extracted), and the model's density beside its own .noise at tt, no ambient (model bench, extracted).
 
 .. figure:: plot_step.png
 

@@ -167,8 +167,8 @@ The design with the core and the injector drawn was run on a clean clone and its
    * - D4
      - The model's noise reads about 20 % low and is trend-only, without flicker, buffer, bias-line or servo-path terms.
      - moderate
-     - Not taken in this round. It stays documented as trend-only and listed in signoff/pending.
-     - signoff/pending
+     - The model now adds each sink's channel noise with its flicker, the bias line on Mb's gate, the servo path on the sink's gate and the buffer, each from .noise runs at named nets. Most of the gap was the sinks' channel noise (a gamma near 2 in the PDK's models, not 2/3), and the added terms gave less than a fifth of it. The model reads 0.9 to 2.1 % low over the corners.
+     - project row model_noise_agreement at five corners; a test of each term in the model tests
    * - D5
      - A shared ground between two channels carries each channel's signal current and gives about -65 dB of crosstalk on a 1 nH wire.
      - serious

@@ -170,15 +170,17 @@ def plot_noise(model_noise=None):
     if model_noise is not None:
         frequency, density = model_noise
         axis.semilogx(frequency, 1e12 * np.asarray(density), color="k", linestyle=":", linewidth=1.2,
-                      label="model at tt, thermal noise only")
+                      label="model at tt, no ambient")
     axis.set_xlim(1e6, 200e6)
     axis.set_ylim(bottom=0)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input-referred noise (pA/sqrt(Hz))")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
-    return finish(figure, "Input-referred noise current density, 1 to 200 MHz",
-                  f"{out} (signoff sim {CONFIG} noise)", netlist_source(folders),
+    run = f"{out} (signoff sim {CONFIG} noise)"
+    if model_noise is not None:
+        run += f" and {RUNS / 'model'} (model bench)"
+    return finish(figure, "Input-referred noise current density, 1 to 200 MHz", run, netlist_source(folders),
                   "plot_noise.png")
 
 
@@ -341,7 +343,7 @@ def plot_negative_rc():
 # MODEL AGAINST TRANSISTORS
 def model_run():
     out = RUNS / "model"
-    if not (out / "spec" / "model" / "tt" / "model_response.txt").is_file():
+    if not (out / "spec" / "model" / "tt" / "noise_out.txt").is_file():
         simulate(CONFIG, ["model"], ["tt"], out)
     return run_folder_of_command(out, "model", "tt")
 
@@ -369,7 +371,7 @@ def plot_model():
 
 
 def model_noise():
-    data = load(model_run(), "model_noise.txt", 9)
+    data = load(model_run(), "model_noise.txt", 15)
     return data[:, 0], data[:, 1]
 
 

@@ -88,6 +88,9 @@ Project rows, from the same run:
 | Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 0.10 % | ss_cold_rclow |
 | gm3 R2 over half the bound of eq. 10 | at most 1 | 0.52 | ss_cold |
 | Degeneration zero against the first pole of eq. 9 | within 25 % | 24 % | ss_cold_rclow |
+| Model rms input noise against .noise, 1 to 200 MHz | at most 10 % | 2.1 % | tt |
+
+The model noise row was added after that run, and its figure comes from `signoff sim signoff/nirs_tia.toml model --corner CORNER` at each of the five corners (0.9 to 2.1 %).
 
 Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All six end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the same run:
 
@@ -105,6 +108,8 @@ The top's flat extraction reads 646.3 MHz where the leaves extracted apart with 
 ## Model
 
 model/ holds the reference's transfer function (Appendix, eq. 17) with a degenerated booster, M1's gds1 and gmb1, and the buffer's pole, and the input noise of its Section II-C. The model bench (`python3 -m model.bench`, run by signoff as a command bench) drives a 1 A ac source into one node at a time (`in`, node X, `vo`, the sources of M2, M3, Mb and the servo sink, and the gates of Mb and the sink) with every block attached, and inverts the impedance matrix among those nodes. The conductances at 10 MHz and the capacitances at 300 MHz are the model's parameters. The nodes are named nets of the extracted core, so no device is probed. The same command runs the transistors' .ac, checks the model's v(x)/v(in) at 10 MHz against it, then compares the bandwidths with the photodiode and with the pad alone, and checks gm3 R2 against half the bound of eq. 10 and the degeneration zero against the first pole of eq. 9.
+
+The noise adds to the core's terms of eq. 12 the terms of the blocks around it: the channel noise of Mb and of the servo sink (thermal and flicker) with their degeneration resistors, the bias line on Mb's gate, the servo path on the sink's gate, and the buffer. The command runs .noise at `out` and at five named nets (`vo` and the sinks' sources and gates). From the sources' and gates' noise and the probed impedances it solves each sink's channel current and its gate line's current, and fits the channel as 4kT gamma gm + Kf / f. The buffer's term is the noise at `out` less the buffer's copy of the noise at `vo`. It then prints the model's rms over 1 to 200 MHz (`in_rms_pa`), that of its own .noise at `out` (`tr_in_rms_pa`) and their difference (`noise_err_pct`). The model reads 0.9 to 2.1 % low over the corners. Both sinks show a gamma near 2, and their current noise was most of what the model missed before.
 
 ## Test mode and the production tester
 
@@ -164,7 +169,7 @@ make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The six analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer and nirs_tia_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the noise aim of this round, the model's noise and the second channel, none of which is a row yet.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The six analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer and nirs_tia_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the noise aim of this round and the second channel, neither of which is a row yet.
 
 `.ci/run` installs what it needs and calls `make test`; it passed on a clean clone with an empty HOME in 14.9 minutes of wall time and 86 minutes of CPU on 8 cores. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
@@ -179,7 +184,7 @@ make test       # what CI runs: pytest, the layouts, signoff run on each configu
 | testmode_pad | 122 | 5 | the same with the pad alone |
 | testmode_half | 248 | 5 | the same with two transients, at the full and at half the charge step |
 | function | 104 | 5 | 20.3 us from power-up with a 100 MHz tone |
-| model | 17 | 5 | the model's admittance probes and the transistors' .ac |
+| model | 39 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
 
 The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The three test-mode benches are most of the time. Each simulates 8 step periods instead of the sequence's 48, which the post script checks and completes as described above.
 
