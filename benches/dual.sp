@@ -1,4 +1,4 @@
-dual: phase and gain match between the channels, and tracking of channel b's ambient
+dual: phase and gain match between the channels, and their tracking of ambient and temperature
 .include spice/nirs_tia.spice
 .include spice/nirs_dual.spice
 .include benches/dual_fixture.spice
@@ -42,5 +42,44 @@ let dphase_deg = abs(dphase_dark)
 let ambient_track_deg = abs(dphase_ambient - dphase_dark)
 print zt_a_10mhz_dbohm zt_b_10mhz_dbohm dphase_dark dphase_ambient
 print dgain_db dphase_deg ambient_track_deg
+
+* TEMPERATURE DRIFT, NO AMBIENT
+* A run keeps its mismatch draw when the temperature changes between analyses. The cold pair runs
+* again after the hot one, and the two cold differences must agree before the drift counts. The plots
+* are ac5 to ac10.
+alter iambient_b dc=0
+option temp=-20
+alter isignal_b acmag=0
+alter isignal_a acmag=1
+ac lin 1 100e6 100e6
+alter isignal_a acmag=0
+alter isignal_b acmag=1
+ac lin 1 100e6 100e6
+
+option temp=85
+alter isignal_b acmag=0
+alter isignal_a acmag=1
+ac lin 1 100e6 100e6
+alter isignal_a acmag=0
+alter isignal_b acmag=1
+ac lin 1 100e6 100e6
+
+option temp=-20
+alter isignal_b acmag=0
+alter isignal_a acmag=1
+ac lin 1 100e6 100e6
+alter isignal_a acmag=0
+alter isignal_b acmag=1
+ac lin 1 100e6 100e6
+
+let phase_a_cold_deg = 180 / pi * ph(ac5.out_a - ac5.vss_a)
+let phase_a_hot_deg = 180 / pi * ph(ac7.out_a - ac7.vss_a)
+let dphase_cold = 180 / pi * (ph(ac5.out_a - ac5.vss_a) - ph(ac6.out_b - ac6.vss_b))
+let dphase_hot = 180 / pi * (ph(ac7.out_a - ac7.vss_a) - ph(ac8.out_b - ac8.vss_b))
+let dphase_cold_again = 180 / pi * (ph(ac9.out_a - ac9.vss_a) - ph(ac10.out_b - ac10.vss_b))
+let repeat_deg = abs(dphase_cold_again - dphase_cold)
+let temp_track_deg = abs(dphase_hot - dphase_cold)
+print phase_a_cold_deg phase_a_hot_deg dphase_cold dphase_hot dphase_cold_again
+print repeat_deg temp_track_deg
 .endc
 .end

@@ -300,7 +300,7 @@ Bond wires and the channel's decoupling
 Temperature drift on one draw
 -----------------------------
 
-The temperature row needs the same mismatch draw at -20 and at 85 C. ngspice evaluates the kit's mismatch parameters once when the netlist is read, and ``option temp`` between analyses changes the devices' temperature without drawing again. The dual_temperature deck therefore runs both channels at -20 C, then at 85 C, then at -20 C again, and the project row temperature_draw_held asks the two cold differences to agree within 0.002 deg. Over ten samples they agree exactly, while the cold difference itself spreads from -0.23 to +0.14 deg between samples and channel a's own phase moves with temperature, so the draw is real and held. The drift is 0.001 to 0.028 deg against 0.2 (``signoff sim signoff/nirs_tia.toml dual_temperature --corner tt --samples 10``, leaves extracted with the routes).
+The temperature row needs the same mismatch draw at -20 and at 85 C. ngspice evaluates the kit's mismatch parameters once when the netlist is read, and ``option temp`` between analyses changes the devices' temperature without drawing again. The dual deck therefore runs both channels at -20 C, then at 85 C, then at -20 C again, and the project row temperature_draw_held asks the two cold differences to agree within 0.002 deg. Over ten samples they agree exactly, while the cold difference itself spreads from -0.23 to +0.14 deg between samples and channel a's own phase moves with temperature, so the draw is real and held. The drift is 0.001 to 0.028 deg against 0.2 (a first deck of its own, ``signoff sim signoff/nirs_tia.toml dual_temperature --corner tt --samples 10``, leaves extracted with the routes; the dual deck now holds the same steps).
 
 Known deviations kept
 ---------------------
