@@ -2,8 +2,9 @@ SHELL := /bin/bash
 PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/nirs_tia.toml signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml \
-	signoff/nirs_buffer.toml signoff/nirs_servo.toml signoff/nirs_tia_top.toml signoff/nirs_dual_top.toml
+DRAWN_CONFIGS := signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml signoff/nirs_buffer.toml \
+	signoff/nirs_servo.toml signoff/nirs_tia_top.toml signoff/nirs_dual_top.toml
+CONFIGS := signoff/nirs_tia.toml $(DRAWN_CONFIGS)
 LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -89,10 +90,16 @@ test: pytest layout signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# nirs_tia.toml runs beside the drawn blocks' configurations, which fill the cores while its longest
+# transients finish. Each log is printed whole once every run is done.
 signoff: setup
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+	@mkdir -p build/signoff-logs; status=0; \
+	signoff run signoff/nirs_tia.toml > build/signoff-logs/nirs_tia.log 2>&1 & models=$$!; \
+	for config in $(DRAWN_CONFIGS); do \
+		signoff run -j 4 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
+	wait $$models || status=1; \
+	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -19,16 +19,17 @@ let v_out_b = v(out_b) - v(vss_b)
 print v_in_a v_in_b v_out_a v_out_b
 
 * Channel a driven alone, then channel b alone; the plots are ac1 and ac2.
-ac dec 20 10e6 200e6
+ac dec 20 1e6 1e9
 alter isignal_a acmag=0
 alter isignal_b acmag=1
-ac dec 20 10e6 200e6
+ac dec 20 1e6 1e9
 
 * CROSSTALK
 let zt_a = ac1.out_a - ac1.vss_a
 let leak_a = ac2.out_a - ac2.vss_a
 let crosstalk = db(leak_a / zt_a)
 meas ac crosstalk_db max crosstalk from=10e6 to=200e6
+wrdata crosstalk.txt crosstalk
 
 * PHASE MATCH AT 100 MHZ
 let phase_a = 180 / pi * cph(ac1.out_a - ac1.vss_a)

@@ -293,9 +293,34 @@ In parallel they give 2.6 kohm. The current that spreads beyond the facing edges
 Bond wires and the channel's decoupling
 ---------------------------------------
 
-- Seen: channel a's bandwidth in the dual's fixture is 766 MHz at tt against 707 MHz with the bond wires shorted, with the same 0.36 dB of peaking (scratch .ac of the dual's deck at tt, leaves extracted with the routes).
-- Cause: the two 1 nH wires of a channel and its 25.4 pF of decoupling resonate near 700 MHz. Near that frequency the channel's vdd moves against its vss, and R1 carries that onto vo, which lifts the response at the band edge.
-- Fix: none in this round. The single channel's rows are taken on an ideal supply, and the dual's rows on the wires. Supply rejection is the next design step.
+- Seen: in the dual's fixture the tester read channel b's bandwidth 12.2 % under its .ac figure at tt (dual_testmode bench, ``signoff sim``, leaves extracted with the routes), against 1 to 3 % for the single channel on its ideal supply. Channel a's .ac bandwidth was 766 MHz at tt against 707 MHz with the bond wires shorted, with the same 0.36 dB of peaking (scratch .ac of the dual's deck).
+- Cause: the two 1 nH wires of a channel and its 25.4 pF of decoupling resonate near 700 MHz with a Q near 20. Near that frequency the channel's vdd moves against its vss, and R1 carries it onto vo, so the .ac response is lifted at the band edge while the charge steps of the test also ring the supply. The tester's two-pole fit and the .ac curve then disagree. Scratch copies of the dual_testmode deck at tt gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Supply network of each channel
+       - .ac bandwidth (MHz)
+       - Tester (MHz)
+       - Error (%)
+     * - bond wires, 25.4 pF only
+       - 766
+       - 672
+       - 12.2
+     * - wires shorted
+       - 707
+       - 718
+       - 1.5
+     * - bond wires, 9 ohm and 200 pF across the pins
+       - 709
+       - 703
+       - 1.0
+     * - bond wires, 9 ohm and 50 pF across the pins
+       - 714
+       - 700
+       - 1.9
+
+- Fix: each channel of the dual carries a damping network across its supply pins, about 9 ohm of res_high_po in series with about 50 pF of thin-oxide MOS capacitance, close to the characteristic impedance of the wires against the decoupling (8.9 ohm). The single channel's rows are taken on an ideal supply and keep its layout as it is, and it will need the same network once it is bonded on its own.
 
 Temperature drift on one draw
 -----------------------------

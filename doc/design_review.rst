@@ -172,18 +172,18 @@ The design with the core and the injector drawn was run on a clean clone and its
    * - D5
      - A shared ground between two channels carries each channel's signal current and gives about -65 dB of crosstalk on a 1 nH wire.
      - serious
-     - Belongs to the second channel, not built yet. The single top keeps the bias tree's outputs on a side left free.
-     - signoff/pending
+     - The dual (nirs_dual) is two whole channels, each with its own vdd and vss pins, bias tree and 25.4 pF of decoupling, and a damping network across its pins. The kit's substrate marker over channel b keeps the grounds apart in extraction, and the benches join them through 1.4 kohm, derived from the kit's well sheet resistance and the drawn ring spacing (design notes, Substrate between the channels). Each channel's photodiode, pad and load return to its own ground. The crosstalk left comes from the board rail that both channels share.
+     - dual_crosstalk at five corners on the dual's flat extraction (signoff/nirs_dual_top.toml); the planted fault that leaves the substrate marker off, caught by LVS
    * - D6
      - A route capacitance to ground per net would hide couplings between routes, such as ``step`` or ``out`` crossing ``in``.
      - serious
      - benches/routes.spice is written by layout/routes.py from the extracted top: each route's capacitance less its leaves' own, and every coupling between routes above 0.01 fF. The largest couplings onto ``in`` are from vhi (0.87 fF) and vlo (0.68 fF), where the left channel crosses the ``in`` run; ``step`` stays under 0.01 fF.
-     - every bench of signoff/nirs_tia.toml includes the routes; test-mode rows at five corners
+     - every bench of signoff/nirs_tia.toml includes the routes, each channel's own in the dual's benches; test-mode rows at five corners; dual_crosstalk and dual_phase_match on the dual's flat extraction, which holds every coupling between the channels
    * - D7
      - The time budget was spent before the new work started.
      - serious
-     - Measured with all five leaves extracted; see the README for each bench's CPU time and the CI time. The second channel's corners beyond three go in a make target when it lands.
-     - CI time in the README
+     - Measured with all five leaves extracted before the dual landed; see the README for each bench's CPU time and the CI time. The dual's mismatch rows run at tt, ss_cold and ff_hot in CI and at the two project corners in ``make dual-corners``. The temperature drift shares the match deck's runs, so each sample reads the dual's netlist once, and the dual's test-mode transient runs on KLU after its .noise.
+     - CI time in the README; the dual-corners record in doc/crossings.rst
    * - D8
      - A receiver-sized diode on nb or nbuf shares the bias tree's own diode current, and the servo's DC transconductance does not contain the Miller capacitor.
      - moderate

@@ -7,6 +7,7 @@ doc/plot_servo_loop.png      servo bench at tt, both ambient ends (build/plots/s
 doc/plot_negative_rc.png     transimpedance at tt on the schematic, with and without the A2 path (build/plots/a2)
 doc/plot_model.png           model bench at tt, the model against the transistors' .ac (build/plots/model)
 doc/plot_tester_record.png   testmode bench at tt, the tester's folded record and its fit (build/plots/testmode)
+doc/plot_crosstalk.png       dual_top bench at the five corners, the drawn dual's flat extraction (build/plots/crosstalk)
 
 The noise plot also carries the model's density from the model bench run.
 
@@ -414,8 +415,35 @@ def plot_tester_record():
                   "plot_tester_record.png")
 
 
+# CROSSTALK OF THE DUAL
+DUAL_CONFIG = "signoff/nirs_dual_top.toml"
+
+
+def plot_crosstalk():
+    out = simulate(DUAL_CONFIG, ["dual_top"], ALL_CORNERS, RUNS / "crosstalk")
+    figure, (axis,) = new_figure()
+    for corner in ALL_CORNERS:
+        folder = run_folder(out, "dual_top", corner)
+        if "* nirs_dual, extracted by Magic" not in (folder / "cells.spice").read_text():
+            raise PlotError(f"run {folder} did not use the dual's extraction")
+        data = load(folder, "crosstalk.txt", 2)
+        worst = printed_figure(out.with_suffix(".log"), f"dual_top {corner}:", "crosstalk_db")
+        axis.semilogx(data[:, 0], data[:, 1], label=f"{corner}, {worst:.1f} dB at worst", linewidth=1)
+    axis.axhline(-70, color="0.4", linestyle=":", linewidth=0.8)
+    axis.axvspan(10e6, 200e6, color="0.92", zorder=0)
+    axis.set_xlim(1e6, 1e9)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("out_a over its own transimpedance (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper left")
+    return finish(figure, "Crosstalk from a current into in_b to channel a's output",
+                  f"{out} (signoff sim {DUAL_CONFIG} dual_top)",
+                  "The drawn dual, flat extraction (capacitance only), bond wires and the shared board rail",
+                  "plot_crosstalk.png")
+
+
 PLOTS = [plot_transimpedance, lambda: plot_noise(model_noise()), plot_step, plot_servo_loop, plot_negative_rc,
-         plot_model, plot_tester_record]
+         plot_model, plot_tester_record, plot_crosstalk]
 
 
 def main():
