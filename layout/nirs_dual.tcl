@@ -15,10 +15,52 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
-# CHANNELS
-# Both channels are the drawn nirs_tia with its five leaves, in the same orientation.
+proc mcon {x y} {
+    centered $x $y 0.17 0.17
+    sky130::mcon_draw
+}
+
+# The generators' metal1 bars are narrower than via1, so metal1 is grown around it.
+proc via1 {x y} {
+    centered $x $y 0.32 0.32
+    paint metal1
+    centered $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+proc via4 {x y} {
+    centered $x $y 1.2 1.2
+    sky130::via4_draw
+}
+
+# metal1 to metal4
+proc stack14 {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+# DAMPING DEVICES
+# One resistor row and one MOS capacitor array serve both channels, each from the kit's generator and
+# centred on its origin.
 
 gds read nirs_tia.gds
+
+set damping_units 12
+set damping_length 0.7
+set damping_fingers 25
+set damping_w 25.0
+set damping_l 10.0
+
+load nirs_dual_damping_resistor
+sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
+    [list l $damping_length nx $damping_units]]
+load nirs_dual_damping_capacitor
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    [list w $damping_w l $damping_l nf $damping_fingers botc 0]]
+
+# CHANNELS
+# Both channels are the drawn nirs_tia with its five leaves, in the same orientation.
 
 load nirs_dual
 
@@ -31,6 +73,7 @@ proc place {cell name x y} {
 set channel_width 357.0
 set channel_height 270.0
 set gap 20.0                    ;# bare substrate between the two columns
+set base 30.0                   ;# damping strip under each channel
 
 # Pin lines left of each channel as net, pin height and offset from the channel's left edge. The
 # left-edge pins turn down to the bottom edge: the lower the pin, the nearer its line to the channel,
@@ -56,18 +99,21 @@ set dual_width [expr {2.0 * $column_width + $gap}]
 set origin(a) $strip_left
 set origin(b) [expr {$strip_left + $column_width + $gap}]
 
-place nirs_tia xa $origin(a) 0
-place nirs_tia xb $origin(b) 0
+place nirs_tia xa $origin(a) $base
+place nirs_tia xb $origin(b) $base
 
-# ROUTES OF ONE CHANNEL
+# ROUTES AND DAMPING OF ONE CHANNEL
 # Drawn by one procedure from the channel's origin, so that the two channels differ only in position.
+# The channel sits on the damping strip; its lines and pins reach down through the strip to the edge.
 proc channel_routes {suffix x0} {
     global left_lines line_width in_y in_column in_width out_y out_column out_width top_pins channel_width
-    global channel_height supply_pins pins
+    global channel_height supply_pins pins base
+    global damping_units damping_fingers damping_w damping_l
 
     # control lines, metal2 out of the channel's pins and metal3 down to the bottom edge
     foreach {net y column} $left_lines {
         set x [expr {$x0 + $column}]
+        set y [expr {$y + $base}]
         hwire metal2 [expr {$x - 0.2}] [expr {$x0 + 0.5}] $y 0.3
         via2 $x $y
         vwire metal3 $x 0 [expr {$y + 0.25}] $line_width
@@ -78,30 +124,100 @@ proc channel_routes {suffix x0} {
     # in, one metal4 run at the width of the channel's own input bus
     set x [expr {$x0 + $in_column}]
     set half [expr {$in_width / 2.0}]
-    hwire metal4 [expr {$x - $half}] [expr {$x0 + 0.5}] $in_y $in_width
-    vwire metal4 $x 0 [expr {$in_y + $half}] $in_width
+    hwire metal4 [expr {$x - $half}] [expr {$x0 + 0.5}] [expr {$in_y + $base}] $in_width
+    vwire metal4 $x 0 [expr {$in_y + $base + $half}] $in_width
     set pins(in_$suffix) [list metal4 [expr {$x - $half}] 0 [expr {$x + $half}] 1.6 inout signal]
 
     # out, right into its riser and up to the top edge
     set x [expr {$x0 + $out_column}]
     set half [expr {$out_width / 2.0}]
-    hwire metal4 [expr {$x0 + $channel_width - 0.5}] [expr {$x + $half}] $out_y $out_width
-    vwire metal4 $x [expr {$out_y - $half}] $channel_height $out_width
-    set pins(out_$suffix) [list metal4 [expr {$x - $half}] [expr {$channel_height - 1.6}] \
-        [expr {$x + $half}] $channel_height output signal]
+    set top [expr {$channel_height + $base}]
+    hwire metal4 [expr {$x0 + $channel_width - 0.5}] [expr {$x + $half}] [expr {$out_y + $base}] $out_width
+    vwire metal4 $x [expr {$out_y + $base - $half}] $top $out_width
+    set pins(out_$suffix) [list metal4 [expr {$x - $half}] [expr {$top - 1.6}] [expr {$x + $half}] $top \
+        output signal]
 
     # pins that the channel already has at the dual's edges, covered on their own metal
     foreach {net x} $top_pins {
         set x [expr {$x0 + $x}]
-        rect metal3 [expr {$x - 0.2}] [expr {$channel_height - 1.6}] [expr {$x + 0.2}] $channel_height
-        set pins(${net}_$suffix) [list metal3 [expr {$x - 0.2}] [expr {$channel_height - 1.6}] \
-            [expr {$x + 0.2}] $channel_height input signal]
+        rect metal3 [expr {$x - 0.2}] [expr {$top - 1.6}] [expr {$x + 0.2}] $top
+        set pins(${net}_$suffix) [list metal3 [expr {$x - 0.2}] [expr {$top - 1.6}] [expr {$x + 0.2}] $top \
+            input signal]
     }
     foreach {net left right} $supply_pins use {power ground} {
         set x1 [expr {$x0 + $left}]
         set x2 [expr {$x0 + $right}]
-        rect metal5 $x1 0 $x2 1.6
+        rect metal5 $x1 0 $x2 [expr {$base + 1.6}]
         set pins(${net}_$suffix) [list metal5 $x1 0 $x2 1.6 inout $use]
+    }
+
+    # damping devices, the resistor row right of the supply pins and the capacitor array beside it
+    set pitch_r 6.21                                ;# generator's unit pitch at 5.73 um
+    set pitch_c [expr {$damping_l + 0.29}]          ;# finger pitch, one contact strip per finger
+    set r_half [expr {$damping_units * $pitch_r / 2.0 + 0.535}]
+    set c_half [expr {$damping_fingers * $pitch_c / 2.0 + 0.78}]
+    set c_half_height [expr {$damping_w / 2.0 + 0.84}]
+    set r_x [expr {$x0 + 12.7 + $r_half}]
+    set r_y 24.0                                    ;# ring 2.8 um below the channel
+    set c_x [expr {$r_x + $r_half + 1.5 + $c_half}]
+    set c_y [expr {1.5 + $c_half_height}]           ;# ring on the vss band
+    set r_left [expr {$r_x - $r_half}]
+    set r_right [expr {$r_x + $r_half}]
+    set c_left [expr {$c_x - $c_half}]
+    set c_right [expr {$c_x + $c_half}]
+    place nirs_dual_damping_resistor rdamping_$suffix $r_x $r_y
+    place nirs_dual_damping_capacitor cdamping_$suffix $c_x $c_y
+
+    # vss on metal3 and metal4 along the strip's bottom, under the resistor row and the array's lower half
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$x0 + 0.5}] 0.4 $c_right 9.0
+        rect $layer $r_left 0.4 $r_right [expr {$r_y - 2.7}]
+        rect $layer $c_left 0.4 $c_right [expr {$c_y - 1.0}]
+    }
+    for {set y 1.5} {$y < 8.5} {set y [expr {$y + 2.0}]} {
+        via4 [expr {$x0 + 2.5}] $y
+    }
+
+    # gate line on metal3 and metal4 over the resistors' far pads and the array's upper half
+    foreach layer {metal3 metal4} {
+        rect $layer $r_left [expr {$r_y + 0.55}] $c_right 28.6
+        rect $layer $c_left [expr {$c_y + 0.5}] $c_right 28.6
+    }
+
+    # resistor row: near pads to vdd on metal5 up into the channel's strap, far pads to the gate line,
+    # its p-tap ring to vss
+    rect metal5 [expr {$x0 + 6.8}] [expr {$r_y - 2.1}] $r_right [expr {$base + 2.0}]
+    for {set k 0} {$k < $damping_units} {incr k} {
+        set x [expr {$r_x + ($k - ($damping_units - 1) / 2.0) * $pitch_r}]
+        foreach dx {-1.5 1.5} {
+            stack14 [expr {$x + $dx}] [expr {$r_y - 1.35}]
+            via4 [expr {$x + $dx}] [expr {$r_y - 1.35}]
+            stack14 [expr {$x + $dx}] [expr {$r_y + 1.35}]
+        }
+    }
+    set ring_y [expr {$r_y - 2.995}]
+    hwire metal1 [expr {$r_left + 0.2}] [expr {$r_right - 0.2}] $ring_y 0.4
+    for {set x [expr {$r_left + 0.6}]} {$x < $r_right - 0.5} {set x [expr {$x + 0.72}]} {
+        mcon $x $ring_y
+    }
+    for {set x [expr {$r_left + 1.0}]} {$x < $r_right - 0.9} {set x [expr {$x + 2.0}]} {
+        stack14 $x $ring_y
+    }
+
+    # capacitor array: source and drain strips run into a metal1 bar on the ring's lower side, which
+    # takes the ring and drops to vss; the gate pads are joined by a metal1 bar on the upper side
+    set bar_y [expr {$c_y - $damping_w / 2.0 - 0.425}]
+    rect metal1 [expr {$c_left + 0.1}] [expr {$c_y - $c_half_height + 0.04}] [expr {$c_right - 0.1}] \
+        [expr {$c_y - $damping_w / 2.0 - 0.05}]
+    for {set x [expr {$c_left + 0.5}]} {$x < $c_right - 0.4} {set x [expr {$x + 0.72}]} {
+        mcon $x [expr {$c_y - $damping_w / 2.0 - 0.63}]
+    }
+    set gate_bottom [expr {$c_y + $damping_w / 2.0 + 0.005}]
+    set gate_top [expr {$c_y + $damping_w / 2.0 + 0.8}]
+    rect metal1 [expr {$c_left + 0.945}] $gate_bottom [expr {$c_right - 0.945}] $gate_top
+    for {set x [expr {$c_left + 1.5}]} {$x < $c_right - 1.4} {set x [expr {$x + 2.0}]} {
+        stack14 $x $bar_y
+        stack14 $x [expr {($gate_bottom + $gate_top) / 2.0}]
     }
 }
 
@@ -112,7 +228,7 @@ channel_routes b $origin(b)
 # The marker takes channel b's substrate apart from channel a's from the middle of the gap, so that
 # vss_a and vss_b stay two nets in extraction; the benches join them through rsubstrate.
 set split_x [expr {$column_width + $gap / 2.0}]
-rect isosub $split_x 0 $dual_width $channel_height
+rect isosub $split_x 0 $dual_width [expr {$channel_height + $base}]
 
 # PORTS
 # Every port is a pin at the dual's edge, numbered in the order of the schematic's subcircuit line.
