@@ -295,7 +295,7 @@ Bond wires and the channel's decoupling
 
 - Seen: channel a's bandwidth in the dual's fixture is 766 MHz at tt against 707 MHz with the bond wires shorted, with the same 0.36 dB of peaking (scratch .ac of the dual's deck at tt, leaves extracted with the routes).
 - Cause: the two 1 nH wires of a channel and its 25.4 pF of decoupling resonate near 700 MHz. Near that frequency the channel's vdd moves against its vss, and R1 carries that onto vo, which lifts the response at the band edge.
-- Fix: none in this round. The single channel's rows are taken on an ideal supply, and the dual's rows on the wires. Supply rejection is the next design step.
+- Fix: the dual puts a damping network across each channel's vdd and vss: 12 res_high_po units (9.0 ohm at tt) in series with 25 nfet_01v8 gates of 25 by 10 um (49.3 pF at tt, inversion), drawn in a 30 um strip under the channel beside its supply pins. An ideal 9 ohm and 50 pF brought channel a's bandwidth back to 714 MHz in a scratch run. The single channel's rows are still taken on an ideal supply.
 
 Temperature drift on one draw
 -----------------------------

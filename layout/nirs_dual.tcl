@@ -47,17 +47,17 @@ proc stack14 {x y} {
 gds read nirs_tia.gds
 
 set damping_units 12
-set damping_length 0.7
+set damping_unit_length 0.7
 set damping_fingers 25
-set damping_w 25.0
-set damping_l 10.0
+set damping_width 25.0
+set damping_gate_length 10.0
 
 load nirs_dual_damping_resistor
 sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
-    [list l $damping_length nx $damping_units]]
+    [list l $damping_unit_length nx $damping_units]]
 load nirs_dual_damping_capacitor
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    [list w $damping_w l $damping_l nf $damping_fingers botc 0]]
+    [list w $damping_width l $damping_gate_length nf $damping_fingers botc 0]]
 
 # CHANNELS
 # Both channels are the drawn nirs_tia with its five leaves, in the same orientation.
@@ -108,7 +108,7 @@ place nirs_tia xb $origin(b) $base
 proc channel_routes {suffix x0} {
     global left_lines line_width in_y in_column in_width out_y out_column out_width top_pins channel_width
     global channel_height supply_pins pins base
-    global damping_units damping_fingers damping_w damping_l
+    global damping_units damping_fingers damping_width damping_gate_length
 
     # control lines, metal2 out of the channel's pins and metal3 down to the bottom edge
     foreach {net y column} $left_lines {
@@ -152,70 +152,71 @@ proc channel_routes {suffix x0} {
     }
 
     # damping devices, the resistor row right of the supply pins and the capacitor array beside it
-    set pitch_r 6.21                                ;# generator's unit pitch at 5.73 um
-    set pitch_c [expr {$damping_l + 0.29}]          ;# finger pitch, one contact strip per finger
-    set r_half [expr {$damping_units * $pitch_r / 2.0 + 0.535}]
-    set c_half [expr {$damping_fingers * $pitch_c / 2.0 + 0.78}]
-    set c_half_height [expr {$damping_w / 2.0 + 0.84}]
-    set r_x [expr {$x0 + 12.7 + $r_half}]
-    set r_y 24.0                                    ;# ring 2.8 um below the channel
-    set c_x [expr {$r_x + $r_half + 1.5 + $c_half}]
-    set c_y [expr {1.5 + $c_half_height}]           ;# ring on the vss band
-    set r_left [expr {$r_x - $r_half}]
-    set r_right [expr {$r_x + $r_half}]
-    set c_left [expr {$c_x - $c_half}]
-    set c_right [expr {$c_x + $c_half}]
-    place nirs_dual_damping_resistor rdamping_$suffix $r_x $r_y
-    place nirs_dual_damping_capacitor cdamping_$suffix $c_x $c_y
+    set resistor_pitch 6.21                             ;# generator's unit pitch at 5.73 um
+    set finger_pitch [expr {$damping_gate_length + 0.29}]
+    set resistor_half [expr {$damping_units * $resistor_pitch / 2.0 + 0.535}]
+    set array_half [expr {$damping_fingers * $finger_pitch / 2.0 + 0.78}]
+    set array_half_height [expr {$damping_width / 2.0 + 0.84}]
+    set resistor_x [expr {$x0 + 12.7 + $resistor_half}] ;# 1.5 um right of the vdd pin
+    set resistor_y 24.0                                 ;# ring 2.8 um below the channel
+    set array_x [expr {$resistor_x + $resistor_half + 1.5 + $array_half}]
+    set array_y [expr {1.5 + $array_half_height}]       ;# ring on the vss band
+    set resistor_left [expr {$resistor_x - $resistor_half}]
+    set resistor_right [expr {$resistor_x + $resistor_half}]
+    set array_left [expr {$array_x - $array_half}]
+    set array_right [expr {$array_x + $array_half}]
+    place nirs_dual_damping_resistor rdamping_$suffix $resistor_x $resistor_y
+    place nirs_dual_damping_capacitor cdamping_$suffix $array_x $array_y
 
     # vss on metal3 and metal4 along the strip's bottom, under the resistor row and the array's lower half
     foreach layer {metal3 metal4} {
-        rect $layer [expr {$x0 + 0.5}] 0.4 $c_right 9.0
-        rect $layer $r_left 0.4 $r_right [expr {$r_y - 2.7}]
-        rect $layer $c_left 0.4 $c_right [expr {$c_y - 1.0}]
+        rect $layer [expr {$x0 + 0.5}] 0.4 $array_right 9.0
+        rect $layer $resistor_left 0.4 $resistor_right [expr {$resistor_y - 2.7}]
+        rect $layer $array_left 0.4 $array_right [expr {$array_y - 1.0}]
     }
     for {set y 1.5} {$y < 8.5} {set y [expr {$y + 2.0}]} {
         via4 [expr {$x0 + 2.5}] $y
     }
 
-    # gate line on metal3 and metal4 over the resistors' far pads and the array's upper half
+    # gate line on metal3 and metal4 over the resistors' far pads and the array's upper half. It stops
+    # 1.4 um below the channel, whose decoupling sheets reach its bottom edge on metal4.
     foreach layer {metal3 metal4} {
-        rect $layer $r_left [expr {$r_y + 0.55}] $c_right 28.6
-        rect $layer $c_left [expr {$c_y + 0.5}] $c_right 28.6
+        rect $layer $resistor_left [expr {$resistor_y + 0.55}] $array_right 28.6
+        rect $layer $array_left [expr {$array_y + 0.5}] $array_right 28.6
     }
 
     # resistor row: near pads to vdd on metal5 up into the channel's strap, far pads to the gate line,
     # its p-tap ring to vss
-    rect metal5 [expr {$x0 + 6.8}] [expr {$r_y - 2.1}] $r_right [expr {$base + 2.0}]
+    rect metal5 [expr {$x0 + 6.8}] [expr {$resistor_y - 2.1}] $resistor_right [expr {$base + 2.0}]
     for {set k 0} {$k < $damping_units} {incr k} {
-        set x [expr {$r_x + ($k - ($damping_units - 1) / 2.0) * $pitch_r}]
+        set x [expr {$resistor_x + ($k - ($damping_units - 1) / 2.0) * $resistor_pitch}]
         foreach dx {-1.5 1.5} {
-            stack14 [expr {$x + $dx}] [expr {$r_y - 1.35}]
-            via4 [expr {$x + $dx}] [expr {$r_y - 1.35}]
-            stack14 [expr {$x + $dx}] [expr {$r_y + 1.35}]
+            stack14 [expr {$x + $dx}] [expr {$resistor_y - 1.35}]
+            via4 [expr {$x + $dx}] [expr {$resistor_y - 1.35}]
+            stack14 [expr {$x + $dx}] [expr {$resistor_y + 1.35}]
         }
     }
-    set ring_y [expr {$r_y - 2.995}]
-    hwire metal1 [expr {$r_left + 0.2}] [expr {$r_right - 0.2}] $ring_y 0.4
-    for {set x [expr {$r_left + 0.6}]} {$x < $r_right - 0.5} {set x [expr {$x + 0.72}]} {
+    set ring_y [expr {$resistor_y - 2.995}]
+    hwire metal1 [expr {$resistor_left + 0.2}] [expr {$resistor_right - 0.2}] $ring_y 0.4
+    for {set x [expr {$resistor_left + 0.6}]} {$x < $resistor_right - 0.5} {set x [expr {$x + 0.72}]} {
         mcon $x $ring_y
     }
-    for {set x [expr {$r_left + 1.0}]} {$x < $r_right - 0.9} {set x [expr {$x + 2.0}]} {
+    for {set x [expr {$resistor_left + 1.0}]} {$x < $resistor_right - 0.9} {set x [expr {$x + 2.0}]} {
         stack14 $x $ring_y
     }
 
     # capacitor array: source and drain strips run into a metal1 bar on the ring's lower side, which
     # takes the ring and drops to vss; the gate pads are joined by a metal1 bar on the upper side
-    set bar_y [expr {$c_y - $damping_w / 2.0 - 0.425}]
-    rect metal1 [expr {$c_left + 0.1}] [expr {$c_y - $c_half_height + 0.04}] [expr {$c_right - 0.1}] \
-        [expr {$c_y - $damping_w / 2.0 - 0.05}]
-    for {set x [expr {$c_left + 0.5}]} {$x < $c_right - 0.4} {set x [expr {$x + 0.72}]} {
-        mcon $x [expr {$c_y - $damping_w / 2.0 - 0.63}]
+    set bar_y [expr {$array_y - $damping_width / 2.0 - 0.425}]
+    rect metal1 [expr {$array_left + 0.1}] [expr {$array_y - $array_half_height + 0.04}] \
+        [expr {$array_right - 0.1}] [expr {$array_y - $damping_width / 2.0 - 0.05}]
+    for {set x [expr {$array_left + 0.5}]} {$x < $array_right - 0.4} {set x [expr {$x + 0.72}]} {
+        mcon $x [expr {$array_y - $damping_width / 2.0 - 0.63}]
     }
-    set gate_bottom [expr {$c_y + $damping_w / 2.0 + 0.005}]
-    set gate_top [expr {$c_y + $damping_w / 2.0 + 0.8}]
-    rect metal1 [expr {$c_left + 0.945}] $gate_bottom [expr {$c_right - 0.945}] $gate_top
-    for {set x [expr {$c_left + 1.5}]} {$x < $c_right - 1.4} {set x [expr {$x + 2.0}]} {
+    set gate_bottom [expr {$array_y + $damping_width / 2.0 + 0.005}]
+    set gate_top [expr {$array_y + $damping_width / 2.0 + 0.8}]
+    rect metal1 [expr {$array_left + 0.945}] $gate_bottom [expr {$array_right - 0.945}] $gate_top
+    for {set x [expr {$array_left + 1.5}]} {$x < $array_right - 1.4} {set x [expr {$x + 2.0}]} {
         stack14 $x $bar_y
         stack14 $x [expr {($gate_bottom + $gate_top) / 2.0}]
     }
