@@ -257,7 +257,7 @@ Repeated periods and the tester's clipping check
 Bias for the second channel
 ---------------------------
 
-The dual copies the whole channel, bias tree and decoupling included, rather than running one bias tree's lines to both channels with a filter at each receiver. A shared tree would tie the channels' grounds together through its mirrors and put channel b's supply and ground bounce on channel a's nb line, and its lines would have to cross between the channels. The copy costs one more 20 uA bench current and about 0.1 mA of bias per channel. The channels' bias currents then mismatch through two master stacks instead of one, and the match rows carry that. The crosstalk that remains is the dual_crosstalk row of signoff/nirs_dual_top.toml: -70.1 dB at ss_cold and -71.7 dB at tt, largest at 200 MHz, on the dual's flat extraction (``signoff run signoff/nirs_dual_top.toml``). It comes from the board rail that both channels share, not from the chip. With a rail of its own for each channel the same extraction reads -91 dB at tt (scratch run of the dual_top deck), and an open substrate resistance moves it by 0.01 dB.
+The dual copies the whole channel, bias tree and decoupling included, rather than running one bias tree's lines to both channels with a filter at each receiver. A shared tree would tie the channels' grounds together through its mirrors and put channel b's supply and ground bounce on channel a's nb line, and its lines would have to cross between the channels. The copy costs one more 20 uA bench current and about 0.1 mA of bias per channel. The channels' bias currents then mismatch through two master stacks instead of one, and the match rows carry that. The crosstalk that remains is the dual_crosstalk row of signoff/nirs_dual_top.toml: -70.1 dB at ss_cold and -71.7 dB at tt before the supply damping, -68.4 and -69.8 dB with it, largest at 200 MHz, on the dual's flat extraction (``signoff run signoff/nirs_dual_top.toml``). It comes from the board rail that both channels share, not from the chip. With a rail of its own for each channel the same extraction reads -91 dB at tt (scratch run of the dual_top deck), and an open substrate resistance moves it by 0.01 dB.
 
 Substrate between the channels
 ------------------------------
@@ -296,6 +296,7 @@ Bond wires and the channel's decoupling
 - Seen: channel a's bandwidth in the dual's fixture is 766 MHz at tt against 707 MHz with the bond wires shorted, with the same 0.36 dB of peaking (scratch .ac of the dual's deck at tt, leaves extracted with the routes).
 - Cause: the two 1 nH wires of a channel and its 25.4 pF of decoupling resonate near 700 MHz. Near that frequency the channel's vdd moves against its vss, and R1 carries that onto vo, which lifts the response at the band edge.
 - Fix: the dual puts a damping network across each channel's vdd and vss: 12 res_high_po units (9.0 ohm at tt) in series with 25 nfet_01v8 gates of 25 by 10 um (49.3 pF at tt, inversion), drawn in a 30 um strip under the channel beside its supply pins. An ideal 9 ohm and 50 pF brought channel a's bandwidth back to 714 MHz in a scratch run. The single channel's rows are still taken on an ideal supply.
+- Cost: the network's capacitance moves the supply resonance down to about 400 MHz, which raises the two channels' coupling through the shared board rail at 200 MHz. The dual_crosstalk row reads -68.4 dB at ss_cold, -68.4 at ss_cold_rclow and -69.8 at tt against a limit of -70, and is not met (``signoff run signoff/nirs_dual_top.toml``). A lumped model of the wires, the decoupling and the network gives +2.1 dB at 200 MHz for 9 ohm and 50 pF, and +0.5 to +1.4 dB even for 10 to 25 pF, so any shunt network costs more than the 0.1 dB of margin the row had.
 
 Temperature drift on one draw
 -----------------------------
