@@ -320,7 +320,13 @@ Bond wires and the channel's decoupling
        - 700
        - 1.9
 
-- Fix: each channel of the dual carries a damping network across its supply pins, about 9 ohm of res_high_po in series with about 50 pF of thin-oxide MOS capacitance, close to the characteristic impedance of the wires against the decoupling (8.9 ohm). The single channel's rows are taken on an ideal supply and keep its layout as it is, and it will need the same network once it is bonded on its own.
+- Fix: each channel of the dual is fed through 22 res_high_po units in parallel (4.9 ohm at tt) between its vdd pin and its own vdd strap, ahead of its decoupling, drawn in a strip under the channel. The resistor damps the wires against the decoupling (their characteristic impedance is 8.9 ohm), and it drops about 6 mV at the channel's 1.2 mA. Three networks were tried:
+
+  1. A shunt network across each channel's pins, 9 ohm of res_high_po in series with 49 pF of nfet_01v8 gate, drawn. It damped the resonance (1.9 % in the scratch test-mode run with an ideal 9 ohm and 50 pF), but its capacitance moved the resonance down to about 400 MHz, where the two channels couple more strongly through the board rail they share. The dual_crosstalk row read -68.4 dB at ss_cold and ss_cold_rclow and -69.8 dB at tt against -70 (``signoff run signoff/nirs_dual_top.toml`` on that layout). Not kept.
+  2. A series feed of an ideal 5 ohm (scratch runs, leaves extracted with the routes, tt): the tester read 691.8 MHz against 719.6 MHz, 3.9 %, and the crosstalk was -73.3 dB against -72.7 dB with no network. This is the design.
+  3. A series feed of an ideal 8.5 ohm, the same runs: 2.4 % and -73.9 dB, for 10 mV of drop. Not taken, because the 5 ohm feed already leaves the row with a wide margin and keeps the channel's headroom at ss_cold.
+
+  The single channel's rows are taken on an ideal supply, so nirs_tia keeps its layout. Bonded on its own it needs the same feed.
 
 Temperature drift on one draw
 -----------------------------

@@ -172,7 +172,7 @@ The design with the core and the injector drawn was run on a clean clone and its
    * - D5
      - A shared ground between two channels carries each channel's signal current and gives about -65 dB of crosstalk on a 1 nH wire.
      - serious
-     - The dual (nirs_dual) is two whole channels, each with its own vdd and vss pins, bias tree and 25.4 pF of decoupling, and a damping network across its pins. The kit's substrate marker over channel b keeps the grounds apart in extraction, and the benches join them through 1.4 kohm, derived from the kit's well sheet resistance and the drawn ring spacing (design notes, Substrate between the channels). Each channel's photodiode, pad and load return to its own ground. The crosstalk left comes from the board rail that both channels share.
+     - The dual (nirs_dual) is two whole channels, each with its own vdd and vss pins, bias tree and 25.4 pF of decoupling, and a series feed resistor that damps its bond wires against that decoupling. The kit's substrate marker over channel b keeps the grounds apart in extraction, and the benches join them through 1.4 kohm, derived from the kit's well sheet resistance and the drawn ring spacing (design notes, Substrate between the channels). Each channel's photodiode, pad and load return to its own ground. The crosstalk left comes from the board rail that both channels share.
      - dual_crosstalk at five corners on the dual's flat extraction (signoff/nirs_dual_top.toml); the planted fault that leaves the substrate marker off, caught by LVS
    * - D6
      - A route capacitance to ground per net would hide couplings between routes, such as ``step`` or ``out`` crossing ``in``.
