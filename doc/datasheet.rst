@@ -358,6 +358,45 @@ The channel and gate-line currents are solved at each frequency from .noise runs
 
 The rms is over 1 to 200 MHz, from the model bench at each corner (extracted, with the routes). Both sinks are long devices with a channel gamma near 2 in the PDK's models, three times the 2/3 of a long channel, and their current noise was the larger part of what the earlier model missed. At tt the sinks with their resistors give 26 of the 55 pA^2/Hz, the buffer 2.1, the servo path 0.8, the bias line 0.2 and the flicker of both sinks 0.2. Below 3 MHz the servo path is the largest term. The model stays about 2 % low because its core terms take M1 and M2 with a gamma of 1, which at tt gives about 2 pA^2/Hz less than the noise bench's per-device summary for them.
 
+Second channel (nirs_dual)
+--------------------------
+
+The dual holds two whole channels for the oximeter's measurement and reference photodiodes, each a nirs_tia with its own bias tree and 25.4 pF of decoupling. The phase between the two channels is calibrated once, so the dual is specified on its match and on how little the difference moves with ambient light and temperature. Channel b is drawn in the same orientation as channel a, and the substrate marker over channel b keeps the two grounds apart on chip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd_a, vss_a, vdd_b, vss_b
+     - supply
+     - each channel's supply and ground, 1.7 to 1.9 V
+   * - in_a, in_b
+     - input
+     - each channel's photodiode
+   * - out_a, out_b
+     - output
+     - each channel's buffer output, against its own vss, at a 150 fF load
+   * - iref_a, iref_b
+     - input
+     - 20 uA bias current into each channel
+   * - en_bias_x, en_servo_x, hold_x, en_buf_x, en_inj_x, dac3_x..dac0_x, step_x
+     - input
+     - each channel's controls and modes, as the single channel's (x is a or b)
+
+Every supply and ground pin is assumed to reach the board on its own bond wire of 1 nH and 0.2 ohm, and both channels share one board rail, decoupled by 100 nF beside the package. A channel's two wires would ring with its decoupling near 700 MHz, so each channel's supply enters through 4.9 ohm of res_high_po, which damps them and drops about 6 mV. Each photodiode, its pad and its next stage must return to their own channel's vss, and the two vss pins must not be joined on the package. The substrate joins the grounds through about 1.4 kohm.
+
+DS_DUAL_TABLE
+
+.. figure:: plot_crosstalk.png
+
+   Crosstalk from a current into in_b to channel a's output, over channel a's own transimpedance, at the five corners (dual_top bench, the drawn dual's flat extraction, with the bond wires and the shared board rail).
+
+.. figure:: nirs_dual_layout.png
+
+   The drawn dual: channel a left, channel b right under the substrate marker, each channel's feed resistors in the strip below it.
+
 Figures of merit
 ----------------
 

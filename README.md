@@ -2,9 +2,18 @@
 
 A photodiode transimpedance amplifier IP on SKY130 for a wearable frequency-domain near-infrared tissue oximeter. It converts the current of a 2 pF photodiode (plus a 0.3 pF pad) into a voltage for a 150 fF next stage, with at least 63 dBOhm and 200 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient-light servo sinks up to 50 uA of photocurrent, and a test mode lets a wafer tester measure gain and bandwidth without light.
 
+It comes as two products, built from the same drawn leaves:
+
+| Product | Top | What it holds | Size |
+|---|---|---|---|
+| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | one channel: core, bias tree, servo, buffer, test injector and 25.4 pF of supply decoupling | 357 x 270 um |
+| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree and decoupling, fed through a series resistor that damps its bond wires | DUAL_SIZE |
+
+A frequency-domain oximeter reads the tissue's phase as the difference between the measurement channel and a reference channel that sees the source directly. The offset between the channels is calibrated once, so the dual is specified on how well the channels match and how little that difference drifts with ambient light and temperature.
+
 The core is a modified dual-feedback regulated cascode. Besides its gm-boosting stage, a second feedback path (a common-source stage whose degeneration resistor carries a capacitor) forms a negative-RC network, after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access), Section II. In this design that path trims the response, and the gm-boosted input sets the bandwidth.
 
-Every block is hand-written SPICE on the PDK's devices, and every block and the top are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from the extracted leaves (capacitance only) with the top's routes, which benches/routes.spice holds as capacitors between named nets, written from the top's own extraction. A Python model of the core's transfer function and noise takes its parameters from node admittances of the same netlist at each corner, and a Python tester procedure measures gain and bandwidth from the `out` record alone. The datasheet is doc/datasheet.rst.
+Every block is hand-written SPICE on the PDK's devices, and every block and both tops are drawn in Magic from the kit's device generators and pass DRC and LVS. Every figure below comes from the extracted leaves (capacitance only) with the top's routes, which benches/routes.spice holds as capacitors between named nets, written from the top's own extraction, or from a top's own flat extraction where a row says so. A Python model of the core's transfer function and noise takes its parameters from node admittances of the same netlist at each corner, and a Python tester procedure measures gain and bandwidth from the `out` record alone. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -48,6 +57,33 @@ Every block is hand-written SPICE on the PDK's devices, and every block and the 
 | Off | 0 | 0 | x | 0 | 0 |
 | Normal | 1 | 1 | 0 | 1 | 0 |
 | Test | 1 | 1 | 1 | 1 | 1 |
+
+## The dual
+
+```
+              vdd_a  vss_a                                  vdd_b  vss_b
+                |      |                                      |      |
+              [feed]   |                                    [feed]   |
+                |      |                                      |      |
+  in_a ----> [ nirs_tia, channel a ] ----> out_a   in_b ----> [ nirs_tia, channel b ] ----> out_b
+  iref_a, en_*_a, hold_a, dac*_a, step_a            iref_b, en_*_b, hold_b, dac*_b, step_b
+                                                    (substrate marker over channel b)
+```
+
+Each channel is a whole nirs_tia, so no bias line, supply or ground is shared on chip. Channel b is placed in the same orientation as channel a, and the dual's script draws both channels' edge routes with one procedure, so that the channels differ only in position. The two grounds meet only through the substrate, which the benches model as 1.4 kohm between vss_a and vss_b (design notes, Substrate between the channels). Each channel's supply enters through 22 res_high_po units in parallel (4.9 ohm), which damp its bond wires against its decoupling (design notes, Bond wires and the channel's decoupling).
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd_a, vss_a | supply | channel a's supply and ground, 1.7 to 1.9 V, each on its own bond wire |
+| vdd_b, vss_b | supply | channel b's supply and ground, the same |
+| in_a, in_b | input | each channel's photodiode, returned to that channel's own vss |
+| out_a, out_b | output | each channel's buffer output, read against that channel's own vss |
+| iref_a, iref_b | input | 20 uA bench current into each channel |
+| en_bias_x, en_servo_x, hold_x, en_buf_x, en_inj_x, dac3_x..dac0_x, step_x | input | each channel's controls, as nirs_tia's (x is a or b) |
+
+The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling, and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
+
+DUAL_RESULTS
 
 ## Results
 
@@ -156,15 +192,20 @@ The pictures are made by layout/render.py (`make layout-png`, with a Python that
 
 benches/routes.spice holds the top's routes: for each net between blocks, the top's extracted capacitance less its leaves' own, to ground, and every coupling between two such nets above 0.01 fF. `make routes` writes it again from the extractions (layout/routes.py). Every bench of signoff/nirs_tia.toml includes it, through benches/routes_dut.spice where the bench instantiates the top. The largest couplings onto `in` come from vhi (0.87 fF) and vlo (0.68 fF), where the left channel crosses the `in` run; `step` stays under 0.01 fF.
 
+The dual, layout/nirs_dual.tcl, reads the drawn top and places it twice in one orientation. One procedure draws each channel's strip of edge routes (the left-edge pins down to the bottom edge, `out` up to the top edge) and the feed resistors under it, from the channel's origin, so the channels differ only in position. The kit's substrate marker covers channel b from the middle of the 20 um gap between the channels. signoff/nirs_dual_top.toml checks drc, lvs, pex and its LEF, and holds the crosstalk and the phase match without mismatch on the dual's flat extraction, which carries every coupling between the channels' routes.
+
+![nirs_dual layout](doc/nirs_dual_layout.png)
+
 ## Running it
 
 The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. The make targets set up their own Python environment in build/venv from requirements.txt.
 
 ```
 make typical    # every bench at tt, printing its figures and rows
-make layout     # the five leaves and the top into build/layout/, with the top's LEF
+make layout     # the five leaves and both tops into build/layout/, with the tops' LEFs
 make routes     # benches/routes.spice again from the extracted top and leaves
 make crossings  # every bench at seven crossings of the ranges, outside CI
+make dual-corners  # the dual's mismatch rows at the two project corners, outside CI
 make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
 ```
@@ -196,6 +237,7 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy:
 | r3_half_length.patch | R3 drawn and netlisted at half its length, so LVS passes | the model's zero_on_first_pole row |
 | dac_msb_unit_on_bit2.patch | one MSB unit of the DAC array wired to bit 2's drain | the injector's LVS |
 | servo_miller_half.patch | half of the Miller capacitor's MIM units left out, in the layout and the schematic alike, so LVS passes | servo_gm_150khz (signoff/nirs_servo.toml), at the fast corners where the transconductance doubles past 1050 uS |
+| dual_substrate_marker_missing.patch | the substrate marker left off channel b in the dual's script, so both channels tap one substrate | the dual's LVS (signoff/nirs_dual_top.toml), which finds vss_a and vss_b shorted |
 
 ## Repository
 
