@@ -40,24 +40,17 @@ proc stack14 {x y} {
     via3 $x $y
 }
 
-# DAMPING DEVICES
-# One resistor row and one MOS capacitor array serve both channels, each from the kit's generator and
-# centred on its origin.
+# FEED RESISTORS
+# One resistor row from the kit's generator serves both channels, centred on its origin.
 
 gds read nirs_tia.gds
 
-set damping_units 12
-set damping_unit_length 0.7
-set damping_fingers 25
-set damping_width 25.0
-set damping_gate_length 10.0
+set feed_units 22               ;# change with the unit list of nirs_feed in the schematic
+set feed_unit_length 0.7
 
-load nirs_dual_damping_resistor
+load nirs_dual_feed_resistor
 sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
-    [list l $damping_unit_length nx $damping_units]]
-load nirs_dual_damping_capacitor
-sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    [list w $damping_width l $damping_gate_length nf $damping_fingers botc 0]]
+    [list l $feed_unit_length nx $feed_units]]
 
 # CHANNELS
 # Both channels are the drawn nirs_tia with its five leaves, in the same orientation.
@@ -73,7 +66,7 @@ proc place {cell name x y} {
 set channel_width 357.0
 set channel_height 270.0
 set gap 20.0                    ;# bare substrate between the two columns
-set base 30.0                   ;# damping strip under each channel
+set base 9.0                    ;# feed strip under each channel
 
 # Pin lines left of each channel as net, pin height and offset from the channel's left edge. The
 # left-edge pins turn down to the bottom edge: the lower the pin, the nearer its line to the channel,
@@ -102,13 +95,13 @@ set origin(b) [expr {$strip_left + $column_width + $gap}]
 place nirs_tia xa $origin(a) $base
 place nirs_tia xb $origin(b) $base
 
-# ROUTES AND DAMPING OF ONE CHANNEL
+# ROUTES AND FEED OF ONE CHANNEL
 # Drawn by one procedure from the channel's origin, so that the two channels differ only in position.
-# The channel sits on the damping strip; its lines and pins reach down through the strip to the edge.
+# The channel sits on the feed strip; its lines and pins reach down through the strip to the edge.
 proc channel_routes {suffix x0} {
     global left_lines line_width in_y in_column in_width out_y out_column out_width top_pins channel_width
     global channel_height supply_pins pins base
-    global damping_units damping_fingers damping_width damping_gate_length
+    global feed_units
 
     # control lines, metal2 out of the channel's pins and metal3 down to the bottom edge
     foreach {net y column} $left_lines {
@@ -144,81 +137,67 @@ proc channel_routes {suffix x0} {
         set pins(${net}_$suffix) [list metal3 [expr {$x - 0.2}] [expr {$top - 1.6}] [expr {$x + 0.2}] $top \
             input signal]
     }
-    foreach {net left right} $supply_pins use {power ground} {
-        set x1 [expr {$x0 + $left}]
-        set x2 [expr {$x0 + $right}]
-        rect metal5 $x1 0 $x2 [expr {$base + 1.6}]
-        set pins(${net}_$suffix) [list metal5 $x1 0 $x2 1.6 inout $use]
-    }
 
-    # damping devices, the resistor row right of the supply pins and the capacitor array beside it
+    # vss pin straight up into the channel's vss strap
+    lassign $supply_pins dummy vdd_left vdd_right dummy vss_left vss_right
+    rect metal5 [expr {$x0 + $vss_left}] 0 [expr {$x0 + $vss_right}] [expr {$base + 1.6}]
+    set pins(vss_$suffix) [list metal5 [expr {$x0 + $vss_left}] 0 [expr {$x0 + $vss_right}] 1.6 inout ground]
+
+    # feed row right of the supply pins
+    # The vdd pin meets only the lower pads, on metal5. The upper pads rise on metal4 and metal5 into the
+    # channel's vdd strap at its bottom edge, so the channel's whole supply current crosses the row.
     set resistor_pitch 6.21                             ;# generator's unit pitch at 5.73 um
-    set finger_pitch [expr {$damping_gate_length + 0.29}]
-    set resistor_half [expr {$damping_units * $resistor_pitch / 2.0 + 0.535}]
-    set array_half [expr {$damping_fingers * $finger_pitch / 2.0 + 0.78}]
-    set array_half_height [expr {$damping_width / 2.0 + 0.84}]
+    set resistor_half [expr {$feed_units * $resistor_pitch / 2.0 + 0.535}]
     set resistor_x [expr {$x0 + 12.7 + $resistor_half}] ;# 1.5 um right of the vdd pin
-    set resistor_y 24.0                                 ;# ring 2.8 um below the channel
-    set array_x [expr {$resistor_x + $resistor_half + 1.5 + $array_half}]
-    set array_y [expr {1.5 + $array_half_height}]       ;# ring on the vss band
+    set resistor_y 4.0                                  ;# tap ring 0.8 um above the edge
     set resistor_left [expr {$resistor_x - $resistor_half}]
     set resistor_right [expr {$resistor_x + $resistor_half}]
-    set array_left [expr {$array_x - $array_half}]
-    set array_right [expr {$array_x + $array_half}]
-    place nirs_dual_damping_resistor rdamping_$suffix $resistor_x $resistor_y
-    place nirs_dual_damping_capacitor cdamping_$suffix $array_x $array_y
+    set lower_pad [expr {$resistor_y - 1.35}]
+    set upper_pad [expr {$resistor_y + 1.35}]
+    set upper_via [expr {$resistor_y + 2.15}]           ;# keeps the two metal5 plates 1.95 um apart
+    place nirs_dual_feed_resistor rfeed_$suffix $resistor_x $resistor_y
 
-    # vss on metal3 and metal4 along the strip's bottom, under the resistor row and the array's lower half
-    foreach layer {metal3 metal4} {
-        rect $layer [expr {$x0 + 0.5}] 0.4 $array_right 9.0
-        rect $layer $resistor_left 0.4 $resistor_right [expr {$resistor_y - 2.7}]
-        rect $layer $array_left 0.4 $array_right [expr {$array_y - 1.0}]
-    }
-    for {set y 1.5} {$y < 8.5} {set y [expr {$y + 2.0}]} {
-        via4 [expr {$x0 + 2.5}] $y
-    }
+    # pin side: the pin and a metal5 plate over the lower pads
+    set pin_left [expr {$x0 + $vdd_left}]
+    set pin_right [expr {$x0 + $vdd_right}]
+    rect metal5 $pin_left 0 $resistor_right [expr {$lower_pad + 0.8}]
+    set pins(vdd_$suffix) [list metal5 $pin_left 0 $pin_right 1.6 inout power]
 
-    # gate line on metal3 and metal4 over the resistors' far pads and the array's upper half. It stops
-    # 1.4 um below the channel, whose decoupling sheets reach its bottom edge on metal4.
-    foreach layer {metal3 metal4} {
-        rect $layer $resistor_left [expr {$resistor_y + 0.55}] $array_right 28.6
-        rect $layer $array_left [expr {$array_y + 0.5}] $array_right 28.6
-    }
+    # channel side: a metal4 bar over the upper pads, and a metal5 plate from it into the vdd strap. The
+    # bar stops 2.1 um below the channel, whose decoupling sheets reach its bottom edge on metal4.
+    rect metal4 [expr {$resistor_left + 0.3}] [expr {$upper_pad - 0.3}] [expr {$resistor_right - 0.3}] \
+        [expr {$upper_via + 0.75}]
+    rect metal5 [expr {$resistor_left + 0.3}] [expr {$upper_via - 0.75}] [expr {$resistor_right - 0.3}] \
+        [expr {$base + 2.0}]
 
-    # resistor row: near pads to vdd on metal5 up into the channel's strap, far pads to the gate line,
-    # its p-tap ring to vss
-    rect metal5 [expr {$x0 + 6.8}] [expr {$resistor_y - 2.1}] $resistor_right [expr {$base + 2.0}]
-    for {set k 0} {$k < $damping_units} {incr k} {
-        set x [expr {$resistor_x + ($k - ($damping_units - 1) / 2.0) * $resistor_pitch}]
+    # Each pad takes two stacks: about 55 uA a unit at 22 units, against 0.29 mA for one via1.
+    for {set k 0} {$k < $feed_units} {incr k} {
+        set x [expr {$resistor_x + ($k - ($feed_units - 1) / 2.0) * $resistor_pitch}]
         foreach dx {-1.5 1.5} {
-            stack14 [expr {$x + $dx}] [expr {$resistor_y - 1.35}]
-            via4 [expr {$x + $dx}] [expr {$resistor_y - 1.35}]
-            stack14 [expr {$x + $dx}] [expr {$resistor_y + 1.35}]
+            stack14 [expr {$x + $dx}] $lower_pad
+            via4 [expr {$x + $dx}] $lower_pad
+            stack14 [expr {$x + $dx}] $upper_pad
+            via4 [expr {$x + $dx}] $upper_via
         }
     }
+
+    # tap ring to vss: metal1 along its lower side, metal3 under the row to the vss pin
     set ring_y [expr {$resistor_y - 2.995}]
     hwire metal1 [expr {$resistor_left + 0.2}] [expr {$resistor_right - 0.2}] $ring_y 0.4
     for {set x [expr {$resistor_left + 0.6}]} {$x < $resistor_right - 0.5} {set x [expr {$x + 0.72}]} {
         mcon $x $ring_y
     }
     for {set x [expr {$resistor_left + 1.0}]} {$x < $resistor_right - 0.9} {set x [expr {$x + 2.0}]} {
-        stack14 $x $ring_y
+        via1 $x $ring_y
+        via2 $x $ring_y
     }
-
-    # capacitor array: source and drain strips run into a metal1 bar on the ring's lower side, which
-    # takes the ring and drops to vss; the gate pads are joined by a metal1 bar on the upper side
-    set bar_y [expr {$array_y - $damping_width / 2.0 - 0.425}]
-    rect metal1 [expr {$array_left + 0.1}] [expr {$array_y - $array_half_height + 0.04}] \
-        [expr {$array_right - 0.1}] [expr {$array_y - $damping_width / 2.0 - 0.05}]
-    for {set x [expr {$array_left + 0.5}]} {$x < $array_right - 0.4} {set x [expr {$x + 0.72}]} {
-        mcon $x [expr {$array_y - $damping_width / 2.0 - 0.63}]
+    rect metal3 [expr {$x0 + 0.5}] 0.4 $resistor_right [expr {$ring_y + 0.25}]
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$x0 + 0.5}] 0.4 [expr {$x0 + 4.5}] 6.6
     }
-    set gate_bottom [expr {$array_y + $damping_width / 2.0 + 0.005}]
-    set gate_top [expr {$array_y + $damping_width / 2.0 + 0.8}]
-    rect metal1 [expr {$array_left + 0.945}] $gate_bottom [expr {$array_right - 0.945}] $gate_top
-    for {set x [expr {$array_left + 1.5}]} {$x < $array_right - 1.4} {set x [expr {$x + 2.0}]} {
-        stack14 $x $bar_y
-        stack14 $x [expr {($gate_bottom + $gate_top) / 2.0}]
+    for {set y 1.5} {$y < 6.0} {set y [expr {$y + 2.0}]} {
+        via3 [expr {$x0 + 2.5}] $y
+        via4 [expr {$x0 + 2.5}] $y
     }
 }
 
