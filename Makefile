@@ -64,6 +64,8 @@ build/layout/nirs_dual.gds: build/layout/nirs_tia.gds
 build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_tia.gds build/layout/nirs_dual.gds: \
 	layout/geometry.tcl
 
+build/layout/nirs_tia.gds build/layout/nirs_dual.gds: layout/top_vias.tcl
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null

@@ -257,7 +257,7 @@ Repeated periods and the tester's clipping check
 Bias for the second channel
 ---------------------------
 
-The dual copies the whole channel, bias tree and decoupling included, rather than running one bias tree's lines to both channels with a filter at each receiver. A shared tree would tie the channels' grounds together through its mirrors and put channel b's supply and ground bounce on channel a's nb line, and its lines would have to cross between the channels. The copy costs one more 20 uA bench current and about 0.1 mA of bias per channel. The channels' bias currents then mismatch through two master stacks instead of one, and the match rows carry that. The crosstalk that remains is the dual_crosstalk row of signoff/nirs_dual_top.toml: -70.1 dB at ss_cold and -71.7 dB at tt, largest at 200 MHz, on the dual's flat extraction (``signoff run signoff/nirs_dual_top.toml``). It comes from the board rail that both channels share, not from the chip. With a rail of its own for each channel the same extraction reads -91 dB at tt (scratch run of the dual_top deck), and an open substrate resistance moves it by 0.01 dB.
+The dual copies the whole channel, bias tree and decoupling included, rather than running one bias tree's lines to both channels with a filter at each receiver. A shared tree would tie the channels' grounds together through its mirrors and put channel b's supply and ground bounce on channel a's nb line, and its lines would have to cross between the channels. The copy costs one more 20 uA bench current and about 0.1 mA of bias per channel. The channels' bias currents then mismatch through two master stacks instead of one, and the match rows carry that. The crosstalk that remains is the dual_crosstalk row of signoff/nirs_dual_top.toml: -70.8 dB at ss_cold and -72.2 dB at tt with the series feed, largest at 200 MHz, on the dual's flat extraction (``signoff run signoff/nirs_dual_top.toml``). Before the feed it read -70.1 and -71.7 dB. It comes from the board rail that both channels share, not from the chip. With a rail of its own for each channel the extraction without the feed reads -91 dB at tt (scratch run of the dual_top deck), and an open substrate resistance moves it by 0.01 dB.
 
 Substrate between the channels
 ------------------------------
@@ -323,7 +323,7 @@ Bond wires and the channel's decoupling
 - Fix: each channel of the dual is fed through 22 res_high_po units in parallel (4.9 ohm at tt) between its vdd pin and its own vdd strap, ahead of its decoupling, drawn in a strip under the channel. The resistor damps the wires against the decoupling (their characteristic impedance is 8.9 ohm), and it drops about 6 mV at the channel's 1.2 mA. Three networks were tried:
 
   1. A shunt network across each channel's pins, 9 ohm of res_high_po in series with 49 pF of nfet_01v8 gate, drawn. It damped the resonance (1.9 % in the scratch test-mode run with an ideal 9 ohm and 50 pF), but its capacitance moved the resonance down to about 400 MHz, where the two channels couple more strongly through the board rail they share. The dual_crosstalk row read -68.4 dB at ss_cold and ss_cold_rclow and -69.8 dB at tt against -70 (``signoff run signoff/nirs_dual_top.toml`` on that layout). Not kept.
-  2. A series feed of an ideal 5 ohm (scratch runs, leaves extracted with the routes, tt): the tester read 691.8 MHz against 719.6 MHz, 3.9 %, and the crosstalk was -73.3 dB against -72.7 dB with no network. This is the design.
+  2. A series feed of an ideal 5 ohm (scratch runs, leaves extracted with the routes, tt): the tester read 691.8 MHz against 719.6 MHz, 3.9 %, and the crosstalk was -73.3 dB against -72.7 dB with no network. This is the design, drawn as 22 units of 4.89 ohm in all. On the dual's flat extraction the crosstalk row reads -72.2 dB at tt and -70.8 dB at ss_cold, 0.5 to 0.7 dB better than with no network (``signoff run signoff/nirs_dual_top.toml``).
   3. A series feed of an ideal 8.5 ohm, the same runs: 2.4 % and -73.9 dB, for 10 mV of drop. Not taken, because the 5 ohm feed already leaves the row with a wide margin and keeps the channel's headroom at ss_cold.
 
   The single channel's rows are taken on an ideal supply, so nirs_tia keeps its layout. Bonded on its own it needs the same feed.

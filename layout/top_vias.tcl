@@ -1,0 +1,24 @@
+# The leaves' metal1 bars are narrower than via1, so metal1 is grown around it.
+proc via1 {x y} {
+    centered $x $y 0.32 0.32
+    paint metal1
+    centered $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    centered $x $y 0.28 0.28
+    sky130::via2_draw
+    centered $x $y 0.5 0.5
+    paint metal3
+}
+
+proc via3 {x y} {
+    centered $x $y 0.32 0.32
+    sky130::via3_draw
+}
+
+proc via4 {x y} {
+    centered $x $y 1.2 1.2
+    sky130::via4_draw
+}
