@@ -1,7 +1,7 @@
 queryable-nirs-frontend datasheet
 =================================
 
-The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 647 to 836 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light.
+The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 647 to 836 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light. A dual version (nirs_dual) holds two matched channels for the oximeter's measurement and reference photodiodes (section Second channel).
 
 The core is a modified dual-feedback regulated cascode after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access, Section II). M1 is the common-gate input, a degenerated common-source booster (M2, R2) regulates its gate, and a second path (M3 with R3 parallel to C3, drain on node X) adds the negative-RC network. Four blocks surround it: a mirror bias tree, a two-stage Miller OTA servo with a hold switch, an nfet_01v8_lvt source follower, and a test injector with a 4-bit current DAC and a 100 fF charge-step capacitor.
 
@@ -435,7 +435,9 @@ FOM1 rewards a large source capacitance, which is where this IP differs from the
 Layout
 ------
 
-Every block is drawn in Magic from the kit's device generators and placed by the top's script. The IP measures 357 x 270 um. Its pins are on metal at its edges: ``in`` on metal4 at the left edge (the photodiode pad side), ``out`` on metal4 at the right edge, vdd and vss on metal5 at the bottom edge, the injector's controls, iref and en_bias on metal2 at the left edge, and en_servo, hold and en_buf on metal3 at the top edge. The bias tree's outputs face the top edge, which is left free for a second channel. ``make layout`` writes the abstract for placement as build/layout/nirs_tia.lef.
+Every block is drawn in Magic from the kit's device generators and placed by the top's script. The IP measures 357 x 270 um. Its pins are on metal at its edges: ``in`` on metal4 at the left edge (the photodiode pad side), ``out`` on metal4 at the right edge, vdd and vss on metal5 at the bottom edge, the injector's controls, iref and en_bias on metal2 at the left edge, and en_servo, hold and en_buf on metal3 at the top edge. The bias tree's outputs face the top edge. ``make layout`` writes the abstract for placement as build/layout/nirs_tia.lef.
+
+The dual measures 778.9 x 279.0 um. It places the single channel twice in one orientation, with a 9 um strip under each channel for its feed resistors and 20 um between the channels. Each channel's pins keep their metal and reach the dual's edge: the left-edge pins of each channel run down to the bottom edge in a strip on its left, and each ``out`` runs up to the top edge in a strip on its right. ``make layout`` writes build/layout/nirs_dual.lef.
 
 Plots
 -----

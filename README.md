@@ -7,7 +7,7 @@ It comes as two products, built from the same drawn leaves:
 | Product | Top | What it holds | Size |
 |---|---|---|---|
 | nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | one channel: core, bias tree, servo, buffer, test injector and 25.4 pF of supply decoupling | 357 x 270 um |
-| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree and decoupling, fed through a series resistor that damps its bond wires | DUAL_SIZE |
+| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree and decoupling, fed through a series resistor that damps its bond wires | 778.9 x 279 um |
 
 A frequency-domain oximeter reads the tissue's phase as the difference between the measurement channel and a reference channel that sees the source directly. The offset between the channels is calibrated once, so the dual is specified on how well the channels match and how little that difference drifts with ambient light and temperature.
 
@@ -81,7 +81,7 @@ Each channel is a whole nirs_tia, so no bias line, supply or ground is shared on
 | iref_a, iref_b | input | 20 uA bench current into each channel |
 | en_bias_x, en_servo_x, hold_x, en_buf_x, en_inj_x, dac3_x..dac0_x, step_x | input | each channel's controls, as nirs_tia's (x is a or b) |
 
-The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling, and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
+The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling (0.5 nH in series), and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
 
 DUAL_RESULTS
 
@@ -173,6 +173,7 @@ The top places the five cells with the core against the photodiode pad side (lef
 
 | Cell | Size | Matching and placement |
 |---|---|---|
+| nirs_dual | 778.9 x 279 um | two nirs_tia in one orientation, 20 um apart, each on a 9 um strip with its 22 feed resistors in one row, the substrate marker over channel b; signoff/nirs_dual_top.toml checks drc, lvs, pex and its LEF |
 | nirs_tia | 357 x 270 um | the five cells, the routes and the supply decoupling; signoff/nirs_tia_top.toml checks drc, lvs, pex and its LEF |
 | nirs_core | 114.3 x 68.3 um | R1 in the middle of its 13 replica units with an end dummy each side, Mb's halves around its diode finger in one row, their 11 degeneration units in one row with end dummies, M2 and M3 side by side, the 4 pF filter as four MIM units |
 | nirs_injector | 192.1 x 105.9 um | the 5 reference diodes and 15 units of the DAC in one 4 x 5 common-centroid array inside a ring of 22 dummies, the step drive and its switches in the logic row |
