@@ -126,6 +126,11 @@ The test-mode gain and bandwidth must lie within 10 % of the .ac transimpedance 
 
 The testmode benches give the tester records of the transistors' transient at each corner, sampled every 30 ps, with seeded Gaussian noise of the rms that .noise gives at ``out`` (1.1 to 1.5 mV over 1 MHz to 10 GHz), low-passed by one pole at the amplifier's bandwidth. Over ten noise seeds, added by the testbench's noise generator to the noise-free transients of the testmode bench at tt, ff_hot and ss_cold_rclow (core and injector extracted, run outside CI), the bandwidth reads 2.5 to 2.7 % high on average with a standard deviation of 0.8 to 1.4 %, and 4.6 % high at worst. The mean is the fit's own error on this response, and the spread is the noise of one record.
 
+Two channels
+------------
+
+On the dual each channel is tested on its own ``out`` with its own pins, read against its own vss, while the other channel stays in normal mode. The sequence, the tables of the nominal edge and the limits are those of the single channel. Each channel's bond wires must be damped, as the dual's supply feed does, because an undamped supply rings with the charge steps and the fit then reads the bandwidth 12 % low (design notes, Bond wires and the channel's decoupling). The dual_testmode bench runs channel b this way at tt, with channel a in normal mode on the same board rail.
+
 Running the tester
 ------------------
 
