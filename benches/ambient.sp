@@ -35,10 +35,10 @@ ac lin 1 100e6 100e6
 let dphase_deg = abs(180 / pi * cph(v(out)) - $phase_dark)
 echo "dphase_deg = $&dphase_deg"
 
-* Off mode under light, every enable low
-alter ven_bias dc = 0
-alter ven_servo dc = 0
-alter ven_buf dc = 0
+* Off mode under light, every enable low (the level sources sit in xmode, benches/pins.spice)
+alter v.xmode.ven_bias dc = 0
+alter v.xmode.ven_servo dc = 0
+alter v.xmode.ven_buf dc = 0
 op
 let off_in_mv = 1000 * v(in)
 let off_supply_ua = -1e6 * i(vsupply)
