@@ -44,6 +44,7 @@ let p_mw = 1e3 * supply_power_avg
 print p_mw
 let out_b_own = v(out_b) - v(vss_b)
 wrdata testmode_wave.txt out_b_own
-wrdata testmode_plate.txt v(xdual.xb.xinj.plate)
+let plate_own = v(xdual.xb.xinj.plate) - v(vss_b)
+wrdata testmode_plate.txt plate_own
 .endc
 .end

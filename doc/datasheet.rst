@@ -387,7 +387,49 @@ The dual holds two whole channels for the oximeter's measurement and reference p
 
 Every supply and ground pin is assumed to reach the board on its own bond wire of 1 nH and 0.2 ohm, and both channels share one board rail, decoupled by 100 nF beside the package. A channel's two wires would ring with its decoupling near 700 MHz, so each channel's supply enters through 4.9 ohm of res_high_po, which damps them and drops about 6 mV. Each photodiode, its pad and its next stage must return to their own channel's vss, and the two vss pins must not be joined on the package. The substrate joins the grounds through about 1.4 kohm.
 
-DS_DUAL_TABLE
+All rows of the dual are met. The match, tracking, test-mode and power rows come from ``signoff run signoff/nirs_tia.toml`` (every leaf extracted, each channel with its own routes, ten fixed-seed mismatch samples at each corner named), the crosstalk and the phase match without mismatch from ``signoff run signoff/nirs_dual_top.toml`` on the dual's flat extraction, both in the ``.ci/run`` of a clean clone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Phase difference at 100 MHz, each channel driven alone
+     - at most 1 deg
+     - 0.33 deg
+     - ss_cold (tt, ss_cold, ff_hot)
+   * - Transimpedance difference at 10 MHz
+     - at most 0.5 dB
+     - 0.20 dB
+     - ff_hot (tt, ss_cold, ff_hot)
+   * - Phase difference moved by 50 uA of ambient on channel b
+     - at most 0.1 deg
+     - 0.072 deg
+     - ss_cold (tt, ss_cold, ff_hot)
+   * - Phase difference moved from -20 to 85 C, one draw at a time
+     - at most 0.2 deg
+     - 0.028 deg
+     - tt
+   * - Channel b's test-mode gain and bandwidth errors, channel a in normal mode
+     - at most 10 % each
+     - 0.48 % and 3.8 %
+     - tt
+   * - Power of both channels and their bias
+     - at most 6 mW
+     - 4.31 mW
+     - tt
+   * - Crosstalk from in_b to out_a, 10 to 200 MHz (flat extraction)
+     - at most -70 dB
+     - -70.8 dB (-72.2 dB at tt)
+     - ss_cold, at 200 MHz
+   * - Phase difference at 100 MHz without mismatch (flat extraction)
+     - at most 0.2 deg
+     - 0.043 deg
+     - ss_cold
+
+The crosstalk rises towards 200 MHz as the board rail's and the bond wires' impedance grows, and its aim of -80 dB is not met. A rail for each channel on the board reads -91 dB at tt.
 
 .. figure:: plot_crosstalk.png
 

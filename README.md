@@ -83,11 +83,26 @@ Each channel is a whole nirs_tia, so no bias line, supply or ground is shared on
 
 The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling (0.5 nH in series), and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
 
-DUAL_RESULTS
+Dual rows, all met, from the `.ci/run` of commit 09ae570 on a clean clone: the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Phase difference at 100 MHz, each channel driven alone (phase_match) | at most 1 deg | 0.33 deg | ss_cold, over tt, ss_cold and ff_hot |
+| Transimpedance difference at 10 MHz (gain_match) | at most 0.5 dB | 0.20 dB | ff_hot, over the same |
+| Phase difference moved by 0 to 50 uA of ambient on channel b (ambient_tracking) | at most 0.1 deg | 0.072 deg | ss_cold, over the same |
+| Phase difference moved from -20 to 85 C, one draw at a time (temperature_tracking) | at most 0.2 deg | 0.028 deg | tt |
+| The same draw's cold difference before and after the hot run (temperature_draw_held) | at most 0.002 deg | 0 in every sample | tt |
+| Channel b's test-mode gain error, channel a in normal mode (dual_testmode_gain) | at most 10 % | 0.48 % | tt |
+| Channel b's test-mode bandwidth error (dual_testmode_bandwidth) | at most 10 % | 3.8 % | tt |
+| Power of both channels and their bias (dual_power) | at most 6 mW | 4.31 mW | tt |
+| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -70.8 dB (-72.2 at tt) | ss_cold, at 200 MHz |
+| Phase difference at 100 MHz without mismatch (dual_phase_match, flat extraction) | at most 0.2 deg | 0.043 deg | ss_cold |
+
+The crosstalk aim of -80 dB is not met. The board rail that both channels share sets it, through each channel's supply rejection, and a rail for each channel reads -91 dB (design notes, Bias for the second channel). It stays in signoff/pending as an aim.
 
 ## Results
 
-Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all five leaves extracted and benches/routes.spice included, in the `.ci/run` of the committed design on a clean clone. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all five leaves extracted and benches/routes.spice included, in the clean-clone `.ci/run` of commit 09ae570, except the ambient bench's rows (output shift, standing current, phase change), which that run could not measure and which come from `signoff sim signoff/nirs_tia.toml ambient` after the bench was mended. The figures equal those of the design's previous clean-clone run. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -126,9 +141,9 @@ Project rows, from the same run:
 | Degeneration zero against the first pole of eq. 9 | within 25 % | 24 % | ss_cold_rclow |
 | Model rms input noise against .noise, 1 to 200 MHz | at most 10 % | 2.1 % | tt |
 
-The model noise row was added after that run, and its figure comes from `signoff sim signoff/nirs_tia.toml model --corner CORNER` at each of the five corners (0.9 to 2.1 %).
+The model noise row is 0.9 to 2.1 % over the five corners in the clean-clone run of commit 09ae570.
 
-Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All six end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the same run:
+Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All seven end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the clean-clone run of commit 09ae570 (the dual's rows are in the section above):
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -211,24 +226,28 @@ make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The six analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer and nirs_tia_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the noise aim of this round and the second channel, neither of which is a row yet.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The seven analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_tia_top and nirs_dual_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the aims that are not rows (the noise density at 1 MHz, the dual's crosstalk of -80 dB), the single channel's missing supply feed, and the CI time.
 
-`.ci/run` installs what it needs and calls `make test`; it passed on a clean clone with an empty HOME in 14.9 minutes of wall time and 86 minutes of CPU on 8 cores. The leaves are checked in their own configurations only; the top's configuration lists the top alone, with the leaves' schematics as files for its LVS. CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
+`.ci/run` installs what it needs and calls `make test`, which runs signoff/nirs_tia.toml beside the drawn blocks' configurations and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit 09ae570, took 60.6 minutes of wall time and 335 minutes of CPU on 8 cores, against an aim of 20 minutes; it failed there on the ambient bench, which still named the enable sources outside their new subcircuit, and the bench was mended and run again at every corner and sample (`signoff sim signoff/nirs_tia.toml ambient`). Every run took three to four times its CPU time on a quiet machine. The earlier design's CI took 14.9 minutes. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
-| Bench | CPU at tt (s) | Runs in CI | What one run holds |
-|---|---|---|---|
-| ac | 14 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
-| noise | 15 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
-| servo | 11 | 10 | the servo's loop gain, at both ambient ends |
-| ambient | 10 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
-| step | 42 | 5 | two 120 ns transients, with the photodiode and with the pad alone |
-| testmode | 123 | 15 | .ac, .noise and 860 ns of the test sequence (5 corners and 10 samples at tt) |
-| testmode_pad | 122 | 5 | the same with the pad alone |
-| testmode_half | 248 | 5 | the same with two transients, at the full and at half the charge step |
-| function | 104 | 5 | 20.3 us from power-up with a 100 MHz tone |
-| model | 39 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
+CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted, on a quiet machine (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), the mean wall time of its runs in the clean-clone CI run above, with eight runs at once beside the drawn blocks' configurations, and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
-The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The three test-mode benches are most of the time. Each simulates 8 step periods instead of the sequence's 48, which the post script checks and completes as described above.
+| Bench | CPU at tt, quiet (s) | Mean run in CI (s) | Runs in CI | What one run holds |
+|---|---|---|---|---|
+| ac | 14 | 21 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
+| noise | 15 | 11 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
+| servo | 11 | 6 | 10 | the servo's loop gain, at both ambient ends |
+| ambient | 10 | 11 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
+| step | 42 | 105 | 5 | two 120 ns transients, with the photodiode and with the pad alone |
+| testmode | 123 | 537 | 15 | .ac, .noise and 860 ns of the test sequence (5 corners and 10 samples at tt) |
+| testmode_pad | 122 | 390 | 5 | the same with the pad alone |
+| testmode_half | 248 | 857 | 5 | the same with two transients, at the full and at half the charge step |
+| function | 104 | 332 | 5 | 20.3 us from power-up with a 100 MHz tone |
+| model | not measured quiet | 28 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
+| dual | not measured quiet | 66 | 30 | both channels: .op, two .ac at each ambient end of channel b, and six .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
+| dual_testmode | not measured quiet | 1056 | 1 | both channels: .ac and .noise of channel b, and 860 ns of its test sequence on KLU with channel a in normal mode |
+
+The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The test-mode benches are most of the time, and the dual's test-mode run is the longest single run, so the dual's rows come first among the project rows. Each simulates 8 step periods instead of the sequence's 48, which the post script checks and completes as described above.
 
 Planted faults are patches in tests/faults/ that signoff applies to a copy:
 
