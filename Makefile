@@ -64,7 +64,7 @@ build/layout/nirs_dual.gds: build/layout/nirs_tia.gds
 build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_tia.gds build/layout/nirs_dual.gds: \
 	layout/geometry.tcl
 
-build/layout/nirs_tia.gds build/layout/nirs_dual.gds: layout/top_vias.tcl
+build/layout/nirs_tia.gds build/layout/nirs_dual.gds: layout/top_helpers.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout; rm -f $@

@@ -2,7 +2,7 @@
 # Coordinates are in um of the dual, on the 5 nm grid.
 
 source [file join [file dirname [info script]] geometry.tcl]
-source [file join [file dirname [info script]] top_vias.tcl]
+source [file join [file dirname [info script]] top_helpers.tcl]
 
 proc mcon {x y} {
     centered $x $y 0.17 0.17
@@ -32,12 +32,6 @@ sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__r
 # Both channels are the drawn nirs_tia with its five leaves, in the same orientation.
 
 load nirs_dual
-
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
 
 set channel_width 357.0
 set channel_height 270.0

@@ -2,7 +2,7 @@
 # Coordinates are in um of the top cell, on the 5 nm grid.
 
 source [file join [file dirname [info script]] geometry.tcl]
-source [file join [file dirname [info script]] top_vias.tcl]
+source [file join [file dirname [info script]] top_helpers.tcl]
 
 # metal2 to metal4
 proc stack24 {x y} {
@@ -31,12 +31,6 @@ foreach cell {nirs_bias nirs_core nirs_servo nirs_buffer nirs_injector} {
 }
 
 load nirs_tia
-
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
 
 set inj_x 12.0
 set inj_y 0.0

@@ -1,3 +1,4 @@
+# VIAS
 # The leaves' metal1 bars are narrower than via1, so metal1 is grown around it.
 proc via1 {x y} {
     centered $x $y 0.32 0.32
@@ -21,4 +22,12 @@ proc via3 {x y} {
 proc via4 {x y} {
     centered $x $y 1.2 1.2
     sky130::via4_draw
+}
+
+# PLACEMENT
+# A cell placed by its origin, named as in the schematic.
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
 }
