@@ -280,3 +280,38 @@ Core and injector from their extracted layouts (capacitance only), the other blo
 - Every row holds at every crossing, the stretch rows included. The standing current is 69 to 74 uA.
 - ss_cold_rclow keeps the least margin on peaking (0.79 dB against 1 dB). The peak lies at 1 MHz, the lower end of the measurement, on the servo's sensitivity shelf, which grows with the sink's current at 50 uA of ambient.
 - Noise is worst at the hot crossings, 9.09 pA/sqrt(Hz) at ss_hot_rclow, under the 9.6 that this round aimed for.
+
+Dual mismatch at the project corners
+------------------------------------
+
+CI runs the dual's match rows over ten fixed-seed samples at tt, ss_cold and ff_hot. ``make dual-corners`` runs the same dual bench over ten samples at the two project corners (every leaf extracted, each channel with its own routes, the series feed in). Every row holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_rclow
+     - ff_cold
+   * - Phase difference at 100 MHz
+     - at most 1 deg
+     - 0.248 deg
+     - 0.230 deg
+   * - Transimpedance difference at 10 MHz
+     - at most 0.5 dB
+     - 0.193 dB
+     - 0.203 dB
+   * - Phase difference moved by 50 uA on channel b
+     - at most 0.1 deg
+     - 0.024 deg
+     - 0.020 deg
+   * - Phase difference moved from -20 to 85 C
+     - at most 0.2 deg
+     - 0.025 deg
+     - 0.020 deg
+   * - Cold difference before and after the hot run
+     - at most 0.002 deg
+     - 0
+     - 0
+
+The drift rows are specified at the typical process and gate only there; at these corners they are printed by the same runs.
