@@ -433,7 +433,7 @@ The crosstalk rises towards 200 MHz as the board rail's and the bond wires' impe
 
 .. figure:: plot_crosstalk.png
 
-   Crosstalk from a current into in_b to channel a's output, over channel a's own transimpedance, at the five corners (dual_top bench, the drawn dual's flat extraction, with the bond wires and the shared board rail).
+   Crosstalk from a current into in_b to channel a's output, over channel a's own transimpedance, at the five corners (dual_top bench, the drawn dual's flat extraction, with the bond wires and the shared board rail). The shaded band is the row's, 10 to 200 MHz. Above it the crosstalk rises to about -50 dB near 650 MHz, where the damped supply resonance of each channel lies.
 
 .. figure:: nirs_dual_layout.png
 
