@@ -228,7 +228,7 @@ make test       # what CI runs: pytest, the layouts, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The seven analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_tia_top and nirs_dual_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the aims that are not rows (the noise density at 1 MHz, the dual's crosstalk of -80 dB), the single channel's missing supply feed, and the CI time.
 
-`.ci/run` installs what it needs and calls `make test`, which runs signoff/nirs_tia.toml beside the drawn blocks' configurations and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit 09ae570, took 60.6 minutes of wall time and 335 minutes of CPU on 8 cores, against an aim of 20 minutes; it failed there on the ambient bench, which still named the enable sources outside their new subcircuit, and the bench was mended and run again at every corner and sample (`signoff sim signoff/nirs_tia.toml ambient`). Every run took three to four times its CPU time on a quiet machine. The earlier design's CI took 14.9 minutes. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
+`.ci/run` installs what it needs and calls `make test`, which runs signoff/nirs_tia.toml beside the drawn blocks' configurations and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit 09ae570, took 60.6 minutes of wall time and 335 minutes of CPU on 8 cores, against an aim of 20 minutes; it failed there on the ambient bench, which still named the enable sources outside their new subcircuit, and the bench was mended and run again at every corner and sample (`signoff sim signoff/nirs_tia.toml ambient`). The machine was slower that day than when the quiet column below was measured: the testmode bench at tt took 302 s of CPU with one other run beside it, against 123 s before, and the figures marked today were measured the same way. The earlier design's CI took 14.9 minutes on the faster machine. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
 CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted, on a quiet machine (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), the mean wall time of its runs in the clean-clone CI run above, with eight runs at once beside the drawn blocks' configurations, and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
@@ -243,9 +243,9 @@ CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five l
 | testmode_pad | 122 | 390 | 5 | the same with the pad alone |
 | testmode_half | 248 | 857 | 5 | the same with two transients, at the full and at half the charge step |
 | function | 104 | 332 | 5 | 20.3 us from power-up with a 100 MHz tone |
-| model | not measured quiet | 28 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
-| dual | not measured quiet | 66 | 30 | both channels: .op, two .ac at each ambient end of channel b, and six .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
-| dual_testmode | not measured quiet | 1056 | 1 | both channels: .ac and .noise of channel b, and 860 ns of its test sequence on KLU with channel a in normal mode |
+| model | 41 (today) | 28 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
+| dual | 60 (today) | 66 | 30 | both channels: .op, two .ac at each ambient end of channel b, and six .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
+| dual_testmode | 692 (today) | 1056 | 1 | both channels: .ac and .noise of channel b, and 860 ns of its test sequence on KLU with channel a in normal mode |
 
 The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The test-mode benches are most of the time, and the dual's test-mode run is the longest single run, so the dual's rows come first among the project rows. Each simulates 8 step periods instead of the sequence's 48, which the post script checks and completes as described above.
 
