@@ -182,14 +182,6 @@ rect isosub $split_x 0 $dual_width [expr {$channel_height + $base}]
 
 # PORTS
 # Every port is a pin at the dual's edge, numbered in the order of the schematic's subcircuit line.
-proc pin {name layer x1 y1 x2 y2 index direction use} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-    port class $direction
-    port use $use
-}
-
 set ports {vdd_a vss_a vdd_b vss_b in_a out_a in_b out_b}
 foreach suffix {a b} {
     foreach net {iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step} {

@@ -357,14 +357,6 @@ for {set x [expr {$line_x(0) + 0.6}]} {$x < 344.0} {set x [expr {$x + 2.0}]} {
 
 # PORTS
 # Every port is a pin at the cell's edge, on the metal of its wire.
-proc pin {name layer x1 y1 x2 y2 index direction use} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-    port class $direction
-    port use $use
-}
-
 pin vdd metal5 $vdd_left_x1 0 $vdd_left_x2 1.6 1 inout power
 pin vss metal5 $vss_left_x1 0 $vss_left_x2 1.6 2 inout ground
 pin in metal4 0 [expr {$in_y - 1.5}] 1.6 [expr {$in_y + 1.5}] 3 inout signal

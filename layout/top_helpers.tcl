@@ -31,3 +31,13 @@ proc place {cell name x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
 }
+
+# PORTS
+# A pin labelled on metal with its index, direction and use.
+proc pin {name layer x1 y1 x2 y2 index direction use} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+    port class $direction
+    port use $use
+}
