@@ -31,26 +31,26 @@ class ExtractError(Exception):
     pass
 
 
-def read_complex(path, count):
-    """ngspice wrdata of complex vectors: frequency, real and imaginary for each vector."""
+def load_columns(path, columns):
+    """ngspice wrdata of at least ten rows and exactly `columns` columns."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ExtractError(f"{path}: {error}") from None
-    if data.shape[1] != 3 * count or data.shape[0] < 10:
-        raise ExtractError(f"{path}: expected {3 * count} columns, got {data.shape}")
-    frequency = data[:, 0]
-    return frequency, np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)])
+    if data.shape[1] != columns or data.shape[0] < 10:
+        raise ExtractError(f"{path}: expected {columns} columns, got {data.shape}")
+    return data
+
+
+def read_complex(path, count):
+    """ngspice wrdata of complex vectors: frequency, real and imaginary for each vector."""
+    data = load_columns(path, 3 * count)
+    return data[:, 0], np.array([data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)])
 
 
 def read_noise(path, count):
     """ngspice wrdata of noise densities: frequency and value for each, returned squared (per Hz)."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ExtractError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 10:
-        raise ExtractError(f"{path}: expected {2 * count} columns, got {data.shape}")
+    data = load_columns(path, 2 * count)
     return data[:, 0], [data[:, 2 * k + 1] ** 2 for k in range(count)]
 
 
