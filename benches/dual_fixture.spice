@@ -7,10 +7,7 @@ lboard board_esl 0 0.5n
 
 * BOND WIRES
 * Every supply and ground pin has its own wire to the board.
-.subckt bond_wire board chip
-rwire board wire 0.2
-lwire wire chip 1n
-.ends
+.include benches/bond_wire.spice
 xbond_vdd_a vdd_board vdd_a bond_wire
 xbond_vss_a 0 vss_a bond_wire
 xbond_vdd_b vdd_board vdd_b bond_wire
