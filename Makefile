@@ -87,9 +87,10 @@ plots: setup layout-png
 	$(PYTHON) doc/plots.py
 
 # WHAT CI RUNS
-test: pytest layout signoff
+test: layout pytest signoff
 
-pytest: setup
+# The views' test reads the LEF abstracts that the layout writes.
+pytest: setup layout
 	$(PYTHON) -m pytest -q tests
 
 # nirs_tia.toml runs beside the drawn blocks' configurations, which fill the cores while its longest
