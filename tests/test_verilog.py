@@ -30,7 +30,7 @@ def yosys_ports(verilog, module, work):
     if yosys is None:
         pytest.fail("yosys is not on PATH")
     netlist = work / f"{module}.json"
-    result = subprocess.run([yosys, "-q", "-p", f"read_verilog {verilog}; write_json {netlist}"],
+    result = subprocess.run([yosys, "-q", "-p", f"read_verilog \"{verilog}\"; write_json \"{netlist}\""],
                             capture_output=True, text=True, timeout=120)
     if result.returncode != 0:
         pytest.fail(f"yosys could not read {verilog}:\n{result.stdout}{result.stderr}")
