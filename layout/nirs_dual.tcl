@@ -33,7 +33,7 @@ sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__r
 
 load nirs_dual
 
-set channel_width 357.0
+set channel_width 703.5
 set channel_height 270.0
 set gap 20.0                    ;# bare substrate between the two columns
 set base 9.0                    ;# feed strip under each channel

@@ -26,7 +26,7 @@ proc stack35 {x y} {
 # LEAVES
 # Each leaf is read from its own GDS and placed by its origin.
 
-foreach cell {nirs_bias nirs_core nirs_servo nirs_buffer nirs_injector} {
+foreach cell {nirs_bias nirs_core nirs_servo nirs_buffer nirs_injector nirs_filter} {
     gds read $cell.gds
 }
 
@@ -42,12 +42,14 @@ set buf_x 146.0                 ;# left edge in line with the servo's
 set buf_y 216.0
 set bias_x 14.0
 set bias_y 190.0
+set filter_x 359.0               ;# right of the decoupling and the servo, full height
 
 place nirs_injector xinj $inj_x $inj_y
 place nirs_core xcore $core_x $core_y
 place nirs_servo xservo $servo_x $servo_y
 place nirs_buffer xbuf $buf_x $buf_y
 place nirs_bias xbias $bias_x $bias_y
+place nirs_filter xfilter $filter_x 0.0
 
 # leaf coordinates to the top's
 proc inj {x y} {return [list [expr {$::inj_x + $x}] [expr {$::inj_y + $y}]]}
@@ -58,6 +60,8 @@ proc bias {x y} {return [list [expr {$::bias_x + $x}] [expr {$::bias_y + $y}]]}
 
 # OUTLINE
 set top_right 357.0
+set cell_right [expr {$filter_x + 344.5}]
+set filter_edge [expr {$filter_x + 2.0}]   ;# straps end on the filter's metal5 plates
 set top_edge 270.0
 
 # INPUT BUS
@@ -210,7 +214,7 @@ set control_x(en_buf) $en_buf_column
 
 # OUTPUT
 lassign [buf 42.4 40.0] out_x out_y
-hwire metal4 [expr {$out_x - 1.6}] $top_right $out_y 2.4
+hwire metal4 [expr {$out_x - 1.6}] $cell_right $out_y 2.4
 foreach dx {-1.2 -0.4} {
     foreach dy {-0.8 0 0.8} {
         via3 [expr {$out_x + $dx}] [expr {$out_y + $dy}]
@@ -218,32 +222,32 @@ foreach dx {-1.2 -0.4} {
 }
 
 # SUPPLY
-# Metal5 straps, 4.4 to 5 um wide. vdd comes from the bottom edge along the bottom and up both
-# sides; vss runs up the left edge and across above the core. Where the two cross, vdd drops to metal4.
+# Metal5 straps, 4.4 to 5 um wide. vdd comes from the bottom edge along the bottom, up the left side
+# and into the filter at the right. The filter's three outputs return on the straps over the core's
+# rail, across the servo's top and above the buffer; vss runs up the left edge, across above the core
+# and under the servo into the filter.
 set vss_left_x1 0.0
 set vss_left_x2 5.0
 set vdd_left_x1 6.8
 set vdd_left_x2 11.2
-set vdd_right_x1 352.0
-set vdd_right_x2 $top_right
 
-# vdd: bottom, both sides, over the core's rail, across the servo's top and above the buffer
-rect metal5 $vdd_left_x1 0 $top_right 5.0
+# vdd: bottom and left side
+rect metal5 $vdd_left_x1 0 $filter_edge 5.0
 rect metal5 $vdd_left_x1 0 $vdd_left_x2 181.0
-rect metal5 $vdd_right_x1 0 $vdd_right_x2 266.0
+
+# filtered supplies: the core's rail, the servo's top and the buffer's top
 set vdd_core_y1 176.0
 set vdd_core_y2 181.0
-rect metal5 $vdd_left_x1 $vdd_core_y1 122.0 $vdd_core_y2
-rect metal5 183.0 203.0 $top_right 207.0
-rect metal5 147.5 262.0 $top_right 266.0
+rect metal5 13.0 $vdd_core_y1 $filter_edge $vdd_core_y2
+rect metal5 183.0 203.0 $filter_edge 207.0
+rect metal5 147.5 262.0 $filter_edge 266.0
 
-# vss: left side, above the core, down the servo's right part and under the servo
+# vss: left side, above the core and under the servo
 set vss_core_y1 183.0
 set vss_core_y2 188.0
 rect metal5 $vss_left_x1 0 $vss_left_x2 $vss_core_y2
-rect metal5 $vss_left_x1 $vss_core_y1 345.0 $vss_core_y2
-rect metal5 340.0 107.0 345.0 $vss_core_y2
-rect metal5 145.0 107.0 345.0 110.5
+rect metal5 $vss_left_x1 $vss_core_y1 $filter_edge $vss_core_y2
+rect metal5 145.0 107.0 $filter_edge 110.5
 
 # injector: metal2 stubs from the left straps into its supply pins
 lassign [inj 2.0 12.4] end vss_y
@@ -360,7 +364,7 @@ for {set x [expr {$line_x(0) + 0.6}]} {$x < 344.0} {set x [expr {$x + 2.0}]} {
 pin vdd metal5 $vdd_left_x1 0 $vdd_left_x2 1.6 1 inout power
 pin vss metal5 $vss_left_x1 0 $vss_left_x2 1.6 2 inout ground
 pin in metal4 0 [expr {$in_y - 1.5}] 1.6 [expr {$in_y + 1.5}] 3 inout signal
-pin out metal4 [expr {$top_right - 1.6}] [expr {$out_y - 1.2}] $top_right [expr {$out_y + 1.2}] 4 output signal
+pin out metal4 [expr {$cell_right - 1.6}] [expr {$out_y - 1.2}] $cell_right [expr {$out_y + 1.2}] 4 output signal
 pin iref metal2 0 [expr {$iref_y - 0.15}] 1.6 [expr {$iref_y + 0.15}] 5 input signal
 pin en_bias metal2 0 [expr {$en_bias_y - 0.15}] 1.6 [expr {$en_bias_y + 0.15}] 6 input signal
 set index 7
