@@ -3,7 +3,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 DRAWN_CONFIGS := signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml signoff/nirs_buffer.toml \
-	signoff/nirs_servo.toml signoff/nirs_tia_top.toml signoff/nirs_dual_top.toml
+	signoff/nirs_servo.toml signoff/nirs_filter.toml signoff/nirs_tia_top.toml signoff/nirs_dual_top.toml
 CONFIGS := signoff/nirs_tia.toml $(DRAWN_CONFIGS)
 LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo nirs_filter
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

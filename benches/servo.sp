@@ -4,15 +4,16 @@ servo: ambient servo loop gain, broken between vo and the servo input
 
 * LEAVES WIRED AS THE TOP, WITH THE SERVO INPUT BROKEN OUT
 xbias vdd vss iref en_bias nb nbuf idac vlo vhi nirs_bias
-xcore vdd vss in vo vset nb en_bias nirs_core
-xservo vdd vss vo_servo vset in en_servo hold nirs_servo
-xbuf vdd vss vo out nbuf en_buf nirs_buffer
+xfilter vdd vss vdd_core vdd_buf vdd_servo nirs_filter
+xcore vdd_core vss in vo vset nb en_bias nirs_core
+xservo vdd_servo vss vo_servo vset in en_servo hold nirs_servo
+xbuf vdd_buf vss vo out nbuf en_buf nirs_buffer
 xinj vdd vss in idac vlo vhi en_inj dac3 dac2 dac1 dac0 step nirs_injector
 
 * ROUTES OF THE DRAWN TOP
 .include benches/routes.spice
-xroutes dac0 dac1 dac2 dac3 en_bias en_buf en_inj en_servo hold idac in iref nb nbuf out step vhi vlo vo vset vss
-+ nirs_routes
+xroutes dac0 dac1 dac2 dac3 en_bias en_buf en_inj en_servo hold idac in iref nb nbuf out step vdd_buf vdd_core
++ vdd_servo vhi vlo vo vset vss nirs_routes
 
 * LOOP BREAK
 * The inductor closes the loop for the operating point and opens it above 1 Hz.

@@ -47,16 +47,14 @@ set line_width 0.5              ;# as wide as the via2 pad
 set in_y 109.0                  ;# the channel's in pin
 set in_column -12.0
 set in_width 3.0
-set out_y 256.0                 ;# the channel's out pin
-set out_column [expr {$channel_width + 2.5}]    ;# riser 1.3 um clear of the channel's edge
+set out_column 190.0            ;# the channel's metal4 out pin at its top edge
 set out_width 2.4
 set top_pins {en_servo 258.85 hold 262.3 en_buf 200.0}  ;# the channel's metal3 pins at its top edge
 set supply_pins {vdd 6.8 11.2 vss 0.0 5.0}              ;# its metal5 pins at its bottom edge
 
-# Each column runs from the outer edge of its last pin line, iref's, to that of its out riser.
+# Each column runs from the outer edge of its last pin line, iref's, to the channel's right edge.
 set strip_left [expr {$line_width / 2.0 - [lindex $left_lines end]}]
-set strip_right [expr {$out_column + $out_width / 2.0 - $channel_width}]
-set column_width [expr {$strip_left + $channel_width + $strip_right}]
+set column_width [expr {$strip_left + $channel_width}]
 set dual_width [expr {2.0 * $column_width + $gap}]
 
 set origin(a) $strip_left
@@ -69,7 +67,7 @@ place nirs_tia xb $origin(b) $base
 # Drawn by one procedure from the channel's origin, so that the two channels differ only in position.
 # The channel sits on the feed strip; its lines and pins reach down through the strip to the edge.
 proc channel_routes {suffix x0} {
-    global left_lines line_width in_y in_column in_width out_y out_column out_width top_pins channel_width
+    global left_lines line_width in_y in_column in_width out_column out_width top_pins channel_width
     global channel_height supply_pins pins base
     global feed_units
 
@@ -91,12 +89,11 @@ proc channel_routes {suffix x0} {
     vwire metal4 $x 0 [expr {$in_y + $base + $half}] $in_width
     set pins(in_$suffix) [list metal4 [expr {$x - $half}] 0 [expr {$x + $half}] 1.6 inout signal]
 
-    # out, right into its riser and up to the top edge
+    # out, already at the top edge
     set x [expr {$x0 + $out_column}]
     set half [expr {$out_width / 2.0}]
     set top [expr {$channel_height + $base}]
-    hwire metal4 [expr {$x0 + $channel_width - 0.5}] [expr {$x + $half}] [expr {$out_y + $base}] $out_width
-    vwire metal4 $x [expr {$out_y + $base - $half}] $top $out_width
+    rect metal4 [expr {$x - $half}] [expr {$top - 1.6}] [expr {$x + $half}] $top
     set pins(out_$suffix) [list metal4 [expr {$x - $half}] [expr {$top - 1.6}] [expr {$x + $half}] $top \
         output signal]
 

@@ -60,7 +60,6 @@ proc bias {x y} {return [list [expr {$::bias_x + $x}] [expr {$::bias_y + $y}]]}
 
 # OUTLINE
 set top_right 357.0
-set cell_right [expr {$filter_x + 344.5}]
 set filter_edge [expr {$filter_x + 2.0}]   ;# straps end on the filter's metal5 plates
 set top_edge 270.0
 
@@ -213,8 +212,11 @@ vwire metal3 $en_buf_column [expr {$en_buf_y - 0.25}] $top_edge 0.4
 set control_x(en_buf) $en_buf_column
 
 # OUTPUT
+# Up to the top edge beside the buffer, clear of the filter's capacitors
 lassign [buf 42.4 40.0] out_x out_y
-hwire metal4 [expr {$out_x - 1.6}] $cell_right $out_y 2.4
+set out_column [expr {$out_x + 1.6}]
+hwire metal4 [expr {$out_x - 1.6}] [expr {$out_column + 1.2}] $out_y 2.4
+vwire metal4 $out_column [expr {$out_y - 1.2}] $top_edge 2.4
 foreach dx {-1.2 -0.4} {
     foreach dy {-0.8 0 0.8} {
         via3 [expr {$out_x + $dx}] [expr {$out_y + $dy}]
@@ -364,7 +366,7 @@ for {set x [expr {$line_x(0) + 0.6}]} {$x < 344.0} {set x [expr {$x + 2.0}]} {
 pin vdd metal5 $vdd_left_x1 0 $vdd_left_x2 1.6 1 inout power
 pin vss metal5 $vss_left_x1 0 $vss_left_x2 1.6 2 inout ground
 pin in metal4 0 [expr {$in_y - 1.5}] 1.6 [expr {$in_y + 1.5}] 3 inout signal
-pin out metal4 [expr {$cell_right - 1.6}] [expr {$out_y - 1.2}] $cell_right [expr {$out_y + 1.2}] 4 output signal
+pin out metal4 [expr {$out_column - 1.2}] [expr {$top_edge - 1.6}] [expr {$out_column + 1.2}] $top_edge 4 output signal
 pin iref metal2 0 [expr {$iref_y - 0.15}] 1.6 [expr {$iref_y + 0.15}] 5 input signal
 pin en_bias metal2 0 [expr {$en_bias_y - 0.15}] 1.6 [expr {$en_bias_y + 0.15}] 6 input signal
 set index 7
