@@ -33,11 +33,16 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-* Eight of the 48 step periods, as in the single channel's deck. Both channels are in normal mode
-* until hold rises at 100 ns, which is where the power of the pair is read.
-* KLU is chosen only here, after .noise, which it breaks; it takes the transient from about 15 to 9 minutes.
+* Four of the 48 step periods, with steps held to 20 ps from 10 ns before the first charge step (the single
+* channel's testmode deck says how). Both channels are in normal mode until hold rises at 100 ns, which is
+* where the power of the pair is read. KLU is chosen after .noise, which it breaks.
 option klu
-tran 10p 860n 0 20p
+set nostepsizelimit
+stop when time = 690n
+tran 20p 780n
+delete all
+unset nostepsizelimit
+resume
 let supply_power = -v(vdd_source) * i(vsupply)
 meas tran supply_power_avg avg supply_power from=40n to=95n
 let p_mw = 1e3 * supply_power_avg

@@ -23,8 +23,15 @@ vstep step_level 0 0
 iambient bench in dc 50u
 isignal bench in dc 0 sin(0 5u 100e6 20u)
 
+* TONE GRID
+* The start-up takes steps of up to 5 ns. Breakpoints every 0.5 ns from just before the tone keep its steps
+* under the 0.5 ns that the correlation was qualified with.
+vgrid grid 0 pulse(0 1 19.99u 0.5n 0.5n 0.5n 2n 160)
+rgrid grid 0 1meg
+
 .control
-tran 20p 20.3u 0 0.5n
+option klu
+tran 20p 20.3u 0 5n
 
 * IDLE POWER AND START-UP
 let supply_power = -v(vdd_source) * i(vsupply)

@@ -28,8 +28,17 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-* Eight of the 48 step periods. The post script checks that the last two repeat, then copies the last.
-tran 10p 860n 0 20p
+* Four of the 48 step periods. The post script checks that the last two repeat, then copies the last.
+* Steps are held to 20 ps from 10 ns before the first charge step. ngspice takes its maximum step again on
+* resume, as tstep, or as a fiftieth of the run while nostepsizelimit is set, so the sequence before it
+* runs on the truncation error alone. KLU is chosen after .noise, which it breaks.
+option klu
+set nostepsizelimit
+stop when time = 690n
+tran 20p 780n
+delete all
+unset nostepsizelimit
+resume
 wrdata testmode_wave.txt v(out)
 wrdata testmode_plate.txt v(xdut.xinj.plate)
 .endc

@@ -39,14 +39,28 @@ let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
 * Eight of the 48 step periods. The post script checks that the last two repeat, then copies the last.
-tran 10p 860n 0 20p
+* The half-step shift reads differences between periods that the repeat check lets through, so this deck
+* keeps the eight periods that its figure was taken on. Steps are held to 20 ps from 10 ns before the first
+* charge step. The testmode deck says how.
+option klu
+set nostepsizelimit
+stop when time = 690n
+tran 20p 860n
+delete all
+unset nostepsizelimit
+resume
 wrdata testmode_wave.txt v(out)
 
 alter rhalf = $r_step_ohm
 op
 let step_half_mv = 1e3 * (v(xdut.vhi) - v(xdut.vlo))
 echo "step_half_mv = $&step_half_mv" >> testmode_levels.txt
-tran 10p 860n 0 20p
+set nostepsizelimit
+stop when time = 690n
+tran 20p 860n
+delete all
+unset nostepsizelimit
+resume
 wrdata testmode_half_wave.txt v(out)
 .endc
 .end

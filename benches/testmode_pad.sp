@@ -29,8 +29,15 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-* Eight of the 48 step periods. The post script checks that the last two repeat, then copies the last.
-tran 10p 860n 0 20p
+* Four of the 48 step periods. The post script checks that the last two repeat, then copies the last.
+* Steps are held to 20 ps from 10 ns before the first charge step. The testmode deck says how.
+option klu
+set nostepsizelimit
+stop when time = 690n
+tran 20p 780n
+delete all
+unset nostepsizelimit
+resume
 wrdata testmode_wave.txt v(out)
 .endc
 .end

@@ -13,15 +13,19 @@ RECORD_END = 1660e-9
 NOISE_SEED = 1
 STEP_SECTION = (700e-9, 1670e-9)
 
-# The decks stop after the first SIMULATED_PERIODS of the 48 step periods. With the servo held the rest
-# repeat, so the record is completed with copies of the last simulated period, once it is shown to repeat
-# the one before it.
+# The decks stop after the first SIMULATED_PERIODS of the 48 step periods, or after --periods where a deck
+# keeps more. With the servo held the rest repeat, so the record is completed with copies of the last
+# simulated period, once it is shown to repeat the one before it.
 STEP_START = 700e-9
 STEP_PERIOD = 20e-9
 STEP_PERIODS = 48
-SIMULATED_PERIODS = 8
+SIMULATED_PERIODS = 4
 REPEAT_RMS_MAX = 0.1e-3
 REPEAT_DRIFT_MAX = 0.05e-3
+
+# The decks run the sequence before the charge steps on the truncation error alone and hold the steps to
+# 20 ps through them, so a deck whose switch of step size failed is caught here.
+STEP_SECTION_MAX_STEP = 20.5e-12
 
 # A noise-free record of repeated periods holds exactly equal samples, which the tester reads as clipping, so
 # the records used for linearity carry 1 uV of noise, three decades under the amplifier's own.
@@ -67,11 +71,15 @@ def read_wave(path):
     return data[:, 0], data[:, 1]
 
 
-def repeat_periods(time, out):
-    """The whole step section, from a transient that ends after SIMULATED_PERIODS, and the check that allows it."""
-    end = STEP_START + SIMULATED_PERIODS * STEP_PERIOD
+def repeat_periods(time, out, periods=SIMULATED_PERIODS):
+    """The whole step section, from a transient that ends after `periods`, and the check that allows it."""
+    end = STEP_START + periods * STEP_PERIOD
     if time[-1] < end - 1e-12:
-        raise PostError(f"transient ends at {time[-1] * 1e9:.1f} ns, before {SIMULATED_PERIODS} step periods")
+        raise PostError(f"transient ends at {time[-1] * 1e9:.1f} ns, before {periods} step periods")
+    widest = float(np.max(np.diff(time[time >= STEP_START - 2e-9])))
+    if widest > STEP_SECTION_MAX_STEP:
+        raise PostError(f"time steps of up to {widest * 1e12:.1f} ps through the charge steps, "
+                        f"against {STEP_SECTION_MAX_STEP * 1e12:.1f} ps")
     grid = np.arange(0.0, STEP_PERIOD, 10e-12)
     last = np.interp(end - STEP_PERIOD + grid, time, out)
     before = np.interp(end - 2 * STEP_PERIOD + grid, time, out)
@@ -86,7 +94,7 @@ def repeat_periods(time, out):
     period = (time > end - STEP_PERIOD) & (time <= end)
     copies = [time]
     values = [out]
-    for index in range(1, STEP_PERIODS - SIMULATED_PERIODS + 1):
+    for index in range(1, STEP_PERIODS - periods + 1):
         copies.append(time[period] + index * STEP_PERIOD)
         values.append(out[period])
     return np.concatenate(copies), np.concatenate(values), rms, drift
@@ -136,10 +144,10 @@ def step_peak_mv(time, out):
     return 1e3 * float(np.max(np.abs(out[during] - np.mean(out[before]))))
 
 
-def plate_wrong_way_pct(time, plate):
+def plate_wrong_way_pct(time, plate, periods=SIMULATED_PERIODS):
     """Largest excursion of the step capacitor's driven plate against the direction of its edge, in % of the step."""
     worst = 0.0
-    for period in range(SIMULATED_PERIODS):
+    for period in range(periods):
         for half, sign in ((0, 1.0), (1, -1.0)):
             edge = STEP_START + (period + 0.5 * half) * STEP_PERIOD
             before = np.mean(plate[(time > edge - 2e-9) & (time < edge)])
@@ -157,10 +165,10 @@ def signed_error_pct(measured, reference):
     return 100 * (measured / reference - 1)
 
 
-def main(folder, mode):
+def main(folder, mode, periods):
     zt_dbohm, bw_mhz, noise_mv = read_figures(os.path.join(folder, "testmode_ac.txt"),
                                               ["ac_zt_10mhz_dbohm", "ac_bw_mhz", "onoise_mv"])
-    time, out, repeat_rms, repeat_drift = repeat_periods(*read_wave(os.path.join(folder, "testmode_wave.txt")))
+    time, out, repeat_rms, repeat_drift = repeat_periods(*read_wave(os.path.join(folder, "testmode_wave.txt")), periods)
     seed = NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0)
     record = tester_record(time, out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
     gain_dbohm, tester_bw_mhz = run_tester(folder, "record.txt", *record, pad_only=(mode == "pad"))
@@ -179,7 +187,7 @@ def main(folder, mode):
         # Linearity is judged on records without the amplifier's noise, because the noise of one record moves
         # the reading by about as much as the row allows. The noisy half-step reading is printed beside it.
         full_mv, half_mv = read_figures(os.path.join(folder, "testmode_levels.txt"), ["step_full_mv", "step_half_mv"])
-        half_time, half_out, _, _ = repeat_periods(*read_wave(os.path.join(folder, "testmode_half_wave.txt")))
+        half_time, half_out, _, _ = repeat_periods(*read_wave(os.path.join(folder, "testmode_half_wave.txt")), periods)
         half_record = tester_record(half_time, half_out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
         _, half_bw_mhz = run_tester(folder, "record_half.txt", *half_record, pad_only=False)
         _, clean_bw_mhz = run_tester(folder, "record_clean.txt", *tester_record(time, out, CLEAN_RMS, bw_mhz * 1e6, seed),
@@ -196,7 +204,7 @@ def main(folder, mode):
         })
     if mode == "photodiode":
         plate_time, plate = read_wave(os.path.join(folder, "testmode_plate.txt"))
-        figures["plate_wrong_pct"] = plate_wrong_way_pct(plate_time, plate)
+        figures["plate_wrong_pct"] = plate_wrong_way_pct(plate_time, plate, periods)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
@@ -204,9 +212,10 @@ def main(folder, mode):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["photodiode", "pad", "half"], default="photodiode")
+    parser.add_argument("--periods", type=int, default=SIMULATED_PERIODS, help="step periods that the deck simulates")
     arguments = parser.parse_args()
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."), arguments.mode)
+        main(os.environ.get("SIGNOFF_DIR", "."), arguments.mode, arguments.periods)
     except PostError as error:
         print(f"testmode_post: {error}", file=sys.stderr)
         sys.exit(1)

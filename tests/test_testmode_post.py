@@ -66,8 +66,8 @@ def test_signed_error_keeps_its_sign():
     assert post.signed_error_pct(90.0, 100.0) == pytest.approx(-10.0)
 
 
-def periodic_transient(drift_per_period=0.0):
-    end = post.STEP_START + post.SIMULATED_PERIODS * post.STEP_PERIOD
+def periodic_transient(drift_per_period=0.0, periods=post.SIMULATED_PERIODS):
+    end = post.STEP_START + periods * post.STEP_PERIOD
     time = np.arange(0.0, end + 1e-12, 5e-12)
     pulse = np.where(time >= post.STEP_START, 0.04 * np.sin(2 * np.pi * (time - post.STEP_START) / post.STEP_PERIOD) ** 3, 0.0)
     return time, 0.5 + pulse + drift_per_period * time / post.STEP_PERIOD
@@ -83,6 +83,24 @@ def test_repeated_periods_complete_the_sequence():
     assert rms < 1e-6 and abs(drift) < 1e-6
 
 
+def test_a_deck_may_keep_more_periods():
+    time, out = periodic_transient(periods=8)
+    full_time, _, rms, _ = post.repeat_periods(time, out, periods=8)
+    assert full_time[-1] == pytest.approx(post.STEP_START + post.STEP_PERIODS * post.STEP_PERIOD, abs=1e-11)
+    assert np.all(np.diff(full_time) > 0)
+    assert rms < 1e-6
+    keep = time < post.STEP_START + 7 * post.STEP_PERIOD
+    with pytest.raises(post.PostError):
+        post.repeat_periods(time[keep], out[keep], periods=8)
+
+
+def test_coarse_steps_through_the_charge_steps_are_refused():
+    time, out = periodic_transient()
+    coarse = (time < post.STEP_START) | (np.arange(len(time)) % 5 == 0)
+    with pytest.raises(post.PostError):
+        post.repeat_periods(time[coarse], out[coarse])
+
+
 def test_periods_that_drift_are_refused():
     time, out = periodic_transient(drift_per_period=0.2e-3)
     with pytest.raises(post.PostError):
@@ -91,7 +109,7 @@ def test_periods_that_drift_are_refused():
 
 def test_transient_short_of_the_simulated_periods_is_refused():
     time, out = periodic_transient()
-    keep = time < post.STEP_START + 5 * post.STEP_PERIOD
+    keep = time < post.STEP_START + (post.SIMULATED_PERIODS - 1) * post.STEP_PERIOD
     with pytest.raises(post.PostError):
         post.repeat_periods(time[keep], out[keep])
 
