@@ -93,15 +93,16 @@ test: layout pytest signoff
 pytest: setup layout
 	$(PYTHON) -m pytest -q tests
 
-# nirs_tia.toml runs beside the drawn blocks' configurations, which fill the cores while its longest
-# transients finish. Each log is printed whole once every run is done.
+# Every configuration runs at once, nirs_tia.toml on all cores and each drawn one on two, so that the
+# cores stay full until the last run ends. Each log is printed whole once every run is done.
 signoff: setup
-	@mkdir -p build/signoff-logs; status=0; \
-	signoff run signoff/nirs_tia.toml > build/signoff-logs/nirs_tia.log 2>&1 & models=$$!; \
-	for config in $(DRAWN_CONFIGS); do \
-		signoff run -j 4 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	@mkdir -p build/signoff-logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		jobs=2; if [ $$config = signoff/nirs_tia.toml ]; then jobs=$(JOBS); fi; \
+		signoff run -j $$jobs $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
 	done; \
-	wait $$models || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

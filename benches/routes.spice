@@ -18,9 +18,9 @@ croute_nb nb vss 10.6130f
 croute_nbuf nbuf vss 8.5289f
 croute_out out vss 1.8519f
 croute_step step vss 1.5747f
-croute_vdd_buf vdd_buf vss 22.2807f
+croute_vdd_buf vdd_buf vss 22.2803f
 croute_vdd_core vdd_core vss 59.3494f
-croute_vdd_servo vdd_servo vss 17.9469f
+croute_vdd_servo vdd_servo vss 17.9490f
 croute_vhi vhi vss 16.5353f
 croute_vlo vlo vss 6.7828f
 croute_vo vo vss 10.5836f
@@ -66,7 +66,7 @@ ccouple_nbuf_vlo nbuf vlo 0.2494f
 ccouple_nbuf_vo nbuf vo 0.3211f
 ccouple_out_vdd_buf out vdd_buf 1.6083f
 ccouple_vdd_buf_vo vdd_buf vo 0.0474f
-ccouple_vdd_core_vdd_servo vdd_core vdd_servo 0.7321f
+ccouple_vdd_core_vdd_servo vdd_core vdd_servo 0.7320f
 ccouple_vdd_core_vo vdd_core vo 0.2414f
 ccouple_vdd_core_vset vdd_core vset 0.2389f
 ccouple_vhi_vlo vhi vlo 17.7057f

@@ -392,3 +392,103 @@ Fewer simulated step periods
 - Seen: with the servo held, the last two of the first three step periods already repeat within 0.032 mV rms and 0.012 mV in level at tt (0.019 and 0.014 mV at ff_cold), against 0.1 and 0.05 mV. On the eight-period records, completing the sequence from four periods gave the same tester readings as from eight to the printed digit, except the half step.
 - Cause: the half-step shift compares two clean fits a few tenths of a MHz apart, and it reads the differences between periods that the repeat check lets through. On the eight-period records of ff_cold it read 1.25, 1.25, 1.23, 1.22, 1.18 and 1.21 percentage points when completed from 3 to 8 periods.
 - Fix: the testmode, testmode_pad and dual_testmode decks simulate four periods. The half-step deck keeps eight (``--periods 8`` to the post script), so its reading is taken on the same record as before.
+
+Supply rejection
+----------------
+
+The patch drives its LEDs at the modulation frequency from the same battery, so we measured how much of a ripple on vdd reaches ``out`` before changing anything. The supply bench (benches/supply.sp) drives the ripple at the board's side of a 1 nH, 0.2 ohm bond wire on vdd, with a like wire on vss and the 25.4 pF of decoupling in place, and reads ``out`` against vss with the photodiode, its pad and the load on vss. Before the filters, with every leaf extracted and the routes (``signoff sim signoff/nirs_tia.toml supply --corner C``, commit 2066b97):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 100 MHz (dB)
+     - Phase (deg)
+     - Input-referred (nA per mV)
+     - At 200 MHz (dB)
+   * - tt
+     - -0.18
+     - -38.8
+     - 522
+     - +2.2
+   * - ss_cold
+     - +0.61
+     - -51.2
+     - 526
+     - +4.1
+   * - ff_hot
+     - -0.42
+     - -31.3
+     - 567
+     - +1.1
+   * - ss_cold_rclow
+     - -0.11
+     - -39.2
+     - 636
+     - +2.3
+   * - ff_cold
+     - -0.47
+     - -27.5
+     - 590
+     - +1.0
+
+We then fed R1, its replica and R2's header from an ideal source to vss in scratch copies of those run folders (core schematic, other leaves extracted) and read what was left, and then each of the other paths in the same way. The remainder was larger than the plan assumed and did not come from one path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fed ideally
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rclow
+     - ff_cold
+   * - R1, replica, header
+     - -21.1 dB, +48 deg
+     - -24.0 dB, +31 deg
+     - -20.1 dB, +45 deg
+     - -22.6 dB, +39 deg
+     - -19.3 dB, +52 deg
+   * - and the buffer
+     - -25.1 dB, +88 deg
+     - -32.7 dB, +70 deg
+     - -24.5 dB, +88 deg
+     - -27.8 dB, +75 deg
+     - -22.5 dB, +90 deg
+   * - and the servo
+     - -38.8 dB, +79 deg
+     - -37.9 dB, +78 deg
+     - -40.3 dB, +79 deg
+     - -39.7 dB, +80 deg
+     - -40.7 dB, +81 deg
+
+Each path alone, with the other three fed ideally (scratch, tt): R1 with its replica -1.2 dB at -8 deg, the header -5.4 dB at -105 deg (-2.8 dB at ss_cold), the buffer -24.2 dB at +20 deg and the servo -25.0 dB at +87 deg (-22.2 dB at ff_cold). The servo's share comes from its second stage, whose gate is tied to its drain through the Miller capacitor at 100 MHz, so its drain follows vdd and reaches the sink's gate through the hold switch and the 4 pF. The buffer's share is the follower's drain conductance.
+
+So the filter leaf (nirs_filter) feeds three nodes:
+
+- The core's whole vdd pin, which carries R1, the replica, R2's header, the enable inverter and the nb turn-around, through 46 ohm (four res_high_po_5p73 units) and 538 pF of thin-oxide MOS under 126 pF of MIM. Separate filters for R1 and the header needed more than 1 nF to reach -23 dB with R1's under 25 ohm. One node puts all of the capacitance behind both branches and keeps the R1 and replica tops together, so the servo's set point follows the drop. The drop is 20 to 33 mV, inside the 30 to 40 mV that R2 can give up at ss_cold, and the transimpedance below the filter's corner rises by 46/2200, about 0.18 dB.
+- The buffer's vdd through 503 ohm and 19 pF (0.2 V of its spare Vds).
+- The servo's vdd through 2 kohm and 9.4 pF (about 45 mV at its 23 uA).
+
+The capacitors are nfet_01v8 fingers of W 120 and L 10 with their gates on the filtered node, three fingers to a device inside its own tap ring, with the MIM units above. The filter measures 344 x 270 um (0.093 mm2) beside the channel. The filter's own row (signoff/nirs_filter.toml) holds the core node's ripple at 100 MHz at -23.5 dB or less with 0.63 mA drawn, the budget that leaves supply_rejection 3 dB inside its limit at the lowest-RC corner.
+
+Filter capacitors and the tap distance
+--------------------------------------
+
+- Seen: the first filter drew each row as one device of 33 fingers of W 120. DRC failed LU.2 at 57 places, every source and drain strip more than 15 um from a p-tap.
+- Cause: the generator's tap ring surrounds the whole device, so the inner strips of a long row are far from it, and a finger of W 120 is far from the ring at its middle.
+- Fix: three fingers to a device, each in its own ring (the centre strip is 11 um from the ring), 0.4 um between rings. The rows lost 6 fingers of 63, which the MIM units over them more than return.
+
+Buffer filter's second finger
+-----------------------------
+
+- Seen: LVS of the filter found one nfet gate on a net of its own.
+- Cause: the buffer's two-finger capacitor was reached only from its upper gate bar, and the generator contacts one of its two long fingers from the lower pad line only.
+- Fix: the lower bar is joined as well, through the gap between the rows.
+
+out across the filter
+---------------------
+
+- Seen: with the filter placed right of the channel and ``out`` still leaving at the right edge, the routes script gave ``out`` 33.5 fF to ground and 20.3 fF to the core's filtered node, against 18.4 fF in all before.
+- Cause: the metal4 run crossed the whole filter over the MOS gates, which are on the core's node.
+- Fix: ``out`` leaves at the top edge beside the buffer (x 190 um), where the dual's column already ran it up. Its route now carries 1.9 fF.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, with real loads and parasitics). Only faults that could be shown with a failing case were kept. A second reading of the plan and the specification added one more case (W1). The table keeps each finding, the fix taken in the plan or the circuit, and the bench or test that covers it now. Figures quoted here come from ``signoff run signoff/nirs_tia.toml``, on the schematic for the first cut and with the core and injector extracted since they were drawn, as each row says.
 
-R1 to R9 and W1 are the review of the plan before the first cut. The second table keeps the review of the first cut as it landed (F1 to F5) and of the plan's later sections on layout, model and tester (P1 to P6). The third keeps the review of the drawn core and injector and of the plan for every block, the top and a second channel (D1 to D8).
+R1 to R9 and W1 are the review of the plan before the first cut. The second table keeps the review of the first cut as it landed (F1 to F5) and of the plan's later sections on layout, model and tester (P1 to P6). The third keeps the review of the drawn core and injector and of the plan for every block, the top and a second channel (D1 to D8). The fourth keeps the review of the drawn IP against a supply ripple at the modulation frequency, and of the repairs after the drawn top (E1 to E9).
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +189,63 @@ The design with the core and the injector drawn was run on a clean clone and its
      - moderate
      - The bias row measures idac into the injector's five pfet diodes, and prints mirror copies on nb and nbuf with their drains held at the receivers' levels. The servo's row is its transconductance from vo to the sink current at 150 kHz about the closed loop's operating point, 130 to 1050 uS.
      - bias_idac (signoff/nirs_bias.toml); servo_gm_150khz (signoff/nirs_servo.toml), which catches the planted half Miller array
+
+Fourth round
+------------
+
+The drawn IP was run against a supply ripple at the modulation frequency in scratch copies of the supply bench's run folders, and the plan's sections on supply rejection, amplitude and phase, and the repairs after the drawn top were read by hand. Figures in this table come from the supply bench with every leaf extracted and the top's routes, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The IP passes vdd ripple to ``out`` almost whole: -0.4 dB at 100 MHz at tt (510 nA per mV input-referred), +1.3 dB at 200 MHz. R1 and R2's header carry it in about equal parts. On a patch whose LED driver switches at the modulation frequency, 1 mV of ripple reads as degrees of phase.
+     - serious
+     - A filter leaf (nirs_filter) feeds the core's vdd pin, which carries R1, the replica and R2's header, through 46 ohm and 664 pF, and the buffer and the servo through filters of their own. The supply bench read -0.11 to +0.61 dB at 100 MHz before (522 to 636 nA per mV), with the bond wires in the measurement (design notes, Supply rejection).
+     - project row supply_rejection at five corners; the filter's own row filter_core_100mhz and its planted fault (signoff/nirs_filter.toml)
+   * - E2
+     - With the photodiode returned to the board's ground, ripple between the grounds reaches ``in`` through its 2.3 pF: +6.4 dB at ``out`` at 100 MHz.
+     - serious
+     - The photodiode, its pad and the next stage return to the IP's vss in the supply bench, and the datasheet says they must. The bench also prints the board-ground return (board_return_100mhz_db), which the datasheet plots beside the IP return.
+     - supply bench; datasheet, section Supply rejection
+   * - E3
+     - R1's signal current flows through its filter, whose resistance raises the gain below its corner by R_f/R1. That step lands on the servo's 1 to 2 MHz bump, which already gives 0.78 dB at ss_cold_rclow, 50 uA; 61 ohm takes peaking to about 1 dB.
+     - serious
+     - The core's filter is 46 ohm, 2.1 % of R1, with a larger capacitor than separate branch filters would need. The servo's crossover was not moved.
+     - peaking row at ss_cold_rclow, 50 uA (ac bench)
+   * - E4
+     - 26 dB of filtering on the branches does not give -20 dB: the remainder (-21.7 dB, tt only) adds in phase, and a low RC corner loses 2 dB more.
+     - serious
+     - The remainder was measured in magnitude and phase at five corners (-19.3 to -24.0 dB at +31 to +52 deg). The buffer's drain and the servo's second stage carried it, so both take filtered supplies, which leaves -38 to -41 dB. The filters were sized for the complex sum at ss_cold_rclow and ff_cold, where res_high_po and the MIM are low, with 3 dB of margin; every series element is res_high_po.
+     - supply_rejection at five corners; design notes, Supply rejection
+   * - E5
+     - A vss bench that returns only the photodiode to vss and reads ``out`` against the board's ground reads about -1 dB whatever the filter does, because ``out`` follows vss.
+     - serious
+     - The load returns to vss as well, and the bench reads v(out) - v(vss).
+     - supply bench
+   * - E6
+     - Half-width dummy switches would not cancel the remaining kick: the two equal switches already cancel each other when their lines cross together, and dummies add 2 to 3 fF of gate line on the plate, so any skew kicks harder.
+     - serious
+     - HALFSTEP_E6
+     - testmode_half_step and testmode_plate_clean at five corners; the ss hot crossing with low passives in make crossings
+   * - E7
+     - The half step stays unmet at ff_cold (1.21 points against 1) and the plate's excursion sits at 9.86 % of 10 % (9.82 % at ss hot with low passives).
+     - moderate
+     - HALFSTEP_E7
+     - the same rows
+   * - E8
+     - The 1 MHz noise aim cannot be reached from the buffer's bias filter alone, and a filter a decade lower would settle ``out`` after about 30 us against 20.
+     - moderate
+     - NOISE_E8
+     - noise bench at tt (noise_spectrum.txt); function bench settling row
+   * - E9
+     - A MOS capacitor array drawn in small fingers adds 200 to 430 extracted devices, and whole-top transients would grow 1.6 to 2.3 times.
+     - moderate
+     - The filter's MOS capacitors are 57 fingers of W 120 and L 10 for the core and three more for the buffer and the servo, 60 extracted devices against 328 in the other leaves, with 126 pF of MIM units over them. Each bench's CPU time was measured again with the filter in.
+     - CPU time of each bench in the README

@@ -8,6 +8,7 @@ doc/plot_negative_rc.png     transimpedance at tt on the schematic, with and wit
 doc/plot_model.png           model bench at tt, the model against the transistors' .ac (build/plots/model)
 doc/plot_tester_record.png   testmode bench at tt, the tester's folded record and its fit (build/plots/testmode)
 doc/plot_crosstalk.png       dual_top bench at the five corners, the drawn dual's flat extraction (build/plots/crosstalk)
+doc/plot_supply.png          supply bench at the five corners, with the board-ground return at tt (build/plots/supply)
 
 The noise plot also carries the model's density from the model bench run.
 
@@ -95,7 +96,7 @@ def netlist_source(folders):
         extracted.update(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.M))
     if not extracted:
         return "Every block schematic"
-    if extracted >= {"nirs_core", "nirs_bias", "nirs_servo", "nirs_buffer", "nirs_injector"}:
+    if extracted >= {"nirs_core", "nirs_bias", "nirs_servo", "nirs_buffer", "nirs_injector", "nirs_filter"}:
         return "Every block from extracted layout (capacitance only), with the top's routes"
     return f"{' and '.join(sorted(extracted))} from extracted layout (capacitance only), other blocks schematic"
 
@@ -442,8 +443,30 @@ def plot_crosstalk():
                   "plot_crosstalk.png")
 
 
+def plot_supply():
+    out = simulate(CONFIG, ["supply"], ALL_CORNERS, RUNS / "supply")
+    folders = [run_folder(out, "supply", corner) for corner in ALL_CORNERS]
+    figure, (axis,) = new_figure()
+    for corner, folder in zip(ALL_CORNERS, folders):
+        data = load(folder, "supply_ip_return.txt", 2)
+        at_100 = printed_figure(out.with_suffix(".log"), f"supply {corner}:", "supply_100mhz_db")
+        axis.semilogx(data[:, 0], data[:, 1], label=f"{corner}, {at_100:.1f} dB at 100 MHz", linewidth=1)
+    board = load(folders[0], "supply_board_return.txt", 2)
+    axis.semilogx(board[:, 0], board[:, 1], color="0.3", linestyle="--", linewidth=1,
+                  label="tt, photodiode and load on the board's ground")
+    axis.axhline(-20, color="0.4", linestyle=":", linewidth=0.8)
+    axis.axvline(100e6, color="0.4", linestyle=":", linewidth=0.8)
+    axis.set_xlim(1e6, 500e6)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("out - vss per volt of board vdd (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    return finish(figure, "Supply rejection through 1 nH bond wires on vdd and vss",
+                  f"{out} (signoff sim {CONFIG} supply)", netlist_source(folders), "plot_supply.png")
+
+
 PLOTS = [plot_transimpedance, lambda: plot_noise(model_noise()), plot_step, plot_servo_loop, plot_negative_rc,
-         plot_model, plot_tester_record, plot_crosstalk]
+         plot_model, plot_tester_record, plot_crosstalk, plot_supply]
 
 
 def main():

@@ -229,11 +229,44 @@ hwire metal2 [expr {$core_r_x - 12.0}] [expr {$core_x + 0.3}] $core_upper 0.6
 via2 $core_x $core_upper
 vwire metal3 $core_x $core_upper [expr {$core_high + 0.3}] 1.0
 
+# MIM ARRAY
+# MIM units over both rows, bottom plates on the core's node and top plates on vss. The generator joins
+# each column's top plates in one metal4 sheet and brings its bottom plates to a metal4 line along the
+# column's right side; the lines rise to a bar above the array, which meets the core's spine.
+set mim_unit 25.0
+set mim_columns 11
+set mim_rows 9
+set column_pitch [expr {$mim_unit + 3.06}]
+set row_pitch [expr {$mim_unit + 1.6}]
+set mim_x 167.73
+set mim_y 145.1
+load nirs_filter_mim -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $mim_unit l $mim_unit nx $mim_columns ny $mim_rows]]
+load nirs_filter
+place nirs_filter_mim xmim $mim_x $mim_y
+
+set array_left [expr {$mim_x - ($mim_columns * $column_pitch - 1.2) / 2.0}]
+set array_top [expr {$mim_y + $mim_rows * $row_pitch / 2.0}]
+set bar_y1 [expr {$array_top + 0.5}]
+set bar_y2 [expr {$bar_y1 + 2.2}]
+for {set k 0} {$k < $mim_columns} {incr k} {
+    set line_x($k) [expr {$array_left + $k * $column_pitch + $mim_unit + 1.6}]
+    vwire metal4 $line_x($k) [expr {$array_top - 0.6}] $bar_y2 0.52
+    set plate_x [expr {$array_left + $k * $column_pitch + 0.2 + $mim_unit / 2.0}]
+    for {set j -5} {$j <= 5} {incr j} {
+        via4 [expr {$plate_x + 2.0 * $j}] 185.5
+    }
+}
+rect metal4 [expr {$line_x(0) - 0.26}] $bar_y1 [expr {$core_x + 0.3}] $bar_y2
+via3 $core_x [expr {($bar_y1 + $bar_y2) / 2.0}]
+
 # PORT PLATES
 # Metal5 at the left edge, where the top's straps arrive
 rect metal5 0 176.0 [expr {$width - 0.5}] 181.0
 stack35 $core_x 178.5
-rect metal5 0 183.0 3.5 188.0
+rect metal5 0 183.0 [expr {$width - 0.5}] 188.0
 stack35 $vss_x 185.5
 rect metal5 0 107.0 3.5 110.5
 stack35 $vss_x 108.75

@@ -14,6 +14,7 @@ NODES = {
     "sb": "xdut.xcore.sb",
     "sink_gate": "xdut.xservo.gate",
     "sink_source": "xdut.xservo.degen",
+    "supply": "xdut.vdd_core",
 }
 
 # Gate and source nodes of the two sinks into the input, and the name of the gate line's noise term
@@ -110,11 +111,15 @@ def capacitance(table, a, b):
 
 
 def core_parameters(admittance):
-    """Every lumped parameter of eq. 17, with the degenerated booster and M1's gds1 and gmb1."""
-    core = admittance.at(["in", "x", "vo"], LOW_FREQUENCY)
-    core_high = admittance.at(["in", "x", "vo"], HIGH_FREQUENCY)
-    booster = admittance.at(["in", "x", "vo", "s2", "s3"], LOW_FREQUENCY)
-    a2_high = admittance.at(["in", "x", "vo", "s2", "s3"], HIGH_FREQUENCY)
+    """Every lumped parameter of eq. 17, with the degenerated booster and M1's gds1 and gmb1.
+
+    The core's filtered supply is held with the other nodes. R1 and R2 share it, and left free at 10 MHz
+    its filter couples vo into x by about a fifth of gm3.
+    """
+    core = admittance.at(["in", "x", "vo", "supply"], LOW_FREQUENCY)
+    core_high = admittance.at(["in", "x", "vo", "supply"], HIGH_FREQUENCY)
+    booster = admittance.at(["in", "x", "vo", "s2", "s3", "supply"], LOW_FREQUENCY)
+    a2_high = admittance.at(["in", "x", "vo", "s2", "s3", "supply"], HIGH_FREQUENCY)
 
     # M1: drain current gm1 vx - (gm1 + gmb1 + gds1) vin + gds1 vo
     gm1 = conductance(core, "vo", "x")

@@ -161,6 +161,10 @@ def stamp_transistor(matrix, drain, gate, source, gm, gmb, gds):
         matrix[row, drain] += sign * gds
 
 
+SUPPLY_FILTER_R = 46.0
+SUPPLY_FILTER_C = 664e-12
+
+
 def network(p, sink_gm, sink_rs, s, gate_source=0.0):
     node = {name: k for k, name in enumerate(NAMES)}
     y = np.zeros((len(NAMES), len(NAMES)), dtype=complex)
@@ -169,11 +173,18 @@ def network(p, sink_gm, sink_rs, s, gate_source=0.0):
     stamp_transistor(y, node["x"], node["vo"], node["s3"], p.gm3, p.gmb3, 0.0)
     stamp_transistor(y, node["in"], node["nbf"], node["sb"], sink_gm, 0.2 * sink_gm, 0.0)
     stamp_transistor(y, node["in"], node["sink_gate"], node["sink_source"], 0.5 * sink_gm, 0.1 * sink_gm, 0.0)
-    shunts = {"in": p.gin + s * p.cin, "x": 1 / p.r2 + s * p.c2, "vo": 1 / p.r1 + s * p.cl,
+    shunts = {"in": p.gin + s * p.cin, "x": s * p.c2, "vo": s * p.cl,
               "s2": 1 / p.rs2, "s3": 1 / p.r3 + s * p.c3, "nbf": 1e-6 + s * 4e-12, "sb": 1 / sink_rs,
-              "sink_gate": 1e-6 + s * 4e-12, "sink_source": 1 / (2 * sink_rs)}
+              "sink_gate": 1e-6 + s * 4e-12, "sink_source": 1 / (2 * sink_rs),
+              "supply": 1 / SUPPLY_FILTER_R + s * SUPPLY_FILTER_C}
     for name, admittance in shunts.items():
         y[node[name], node[name]] += admittance
+    # R1 and R2 return to the core's filtered supply, as in the drawn IP
+    for name, resistance in (("vo", p.r1), ("x", p.r2)):
+        for a, b in ((name, name), ("supply", "supply")):
+            y[node[a], node[b]] += 1 / resistance
+        for a, b in ((name, "supply"), ("supply", name)):
+            y[node[a], node[b]] -= 1 / resistance
     for a, b in (("nbf", "sb"), ("sb", "nbf")):
         y[node[a], node[a]] += s * gate_source
         y[node[a], node[b]] -= s * gate_source
