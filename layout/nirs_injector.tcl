@@ -200,6 +200,40 @@ proc mos {kind width fingers drain gate source} {
     if {$kind eq "nlvt"} {set cursor [expr {$cursor + 0.6}]}
 }
 
+# The two level switches are mirror images with the plate between them. Each gate line leaves its switch on
+# the outer side, behind the level's own stub, so the level shields the plate's stub from the gate line and
+# both lines see the same wiring.
+set switch_width 3
+proc level_switch {width level gate side} {
+    global nfet_top slot_gap cursor
+    set half [expr {$width / 2.0}]
+    set y [expr {$nfet_top - $half}]
+    set pad [expr {$half + 0.275}]
+    set outward [expr {$side eq "left" ? -1 : 1}]
+    set x [expr {$cursor + 0.6 + ($side eq "left" ? 1.64 : 1.0)}]
+    place sky130_fd_pr__nfet_01v8_lvt [list w $width l 0.15 nf 1 guard 0] $x $y
+
+    # gate pin, carried outward past the level's stub
+    set far [expr {$y - $pad}]
+    rect m1 [expr {$x - 0.145}] [expr {$far - 0.115}] [expr {$x + 0.145}] [expr {$far - 0.25}]
+    set gy [expr {$y + $pad + 0.5}]
+    set gx [expr {$x + $outward * 1.64}]
+    rect m1 [expr {$x - 0.145}] [expr {$y + $pad}] [expr {$x + 0.145}] [expr {$gy + 0.145}]
+    rect m1 [expr {min($x, $gx) - 0.145}] [expr {$gy - 0.145}] [expr {max($x, $gx) + 0.145}] [expr {$gy + 0.145}]
+    stack $gx $gy
+    stub $gate $gx $gy
+
+    set level_x [expr {$x + $outward * 0.82}]
+    set plate_x [expr {$x - $outward * 0.82}]
+    rect m1 [expr {min($level_x, $x + $outward * 0.22)}] [expr {$y - 0.115}] [expr {max($level_x, $x + $outward * 0.22)}] [expr {$y + 0.115}]
+    stack $level_x $y
+    stub $level $level_x $y
+    rect m1 [expr {min($plate_x, $x - $outward * 0.22)}] [expr {$y - 0.115}] [expr {max($plate_x, $x - $outward * 0.22)}] [expr {$y + 0.115}]
+    stack $plate_x $y
+    stub plate $plate_x $y
+    set cursor [expr {$x + ($side eq "left" ? 1.0 : 1.64) + $slot_gap + 0.6}]
+}
+
 # feeds from the DAC array
 set feed_x(vdd) 2.5
 set feed_x(drain0) 3.5
@@ -248,19 +282,17 @@ mos nfet 2 1 drive1 step_n vss
 mos pfet 2.8 1 step_n_late vss step_n
 mos nfet 1.4 1 step_n_late vdd step_n
 mos pfet 18 4 drive_n drive1 vdd
-mos nfet 9 2 drive_n drive1 vss
+mos nfet 5 2 drive_n drive1 vss
 mos pfet 18 4 drive step_n_late vdd
-mos nfet 9 2 drive step_n_late vss
+mos nfet 5 2 drive step_n_late vss
 mos pfet 4 1 drive drive_n vdd
 mos nfet 2 1 drive drive_n vss
 mos pfet 4 1 drive_n drive vdd
 mos nfet 2 1 drive_n drive vss
 
 # low-swing switches
-mos pfet 1 1 plate drive_n vhi
-mos pfet 1 1 plate drive vlo
-mos nlvt 3 1 plate drive vhi
-mos nlvt 3 1 plate drive_n vlo
+level_switch $switch_width vhi drive left
+level_switch $switch_width vlo drive_n right
 set logic_end $cursor
 
 # DAC ARRAY

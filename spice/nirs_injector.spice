@@ -82,23 +82,24 @@ xdrive1_p drive1 step_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 * between the switches and dipped by 0.85 of the step before every rising edge.
 xpass_n step_n_late vdd step_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same delay as drive1 into the same load, trimmed on the extracted plate
 xpass_p step_n_late vss step_n vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ twice the nfet
-xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ drives the vlo switch and the vhi switch's dummy
-xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ drives the vlo switch and the vhi switch's dummy
-xdrive3_n drive step_n_late vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ equal to drive2, so both edges line up
+* The last stages pull up harder than they pull down, so on either edge the switch that turns on crosses
+* before the one that turns off. The opening switch's channel charge then flows into a plate already tied
+* to the new level. With equal pulls it dipped the rising plate by 9 % of the step at ff_cold.
+xdrive2_n drive_n drive1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ weak pull-down, trimmed on the extracted plate
+xdrive2_p drive_n drive1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ strong pull-up for the leading edge
+xdrive3_n drive step_n_late vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ equal to drive2, so both lines see the same drive
 xdrive3_p drive step_n_late vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ equal to drive2, so both edges line up
-* Weak cross-coupled pair: whichever phase leads pulls the other along, so both switch gates cross together.
+* Weak cross-coupled pair: whichever phase leads pulls the other along, so the two lines stay aligned.
 * It is sized against the switches: with switches of W 30 this pair pushed the rising plate the wrong way by a
 * quarter of the step.
-xalign1_n drive drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a fifth of drive3
-xalign1_p drive drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, a fifth of drive3
-xalign2_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, a fifth of drive2
-xalign2_p drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, a fifth of drive2
+xalign1_n drive drive_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside drive3
+xalign1_p drive drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak beside drive3
+xalign2_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside drive2
+xalign2_p drive_n drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak beside drive2
 
 * LOW-SWING SWITCHES
 xhigh_n plate drive vhi vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for overdrive at levels near 0.4 V, narrow because its channel charge lands on the level and does not scale with the step
-xhigh_p plate drive_n vhi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at these levels, a dummy whose gate swing cancels part of the nfet's kick
 xlow_n plate drive_n vlo vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the vhi switch
-xlow_p plate drive vlo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the vhi switch
 
 * STEP CAPACITOR AND DECOUPLING
 xstep in plate sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF for a 10 fC step, bottom plate (c1) on the driven side
