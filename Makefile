@@ -9,8 +9,8 @@ LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo nirs_filter
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
-BENCHES := ac noise servo ambient step testmode function
-TYPICAL_BENCHES := $(BENCHES) testmode_pad testmode_half model
+BENCHES := ac noise servo ambient step testmode testmode_half function supply amplitude
+TYPICAL_BENCHES := $(BENCHES) testmode_pad model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup typical crossings dual-corners layout layout-png routes plots test pytest signoff clean

@@ -398,34 +398,6 @@ Supply rejection
 
 The patch drives its LEDs at the modulation frequency from the same battery, so we measured how much of a ripple on vdd reaches ``out`` before changing anything. The supply bench (benches/supply.sp) drives the ripple at the board's side of a 1 nH, 0.2 ohm bond wire on vdd, with a like wire on vss and the 25.4 pF of decoupling in place, and reads ``out`` against vss with the photodiode, its pad and the load on vss. Before the filters, with every leaf extracted and the routes (``signoff sim signoff/nirs_tia.toml supply --corner C``, commit 2066b97):
 
-Drive lines beside the plate
-----------------------------
-
-- Seen: the injector's extraction put 2.39 fF from ``drive`` and 2.15 fF from ``drive_n`` on ``plate`` (``signoff extract signoff/nirs_tia.toml nirs_injector``).
-- Cause: each switch had its gate stub between its level's stub and its plate stub, so each gate line ran 0.5 um from a plate stub on m3 for about 17 um up to the channel. The pfets of the transmission gates, off at levels near 0.4 V, added 1 um of gate overlap per line and two more stubs over the plate's track.
-- Fix: the two switches are mirror images with both plate stubs in the middle. Each gate line leaves its switch on the outer side, behind the stub of its own level, which is quiet on its 4 pF. The pfets are removed. The extraction now gives 0.49 fF from ``drive`` and 0.53 fF from ``drive_n``, with the cell's outline and pins unchanged.
-
-Opening switch's charge on the rising plate
--------------------------------------------
-
-- Seen: with the wiring shielded and the pfets removed, the plate's wrong-way excursion fell only from 9.5 to 9.2 % at ff_cold, and stayed near 7 % at tt (scratch deck of the injector's extraction with ``in`` held by 60 ohm and 2.3 pF and the levels fed by the bias tree's ladder, ideal resistors). The dip came before every rising edge, while the two gate lines crossed within 5 ps of each other.
-- Cause: in the first half of a rising edge the falling ``drive_n`` still sees the whole channel of the vlo switch, which is on, while the rising ``drive`` sees only the overlap of the vhi switch, which is still off. The vlo switch's channel charge therefore lands on the plate before the vhi switch can take it, whatever the lines' skew. On a falling edge the same charge pushes the plate the right way.
-- Fix: make before break. The last two drive stages pull down with W 5 instead of 9 and keep their W 18 pull-ups, so on either edge the closing switch's gate leads and crosses before the opening one. The opening switch's charge then flows into a plate already tied to the new level. The two levels are joined for a few tens of picoseconds through both switches, and this does not show on them: over a step period vhi and vlo move by 3.1 and 4.5 mV peak to peak at ff_cold, against 3.0 and 4.6 mV with equal pulls (same scratch deck).
-
-Half charge step, second round
-------------------------------
-
-The repair kept the two equal switches and added no dummies. It shielded the plate from the drive lines (previous note), cut the kick per line, and trimmed the drive against the extracted plate. Two scratch decks were used. The first is the injector's extraction alone, as in the note above, and gives the plate's excursion and the half-to-full spectrum ratio of the injected current. The second is the testmode deck's netlist (every leaf extracted, the top's routes) run for four step periods at the full and at half the step, whose averaged output pulses are placed at the sequence's 96 edges and read by the tester. On the design before this round it gave -0.16 points at tt and -1.03 at ff_cold, against 0.23 and 1.21 from the testmode_half bench.
-
-Attempts, in order:
-
-1. Shielding alone, switches of W 3 (injector scratch deck): excursion 6.9 % at tt, 9.2 % at ff_cold and 8.5 % at ss hot with low passives. Kept, but not enough on its own.
-2. Narrower switches (same deck, excursion at tt and ff_cold): W 2.5 gave 5.9 and 8.0 %, W 2 gave 4.8 and 6.7 %. The plate's 10 to 90 % edge grew from 110 to 155 ps at tt with W 2. The half step lowers vhi by 50 mV, which speeds up the slower, narrower vhi switch, and at ss_cold the half-to-full ratio of the current's spectrum at 700 MHz rose from +0.49 to +0.82 %. Not kept, so the switches stay at W 3.
-3. Pull-down of the last two stages (same deck, excursion at tt and ff_cold): W 7 gave 4.5 and 4.2 %, W 6 gave 3.0 and 2.5 %, W 5 gave 2.2 and 1.2 %, W 4 gave 3.7 and 2.7 %. W 5 was taken. In the top scratch deck, with the widths edited in the extraction, it gave +0.05, -0.23, -0.45 and +0.25 points at tt, ff_hot, ff_cold and ss hot with low passives, with excursions of 1.8, 1.5, 1.0 and 3.0 %.
-4. The pass gate trimmed again with the W 5 pull-downs (top scratch deck): W 1.2 gave -0.26 points at ff_cold but +0.38 at ss_cold and +0.53 at ss hot with low passives, and W 1.7 gave -0.67 at ff_cold. The pass gate stays at W 1.4, which balances the fast and slow corners.
-
-The design is attempt 3 on the drawn layout. The testmode_half and testmode benches give (``signoff sim signoff/nirs_tia.toml BENCH --corner C --samples 0``, every leaf extracted with the top's routes, ss hot with low passives as ``--corner ss_cold_rclow --at temp=85``):
-
 .. list-table::
    :header-rows: 1
 
@@ -521,6 +493,38 @@ out across the filter
 - Cause: the metal4 run crossed the whole filter over the MOS gates, which are on the core's node.
 - Fix: ``out`` leaves at the top edge beside the buffer (x 190 um), where the dual's column already ran it up. Its route now carries 1.9 fF.
 
+Drive lines beside the plate
+----------------------------
+
+- Seen: the injector's extraction put 2.39 fF from ``drive`` and 2.15 fF from ``drive_n`` on ``plate`` (``signoff extract signoff/nirs_tia.toml nirs_injector``).
+- Cause: each switch had its gate stub between its level's stub and its plate stub, so each gate line ran 0.5 um from a plate stub on m3 for about 17 um up to the channel. The pfets of the transmission gates, off at levels near 0.4 V, added 1 um of gate overlap per line and two more stubs over the plate's track.
+- Fix: the two switches are mirror images with both plate stubs in the middle. Each gate line leaves its switch on the outer side, behind the stub of its own level, which is quiet on its 4 pF. The pfets are removed. The extraction now gives 0.49 fF from ``drive`` and 0.53 fF from ``drive_n``, with the cell's outline and pins unchanged.
+
+Opening switch's charge on the rising plate
+-------------------------------------------
+
+- Seen: with the wiring shielded and the pfets removed, the plate's wrong-way excursion fell only from 9.5 to 9.2 % at ff_cold, and stayed near 7 % at tt (scratch deck of the injector's extraction with ``in`` held by 60 ohm and 2.3 pF and the levels fed by the bias tree's ladder, ideal resistors). The dip came before every rising edge, while the two gate lines crossed within 5 ps of each other.
+- Cause: in the first half of a rising edge the falling ``drive_n`` still sees the whole channel of the vlo switch, which is on, while the rising ``drive`` sees only the overlap of the vhi switch, which is still off. The vlo switch's channel charge therefore lands on the plate before the vhi switch can take it, whatever the lines' skew. On a falling edge the same charge pushes the plate the right way.
+- Fix: make before break. The last two drive stages pull down with W 5 instead of 9 and keep their W 18 pull-ups, so on either edge the closing switch's gate leads and crosses before the opening one. The opening switch's charge then flows into a plate already tied to the new level. The two levels are joined for a few tens of picoseconds through both switches, and this does not show on them: over a step period vhi and vlo move by 3.1 and 4.5 mV peak to peak at ff_cold, against 3.0 and 4.6 mV with equal pulls (same scratch deck).
+
+Half charge step, second round
+------------------------------
+
+The repair kept the two equal switches and added no dummies. It shielded the plate from the drive lines (previous note), cut the kick per line, and trimmed the drive against the extracted plate. Two scratch decks were used. The first is the injector's extraction alone, as in the note above, and gives the plate's excursion and the half-to-full spectrum ratio of the injected current. The second is the testmode deck's netlist (every leaf extracted, the top's routes) run for four step periods at the full and at half the step, whose averaged output pulses are placed at the sequence's 96 edges and read by the tester. On the design before this round it gave -0.16 points at tt and -1.03 at ff_cold, against 0.23 and 1.21 from the testmode_half bench.
+
+Attempts, in order:
+
+1. Shielding alone, switches of W 3 (injector scratch deck): excursion 6.9 % at tt, 9.2 % at ff_cold and 8.5 % at ss hot with low passives. Kept, but not enough on its own.
+2. Narrower switches (same deck, excursion at tt and ff_cold): W 2.5 gave 5.9 and 8.0 %, W 2 gave 4.8 and 6.7 %. The plate's 10 to 90 % edge grew from 110 to 155 ps at tt with W 2. The half step lowers vhi by 50 mV, which speeds up the slower, narrower vhi switch, and at ss_cold the half-to-full ratio of the current's spectrum at 700 MHz rose from +0.49 to +0.82 %. Not kept, so the switches stay at W 3.
+3. Pull-down of the last two stages (same deck, excursion at tt and ff_cold): W 7 gave 4.5 and 4.2 %, W 6 gave 3.0 and 2.5 %, W 5 gave 2.2 and 1.2 %, W 4 gave 3.7 and 2.7 %. W 5 was taken. In the top scratch deck, with the widths edited in the extraction, it gave +0.05, -0.23, -0.45 and +0.25 points at tt, ff_hot, ff_cold and ss hot with low passives, with excursions of 1.8, 1.5, 1.0 and 3.0 %.
+4. The pass gate trimmed again with the W 5 pull-downs (top scratch deck): W 1.2 gave -0.26 points at ff_cold but +0.38 at ss_cold and +0.53 at ss hot with low passives, and W 1.7 gave -0.67 at ff_cold. The pass gate stays at W 1.4, which balances the fast and slow corners.
+
+The design is attempt 3 on the drawn layout. The testmode_half and testmode benches give (``signoff sim signoff/nirs_tia.toml BENCH --corner C --samples 0``, every leaf extracted with the top's routes, ss hot with low passives as ``--corner ss_cold_rclow --at temp=85``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - bw_err_shift_pct (points)
      - plate_wrong_pct (%)
      - bw_err_pct (%)
