@@ -21,8 +21,8 @@ croute_step step vss 1.5747f
 croute_vdd_buf vdd_buf vss 22.2803f
 croute_vdd_core vdd_core vss 59.3494f
 croute_vdd_servo vdd_servo vss 17.9490f
-croute_vhi vhi vss 16.5353f
-croute_vlo vlo vss 6.7828f
+croute_vhi vhi vss 16.5253f
+croute_vlo vlo vss 6.7728f
 croute_vo vo vss 10.5836f
 croute_vset vset vss 3.4500f
 ccouple_dac0_dac1 dac0 dac1 1.0917f
