@@ -392,3 +392,89 @@ Fewer simulated step periods
 - Seen: with the servo held, the last two of the first three step periods already repeat within 0.032 mV rms and 0.012 mV in level at tt (0.019 and 0.014 mV at ff_cold), against 0.1 and 0.05 mV. On the eight-period records, completing the sequence from four periods gave the same tester readings as from eight to the printed digit, except the half step.
 - Cause: the half-step shift compares two clean fits a few tenths of a MHz apart, and it reads the differences between periods that the repeat check lets through. On the eight-period records of ff_cold it read 1.25, 1.25, 1.23, 1.22, 1.18 and 1.21 percentage points when completed from 3 to 8 periods.
 - Fix: the testmode, testmode_pad and dual_testmode decks simulate four periods. The half-step deck keeps eight (``--periods 8`` to the post script), so its reading is taken on the same record as before.
+
+Noise at 1 MHz, servo crossover and the buffer's filter
+-------------------------------------------------------
+
+On the filtered supplies the input noise density at 1 MHz reads 14.8 pA/sqrt(Hz) at tt with every leaf extracted (``signoff sim signoff/nirs_tia.toml noise --corner tt --samples 0``, noise_spectrum.txt), against the aim of 12. The attempts below were made on the schematics of the servo and the buffer, in a scratch copy of signoff/nirs_tia.toml outside the repository with the two blocks' layout keys removed, so the other leaves stay extracted with the routes. On that set-up the present design reads 15.3. The split at 1 MHz comes from a copy of the noise deck in the run folder, narrowed to 0.995 to 1.005 MHz with the per-device summary. It puts 15 % on the buffer's filter resistor, 16 % on the servo's input pair, 8 % on the servo's second-stage load, and about 9 % more on the rest of the servo's OTA and its bias line.
+
+The pair's noise reaches the sink through the integrator, so its share falls as the square of the servo's transconductance at 1 MHz. Within the servo_gm_150khz window that transconductance can fall by about 2.3 times, since the lowest reading today is 305 uS at ss_cold. A larger Miller capacitor cuts it with no change to the pair's own noise, while a smaller tail cuts both together and gains only half as much. The second-stage load does not follow either change. The buffer's filter resistor falls as 1/(R C^2) above the corner, so its share needs the capacitor far more than the resistor.
+
+Density at 1 MHz, noise bench at tt, schematic of the servo and the buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Servo
+     - Buffer filter capacitor
+     - pA/sqrt(Hz)
+   * - as drawn (Miller 4 units, hold 4 units, tail W 1.3)
+     - 1.25 pF
+     - 15.3
+   * - Miller 8 units
+     - 12.5 pF
+     - 11.5
+   * - Miller 8 units, second-stage load W 72
+     - 12.5 pF
+     - 11.5
+   * - Miller 6 units, hold 2 units
+     - 1.25 pF
+     - 14.4
+   * - Miller 6 units, hold 2 units
+     - 2.5 pF
+     - 13.0
+   * - Miller 6 units, hold 2 units
+     - 12.5 pF
+     - 12.0
+   * - Miller 6 units, hold 2 units, tail W 0.9
+     - 2.5 pF
+     - 12.6
+   * - Miller 6 units, hold 2 units, tail W 0.9
+     - 12.5 pF, with the start-up bypass below
+     - 11.6
+
+The rms row, 1 to 200 MHz, stays between 7.60 and 7.67 pA/sqrt(Hz) at 0 uA in every case (7.63 before).
+
+The last case was checked against the rows it touches, on the same scratch set-up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 0 uA
+     - 50 uA
+   * - servo_block.gm_150khz_us
+     - ss_cold
+     - 134.5
+     - 143.0
+   * - servo_block.gm_150khz_us
+     - tt
+     - 198.0
+     - 212.4
+   * - servo_block.gm_150khz_us
+     - ff_cold
+     - 386.2
+     - 415.0
+   * - servo.pm_deg
+     - tt
+     - 88.1
+     - 87.9
+   * - servo.pm_deg
+     - ss_cold
+     - 87.0
+     - 88.0
+   * - ac.peaking_db
+     - ss_cold_rclow
+     - 0.34
+     - 0.41
+   * - ac.peaking_db, as drawn
+     - ss_cold_rclow
+     - 0.65
+     - 0.85
+
+The function bench read start_us 16.99 at tt and 19.45 at ss_cold. The lower crossover halves the peaking at ss_cold_rclow, so that bump comes from the servo. At ss_cold the transconductance is only 3 % above the window's floor, so the tail would go back to W 1.0 or more before it is drawn.
+
+A filter a decade lower needs help at start-up. The function bench reads start_us against the mean of ``out`` over 19 to 20 us, which hides a slow tail, so a scratch copy of the deck was run to 45 us at tt and ``out`` was compared with its mean over 40 to 45 us. The present schematic is still 1.9 mV off over 19 to 20 us and comes within 1 mV near 22 us. With 12.5 pF alone it is 4.1 mV off and needs about 27 us, while the bench still read 18.76 us. We therefore tried a bypass that shorts the filter resistor for about 3 us after ``en`` rises. A 1 pF timer node is held at vss while the buffer is off and charged through a pfet of W 0.42 and L 20 once it is on, and an inverter on that node drives a W 4 nfet across the resistor. With it ``out`` is within 1 mV of its final level from 16.3 us. The bypass is off in normal operation and adds nothing to the noise.
+
+None of this was drawn. The buffer's guard ring is 42.6 by 47 um, and 12.5 pF of MIM alone would take about 79 by 79 um. Even a MIM over the whole cell, about 35 by 40 um inside the ring, would hold under 3 pF, and with 2.5 pF and the servo changes that fit the schematic reads 12.6. The servo's capacitor band has fourteen unit places and all of them are taken, so six Miller units cost two of the hold units. Eight do not fit. No layout, block configuration or extracted figure was run for these cases, and the landed design keeps 14.8 pA/sqrt(Hz) at 1 MHz. Reaching 12 takes a larger outline for the buffer, or a filter capacitor outside it, placed by the top.
