@@ -398,7 +398,7 @@ Noise at 1 MHz, servo crossover and the buffer's filter
 
 On the filtered supplies the input noise density at 1 MHz reads 14.8 pA/sqrt(Hz) at tt with every leaf extracted (``signoff sim signoff/nirs_tia.toml noise --corner tt --samples 0``, noise_spectrum.txt), against the aim of 12. The attempts below were made on the schematics of the servo and the buffer, in a scratch copy of signoff/nirs_tia.toml outside the repository with the two blocks' layout keys removed, so the other leaves stay extracted with the routes. On that set-up the present design reads 15.3. The split at 1 MHz comes from a copy of the noise deck in the run folder, narrowed to 0.995 to 1.005 MHz with the per-device summary. It puts 15 % on the buffer's filter resistor, 16 % on the servo's input pair, 8 % on the servo's second-stage load, and about 9 % more on the rest of the servo's OTA and its bias line.
 
-The pair's noise reaches the sink through the integrator, so its share falls as the square of the servo's transconductance at 1 MHz. Within the servo_gm_150khz window that transconductance can fall by about 2.3 times, since the lowest reading today is 305 uS at ss_cold. A larger Miller capacitor cuts it with no change to the pair's own noise, while a smaller tail cuts both together and gains only half as much. The second-stage load does not follow either change. The buffer's filter resistor falls as 1/(R C^2) above the corner, so its share needs the capacitor far more than the resistor.
+The pair's noise reaches the sink through the integrator, so its share falls as the square of the servo's transconductance at 1 MHz. Within the servo_gm_150khz window that transconductance can fall by about 2.3 times, since the lowest reading today is 305 uS at ss_cold (servo_block bench at the five corners, added to the same scratch copy). A larger Miller capacitor cuts it with no change to the pair's own noise, while a smaller tail cuts both together and gains only half as much. The second-stage load does not follow either change. The buffer's filter resistor falls as 1/(R C^2) above the corner, so its share needs the capacitor far more than the resistor.
 
 Density at 1 MHz, noise bench at tt, schematic of the servo and the buffer:
 
@@ -473,7 +473,7 @@ The last case was checked against the rows it touches, on the same scratch set-u
      - 0.65
      - 0.85
 
-The function bench read start_us 16.99 at tt and 19.45 at ss_cold. The lower crossover halves the peaking at ss_cold_rclow, so that bump comes from the servo. At ss_cold the transconductance is only 3 % above the window's floor, so the tail would go back to W 1.0 or more before it is drawn.
+The function bench read start_us 16.99 at tt and 19.45 at ss_cold. With eight Miller units and 12.5 pF without the bypass, the transconductance read 152.7 to 442.0 uS between ss_cold and ff_cold, the margin 85 deg or more at ss_cold and ff_cold, the peaking 0.53 dB at ss_cold_rclow and 50 uA, and start_us 18.47 at tt and 19.46 at ss_cold. The lower crossover halves the peaking at ss_cold_rclow, so that bump comes from the servo. At ss_cold the transconductance is only 3 % above the window's floor, so the tail would go back to W 1.0 or more before it is drawn.
 
 A filter a decade lower needs help at start-up. The function bench reads start_us against the mean of ``out`` over 19 to 20 us, which hides a slow tail, so a scratch copy of the deck was run to 45 us at tt and ``out`` was compared with its mean over 40 to 45 us. The present schematic is still 1.9 mV off over 19 to 20 us and comes within 1 mV near 22 us. With 12.5 pF alone it is 4.1 mV off and needs about 27 us, while the bench still read 18.76 us. We therefore tried a bypass that shorts the filter resistor for about 3 us after ``en`` rises. A 1 pF timer node is held at vss while the buffer is off and charged through a pfet of W 0.42 and L 20 once it is on, and an inverter on that node drives a W 4 nfet across the resistor. With it ``out`` is within 1 mV of its final level from 16.3 us. The bypass is off in normal operation and adds nothing to the noise.
 
