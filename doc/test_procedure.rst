@@ -79,7 +79,7 @@ Bandwidth
 
 The samples from 2 ns before to 8 ns after each nominal edge are folded onto one time axis. Each edge's baseline (the mean over the 2 ns before it) is subtracted, the samples after a falling edge are negated, and the result is averaged in 10 ps bins. The sample interval need not divide the 10 ns between edges. With the 30 ps interval of the testbench the edges land 10 ps apart in the fold, so every bin is filled.
 
-The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. The two level switches' gates cross together, so the plate moves as one edge of about 100 ps, 400 ps after the pin's edge, with a few percent of the step left over from the gate kicks either side of it (testmode bench's ``plate_wrong_pct``, 3.5 to 9.9 % at the five corners). The tables were read off the plate in a transient of the top at tt with every block extracted. With the first step drive the plate dipped by 0.85 of the step before each rising edge, and dividing by a clean 50 ps edge then read the -3 dB point 12 to 29 % high.
+The averaged pulse is the amplifier's response to the charge edge. Its spectrum, divided by the spectrum of the nominal edge, is the amplifier's frequency response. The nominal edge is the step capacitor's driven plate in the nominal design at the typical corner, kept as two short tables in tester/procedure.py, one for each edge direction, averaged as the fold averages them. On each edge the closing level switch turns on before the opening one turns off, so the plate moves as one edge of about 100 ps, 390 ps after the pin's edge, with a few hundredths of the step left over from the gate kicks before it (testmode bench's ``plate_wrong_pct``, 1.0 to 4.4 % at the five corners). The tables were read again off the plate of this drive in a transient of the top at tt with every block extracted, the supply filter included (``signoff sim signoff/nirs_tia.toml testmode --corner tt --samples 0``, the first three step periods averaged). With the first step drive the plate dipped by 0.85 of the step before each rising edge, and dividing by a clean 50 ps edge then read the -3 dB point 12 to 29 % high.
 
 We then fit two poles, a pure delay and a level to the corrected response, from DC up to twice its own -3 dB point:
 

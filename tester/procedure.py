@@ -17,20 +17,20 @@ LOW_WINDOWS = ((250e-9, 295e-9), (650e-9, 695e-9))
 
 # CHARGE STEP
 # The step capacitor's driven plate in the nominal design, as a fraction of the step against the time from
-# the pin's edge in ps, read off xdut.xinj.plate in a transient of the top at tt with the core and injector
-# extracted (the first three step periods, averaged). Both switch phases cross together, so the plate is
-# never left floating; what is left of the gate kicks and the wiring's coupling is under a tenth of the step.
+# the pin's edge in ps, read off xdut.xinj.plate in a transient of the top at tt with every leaf extracted
+# (the first three step periods, averaged). On each edge the closing switch turns on before the opening one
+# turns off, so the plate is never left floating; what is left of the gate kicks is a few hundredths.
 RISING_PLATE = (
     (0, 0.0), (100, -0.01), (150, -0.01), (200, 0.0), (220, 0.0), (240, 0.0), (260, 0.01), (280, 0.02),
-    (300, 0.03), (320, 0.02), (340, -0.01), (360, -0.05), (370, -0.06), (380, -0.02), (390, 0.08),
-    (400, 0.23), (410, 0.38), (420, 0.5), (430, 0.6), (440, 0.68), (460, 0.79), (480, 0.86), (500, 0.9),
-    (520, 0.93), (540, 0.95), (570, 0.97), (600, 0.98), (650, 0.99), (700, 0.99), (800, 0.99), (1000, 0.99),
+    (300, 0.02), (320, 0.01), (340, 0.0), (360, 0.04), (370, 0.1), (380, 0.21), (390, 0.34), (400, 0.46),
+    (410, 0.57), (420, 0.65), (430, 0.72), (440, 0.78), (460, 0.86), (480, 0.91), (500, 0.94), (520, 0.96),
+    (540, 0.97), (570, 0.98), (600, 0.99), (650, 0.99), (700, 0.99), (800, 0.99), (1000, 0.99),
 )
 FALLING_PLATE = (
-    (0, 0.0), (100, -0.01), (150, -0.01), (200, -0.01), (220, 0.0), (240, 0.0), (260, 0.01), (280, 0.02),
-    (300, 0.03), (320, 0.04), (340, 0.05), (360, 0.05), (370, 0.04), (380, 0.03), (390, 0.03), (400, 0.08),
-    (410, 0.2), (420, 0.34), (430, 0.45), (440, 0.55), (460, 0.7), (480, 0.8), (500, 0.87), (520, 0.91),
-    (540, 0.94), (570, 0.96), (600, 0.97), (650, 0.98), (700, 0.98), (800, 0.98), (1000, 0.98),
+    (0, 0.0), (100, -0.01), (150, -0.01), (200, -0.01), (220, 0.0), (240, 0.0), (260, 0.0), (280, 0.01),
+    (300, 0.01), (320, 0.01), (340, 0.0), (360, -0.01), (370, -0.01), (380, 0.03), (390, 0.14), (400, 0.28),
+    (410, 0.42), (420, 0.54), (430, 0.63), (440, 0.7), (460, 0.81), (480, 0.87), (500, 0.92), (520, 0.94),
+    (540, 0.96), (570, 0.97), (600, 0.98), (650, 0.98), (700, 0.98), (800, 0.98), (1000, 0.98),
 )
 
 # FOLDING, RELATIVE TO EACH NOMINAL EDGE
