@@ -13,6 +13,10 @@ iambient_b vss_b in_b dc 0
 isignal_a vss_a in_a dc 0 ac 1
 isignal_b vss_b in_b dc 0 ac 0
 
+* RUN TEMPERATURE
+* The drift rows are specified at the typical corner, whose 27 C no other corner of the dual shares.
+btemperature run_temperature 0 v=temper
+
 .control
 * Each channel is driven alone, so that crosstalk does not enter its phase. The four .ac runs
 * make the plots ac1 to ac4, at 10 and 100 MHz.
@@ -46,7 +50,10 @@ print dgain_db dphase_deg ambient_track_deg
 * TEMPERATURE DRIFT, NO AMBIENT
 * A run keeps its mismatch draw when the temperature changes between analyses. The cold pair runs
 * again after the hot one, and the two cold differences must agree before the drift counts. The plots
-* are ac5 to ac10.
+* are ac5 to ac10. Only the typical corner runs them, because the drift rows are taken there alone.
+let deck_temperature = op1.run_temperature
+if deck_temperature > 26
+if deck_temperature < 28
 alter iambient_b dc=0
 option temp=-20
 alter isignal_b acmag=0
@@ -81,5 +88,7 @@ let repeat_deg = abs(dphase_cold_again - dphase_cold)
 let temp_track_deg = abs(dphase_hot - dphase_cold)
 print phase_a_cold_deg phase_a_hot_deg dphase_cold dphase_hot dphase_cold_again
 print repeat_deg temp_track_deg
+end
+end
 .endc
 .end

@@ -24,7 +24,16 @@ iambient bench in dc 0
 isignal bench in pwl(0 0 60n 0 60.1n 10u)
 
 .control
-tran 5p 120n 0 20p
+* Steps are held to 20 ps from 10 ns before the current step. ngspice takes its maximum step again on
+* resume, as tstep, or as a fiftieth of the run while nostepsizelimit is set, so the hold transient before
+* it runs on the truncation error alone.
+option klu
+set nostepsizelimit
+stop when time = 50n
+tran 20p 120n
+delete all
+unset nostepsizelimit
+resume
 meas tran out_before avg v(out) from=55n to=60n
 meas tran out_final avg v(out) from=110n to=120n
 meas tran out_peak max v(out) from=60n to=120n
@@ -36,7 +45,12 @@ wrdata step_out.txt v(out)
 
 * Wafer test, photodiode not yet bonded
 alter cphotodiode = 1e-21
-tran 5p 120n 0 20p
+set nostepsizelimit
+stop when time = 50n
+tran 20p 120n
+delete all
+unset nostepsizelimit
+resume
 meas tran pad_before avg v(out) from=55n to=60n
 meas tran pad_final avg v(out) from=110n to=120n
 meas tran pad_peak max v(out) from=60n to=120n

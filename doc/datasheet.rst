@@ -358,6 +358,84 @@ The channel and gate-line currents are solved at each frequency from .noise runs
 
 The rms is over 1 to 200 MHz, from the model bench at each corner (extracted, with the routes). Both sinks are long devices with a channel gamma near 2 in the PDK's models, three times the 2/3 of a long channel, and their current noise was the larger part of what the earlier model missed. At tt the sinks with their resistors give 26 of the 55 pA^2/Hz, the buffer 2.1, the servo path 0.8, the bias line 0.2 and the flicker of both sinks 0.2. Below 3 MHz the servo path is the largest term. The model stays about 2 % low because its core terms take M1 and M2 with a gamma of 1, which at tt gives about 2 pA^2/Hz less than the noise bench's per-device summary for them.
 
+Supply rejection
+----------------
+
+The core, the servo and the buffer take their supplies through the filter leaf (nirs_filter), so that a ripple on vdd at the modulation frequency does not read as phase. The core's whole vdd pin, which carries R1, its replica and R2's header, sits behind 46 ohm and 664 pF (538 pF of thin-oxide MOS under 126 pF of MIM), the buffer behind 503 ohm and 19 pF, and the servo behind 2 kohm and 9.4 pF. The injector and the bias tree stay on vdd. The filter drops 20 to 33 mV on the core's supply and about 0.2 V on the buffer's, and it raises the transimpedance below its corner, near 5 MHz, by 46/2200 of R1.
+
+The supply bench drives the ripple at the board's side of a 1 nH, 0.2 ohm bond wire on vdd, with a like wire on vss and the on-chip decoupling in place, and reads ``out`` against vss with the photodiode, its pad and the 150 fF load returned to vss. The input-referred figure divides by the transimpedance at the same frequency. Every leaf is extracted with the top's routes, from the clean-clone ``.ci/run`` named in Results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple at out, 100 MHz (dB, limit -20)
+     - Phase (deg)
+     - Input-referred (nA per mV)
+     - At 200 MHz (dB)
+     - Photodiode on the board's ground, 100 MHz (dB)
+   * - tt
+     - -27.0
+     - -126
+     - 23.9
+     - -32.4
+     - -27.1
+   * - ss_cold
+     - -27.5
+     - -144
+     - 20.8
+     - -30.0
+     - -30.6
+   * - ff_hot
+     - -25.4
+     - -115
+     - 32.0
+     - -32.9
+     - -24.7
+   * - ss_cold_rclow
+     - -24.8
+     - -127
+     - 37.1
+     - -29.9
+     - -25.9
+   * - ff_cold
+     - -25.1
+     - -111
+     - 34.8
+     - -32.5
+     - -24.2
+
+Before the filters the same bench read -0.11 to +0.61 dB at 100 MHz, 522 to 636 nA per mV (design notes, section Supply rejection). The rejection is made for the modulation band. Below the filters' corners, from 1 to about 10 MHz, the ripple reaches ``out`` at -2.9 to -6.9 dB at its largest.
+
+Application note: the photodiode, its pad and the next stage must return to the IP's own vss pin, not to the board's ground. Returned to the board, the ripple between the two grounds reaches ``in`` through the photodiode's 2.3 pF. At 100 MHz the two returns read alike on this bench, because the vss wire carries little ripple there, but above 200 MHz the board return rises to +10 dB at 420 MHz at tt, where the IP's own return stays near -24 dB (plot below).
+
+Phase against amplitude
+-----------------------
+
+The oximeter reads the amplitude and phase of the same tone in both channels, and the reference channel sees far more light than the measurement channel, so the tone's phase must not depend on its amplitude. The amplitude bench drives a 100 MHz tone of 1 uA and then 30 uA peak into ``in`` with no ambient, and correlates ``out`` over 20 settled periods. The bench also checks that the two halves of its window agree and that a doubled time step leaves the change where it was (rows amplitude_phase_settled and amplitude_phase_step, at most 0.01 deg each, 0.003 deg at worst). Every leaf extracted with the routes, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase change, 1 to 30 uA (deg, limit 0.1)
+     - Gain change (%)
+   * - tt
+     - 0.017
+     - 0.011
+   * - ss_cold
+     - 0.036
+     - 0.098
+   * - ff_hot
+     - 0.014
+     - 0.006
+   * - ss_cold_rclow
+     - 0.016
+     - 0.010
+   * - ff_cold
+     - 0.011
+     - 0.004
+
 Second channel (nirs_dual)
 --------------------------
 
@@ -513,6 +591,10 @@ Each plot is made by doc/plots.py (``make plots``), which runs its own ``signoff
 .. figure:: plot_tester_record.png
 
    A tester record at tt folded over its 96 edges, and its corrected response with the fitted two poles and delay (testmode bench, extracted, seeded noise).
+
+.. figure:: plot_supply.png
+
+   Ripple at ``out`` against vss per volt of board-side vdd ripple from 1 to 500 MHz at the five corners, through 1 nH bond wires on vdd and vss, with the photodiode, pad and load on the IP's vss, and at tt with them on the board's ground (supply bench, extracted).
 
 .. figure:: nirs_core_layout.png
 

@@ -6,8 +6,8 @@ It comes as two products, built from the same drawn leaves:
 
 | Product | Top | What it holds | Size |
 |---|---|---|---|
-| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | one channel: core, bias tree, servo, buffer, test injector and 25.4 pF of supply decoupling | 357 x 270 um |
-| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree and decoupling, fed through a series resistor that damps its bond wires | 778.9 x 279 um |
+| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | one channel: core, bias tree, servo, buffer, test injector, the supply filter that feeds the core, the servo and the buffer, and 25.4 pF of supply decoupling | 703.5 x 270 um |
+| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree and decoupling, fed through a series resistor that damps its bond wires | 1464.5 x 279 um |
 
 A frequency-domain oximeter reads the tissue's phase as the difference between the measurement channel and a reference channel that sees the source directly. The offset between the channels is calibrated once, so the dual is specified on how well the channels match and how little that difference drifts with ambient light and temperature.
 
@@ -19,6 +19,8 @@ Every block is hand-written SPICE on the PDK's devices, and every block and both
 
 ```
   iref --> [ nirs_bias ] --> nb, nbuf, idac, vlo, vhi
+
+  vdd --> [ nirs_filter ] --> vdd_core, vdd_servo, vdd_buf
 
    photodiode     in
    2 pF + 0.3 pF --+--> [ nirs_core ] --- vo ---> [ nirs_buffer ] ---> out (150 fF)
@@ -37,7 +39,8 @@ Every block is hand-written SPICE on the PDK's devices, and every block and both
 | nirs_servo | spice/nirs_servo.spice, layout/nirs_servo.tcl | two-stage Miller OTA on vo and vset behind 93 kohm input resistors, vset and its reference line filtered below 100 kHz, hold switch and 4 pF hold capacitor, degenerated sink into `in` |
 | nirs_buffer | spice/nirs_buffer.spice, layout/nirs_buffer.tcl | nfet_01v8_lvt source follower and its 400 uA sink on a filtered line |
 | nirs_injector | spice/nirs_injector.spice, layout/nirs_injector.tcl | 4-bit pfet current DAC (4 uA units, 60 uA full scale) with its five reference diodes in one array, steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi by two switches whose gates cross together |
-| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | top level, the five leaves and 25.4 pF of supply decoupling |
+| nirs_filter | spice/nirs_filter.spice, layout/nirs_filter.tcl | RC filters on the supplies of the core (46 ohm, 538 pF of thin-oxide MOS under 126 pF of MIM), the buffer (503 ohm, 19 pF) and the servo (2 kohm, 9.4 pF) |
+| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | top level, the six leaves and 25.4 pF of supply decoupling |
 
 ## Ports
 
@@ -184,17 +187,18 @@ From the ac bench's log in the same run (`build/signoff/nirs_tia/spec/ac/CORNER_
 
 Every block and the top are drawn by short Magic Tcl scripts in layout/, with every device from the kit's generators, placed by coordinates and joined by explicit wires. `make layout` writes build/layout/CELL.gds, and the top's LEF abstract (Magic's `lef write -hide`). Each leaf has a p-tap guard ring on vss and brings its ports to its edge on metal3, where the top's wires meet them.
 
-The top places the five cells with the core against the photodiode pad side (left). `in` is one metal4 run, 4.8 um wide, from the pad pin straight up over the injector's step capacitor into the core's input columns, and 3 um wide along the gap between the injector and the core to the servo's sink, with no logic wire beside it. vo and vset run side by side from the core to the servo's input resistors, and vo on to the buffer. The bias tree sits at the top left, and its five outputs leave its top edge into a channel along the top's upper edge, left free so that a second channel can take the same lines. Supplies run on metal5, and 20 MIM units (25.4 pF) between vdd and vss fill the free area under the servo. Every top port is a pin on metal at the cell's edge.
+The top places the six cells with the core against the photodiode pad side (left). `in` is one metal4 run, 4.8 um wide, from the pad pin straight up over the injector's step capacitor into the core's input columns, and 3 um wide along the gap between the injector and the core to the servo's sink, with no logic wire beside it. vo and vset run side by side from the core to the servo's input resistors, and vo on to the buffer. The bias tree sits at the top left, and its five outputs leave its top edge into a channel along the top's upper edge, left free so that a second channel can take the same lines. Supplies run on metal5, and 20 MIM units (25.4 pF) between vdd and vss fill the free area under the servo. The supply filter stands at the right, full height. vdd runs along the bottom edge into it, and its three outputs return on metal5 straps over the core's rail, across the servo's top and above the buffer. `out` leaves at the top edge beside the buffer, so that no signal crosses the filter. Every top port is a pin on metal at the cell's edge.
 
 | Cell | Size | Matching and placement |
 |---|---|---|
-| nirs_dual | 778.9 x 279 um | two nirs_tia in one orientation, 20 um apart, each on a 9 um strip with its 22 feed resistors in one row, the substrate marker over channel b; signoff/nirs_dual_top.toml checks drc, lvs, pex and its LEF |
-| nirs_tia | 357 x 270 um | the five cells, the routes and the supply decoupling; signoff/nirs_tia_top.toml checks drc, lvs, pex and its LEF |
+| nirs_dual | 1464.5 x 279 um | two nirs_tia in one orientation, 20 um apart, each on a 9 um strip with its 22 feed resistors in one row, the substrate marker over channel b; signoff/nirs_dual_top.toml checks drc, lvs, pex and its LEF |
+| nirs_tia | 703.5 x 270 um | the six cells, the routes and the supply decoupling, the filter at the right; signoff/nirs_tia_top.toml checks drc, lvs, pex and its LEF |
 | nirs_core | 114.3 x 68.3 um | R1 in the middle of its 13 replica units with an end dummy each side, Mb's halves around its diode finger in one row, their 11 degeneration units in one row with end dummies, M2 and M3 side by side, the 4 pF filter as four MIM units |
 | nirs_injector | 192.1 x 105.9 um | the 5 reference diodes and 15 units of the DAC in one 4 x 5 common-centroid array inside a ring of 22 dummies, the step drive and its switches in the logic row |
 | nirs_servo | 203.4 x 95.2 um | the input pair as a crossed quad of halves with a dummy at each row end, the mirror loads side by side, the two input resistors side by side beside the vo and vset pins, Miller, hold and filter capacitors as 14 MIM units, the hold switch beside the hold capacitor, the sink's 10 fingers with their degeneration in one row |
 | nirs_buffer | 43.8 x 48.2 um | the follower's 6 fingers and the sink's 16 in one row, the 1.25 pF filter MIM under the sink, the 300 kohm filter as 12 straight units |
 | nirs_bias | 28.5 x 28.5 um | the master stack in the middle of its stacked copies with an end dummy each side, the pfet diode among its four copies with end dummies, the step ladder's units in one row with end dummies |
+| nirs_filter | 344.3 x 269.8 um | the core's 57 capacitor fingers (W 120, L 10) in 19 devices of three fingers, each in its own tap ring, in two rows, with 99 MIM units of 25 um over them; the buffer's and the servo's capacitors at the left end of the upper row; the resistors along the bottom; metal3 spines at both edges and metal5 plates where the top's straps arrive |
 
 ![nirs_tia layout](doc/nirs_tia_layout.png)
 
@@ -202,7 +206,7 @@ The top places the five cells with the core against the photodiode pad side (lef
 |---|---|
 | ![nirs_core layout](doc/nirs_core_layout.png) | ![nirs_injector layout](doc/nirs_injector_layout.png) |
 | ![nirs_servo layout](doc/nirs_servo_layout.png) | ![nirs_buffer layout](doc/nirs_buffer_layout.png) |
-| ![nirs_bias layout](doc/nirs_bias_layout.png) | |
+| ![nirs_bias layout](doc/nirs_bias_layout.png) | ![nirs_filter layout](doc/nirs_filter_layout.png) |
 
 The pictures are made by layout/render.py (`make layout-png`, with a Python that has the klayout module).
 
@@ -218,7 +222,7 @@ The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_RO
 
 ```
 make typical    # every bench at tt, printing its figures and rows
-make layout     # the five leaves and both tops into build/layout/, with the tops' LEFs
+make layout     # the six leaves and both tops into build/layout/, with the tops' LEFs
 make routes     # benches/routes.spice again from the extracted top and leaves
 make crossings  # every bench at seven crossings of the ranges, outside CI
 make dual-corners  # the dual's mismatch rows at the two project corners, outside CI
@@ -258,6 +262,7 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy:
 | dac_msb_unit_on_bit2.patch | one MSB unit of the DAC array wired to bit 2's drain | the injector's LVS |
 | servo_miller_half.patch | half of the Miller capacitor's MIM units left out, in the layout and the schematic alike, so LVS passes | servo_gm_150khz (signoff/nirs_servo.toml), at the fast corners where the transconductance doubles past 1050 uS |
 | dual_substrate_marker_missing.patch | the substrate marker left off channel b in the dual's script, so both channels tap one substrate | the dual's LVS (signoff/nirs_dual_top.toml), which finds vss_a and vss_b shorted |
+| filter_row_on_core_supply.patch | the lower row of the core filter's MOS capacitors with its sources and drains on the filtered node instead of vss, in the layout script and the schematic alike, so LVS passes | filter_core_100mhz (signoff/nirs_filter.toml) at every corner, where the row loses most of its capacitance |
 
 ## Repository
 
@@ -269,6 +274,7 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy:
 | model/ | the model, its parameter extraction from node admittances, and its command bench |
 | tester/ | the production tester procedure |
 | signoff/ | the configurations, their corners, the locked limits, the crossings sweep and the pending list |
+| verilog/ | black-box Verilog views of both tops for a digital integrator, with every port, its direction and the supply pins, checked by tests/test_verilog.py with yosys against the subcircuits and the LEF abstracts |
 | tests/ | pytest tests of the model, the tester and the test-mode post script, their input files in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots (doc/plots.py), the test procedure, the design review, the design notes, the crossings record and the layout pictures |
 
