@@ -1,9 +1,9 @@
 queryable-nirs-frontend datasheet
 =================================
 
-The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 647 to 836 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light. A dual version (nirs_dual) holds two matched channels for the oximeter's measurement and reference photodiodes (section Second channel).
+The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 628 to 827 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light. A dual version (nirs_dual) holds two matched channels for the oximeter's measurement and reference photodiodes (section Second channel).
 
-The core is a modified dual-feedback regulated cascode after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access, Section II). M1 is the common-gate input, a degenerated common-source booster (M2, R2) regulates its gate, and a second path (M3 with R3 parallel to C3, drain on node X) adds the negative-RC network. Four blocks surround it: a mirror bias tree, a two-stage Miller OTA servo with a hold switch, an nfet_01v8_lvt source follower, and a test injector with a 4-bit current DAC and a 100 fF charge-step capacitor.
+The core is a modified dual-feedback regulated cascode after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access, Section II). M1 is the common-gate input, a degenerated common-source booster (M2, R2) regulates its gate, and a second path (M3 with R3 parallel to C3, drain on node X) adds the negative-RC network. Five blocks surround it: a mirror bias tree, a two-stage Miller OTA servo with a hold switch, an nfet_01v8_lvt source follower, a test injector with a 4-bit current DAC and a 100 fF charge-step capacitor, and a supply filter that feeds the core, the servo and the buffer (section Supply rejection).
 
 Ports
 -----
@@ -98,7 +98,7 @@ Nothing is trimmed.
 Results
 -------
 
-Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` (``.ci/run`` on a clean clone) with every block as extracted layout (capacitance only) and the top's routes from its own extraction, except the model rows, which come from the model bench of the same run.
+Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` in the ``.ci/run`` of commit c523f42 on a clean clone with an empty HOME, with every block as extracted layout (capacitance only) and the top's routes from its own extraction. The model rows come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -111,114 +111,130 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - Unit
    * - Transimpedance at 10 MHz
      - at least 63
-     - 64.0
-     - 65.7
+     - 63.9
+     - 65.6
      - 66.3
      - dBOhm
    * - -3 dB bandwidth
      - at least 200
-     - 647
-     - 708
-     - 836
+     - 628
+     - 695
+     - 827
      - MHz
    * - Peaking
      - at most 1
-     - 0.31
-     - 0.36
-     - 0.78
+     - 0.48
+     - 0.52
+     - 0.90
      - dB
    * - Input-referred noise, rms over 1 to 200 MHz
      - at most 12
-     - 6.89
-     - 7.59
-     - 8.39
+     - 6.93
+     - 7.63
+     - 8.44
      - pA/sqrt(Hz)
    * - Servo phase margin
      - at least 55
-     - 83.4
-     - 87.2
-     - 87.2
+     - 82.1
+     - 86.6
+     - 86.6
      - deg
    * - Servo high-pass corner
      - at most 1000
-     - 94
-     - 125
-     - 215
+     - 86
+     - 118
+     - 201
      - kHz
    * - Output shift, 0 to 50 uA of ambient
      - at most 20
      - 0.011
-     - 0.011
-     - 0.022
+     - 0.012
+     - 0.041
      - mV
    * - Overshoot after a current step
      - at most 25
-     - 0.01
-     - 2.0
-     - 5.0
+     - 0.04
+     - 1.15
+     - 4.76
      - %
    * - 100 MHz tone from a transient, whole IP
      - at least 62
      - 63.8
-     - 65.5
-     - 66.2
+     - 65.4
+     - 66.1
      - dBOhm
    * - Power, all blocks on
      - at most 6
      -
-     - 2.17
+     - 2.13
      -
      - mW
    * - Servo standing current at zero ambient
      - at least 10
-     - 70.9
-     - 71.4
-     - 74.2
+     - 71.0
+     - 71.6
+     - 74.3
      - uA
    * - Test-mode gain error
      - at most 10
-     - 0.06
-     - 0.49
-     - 1.94
+     - 0.12
+     - 0.80
+     - 1.32
      - %
    * - Test-mode bandwidth error
      - at most 10
      - 0.07
-     - 1.53
-     - 4.50
+     - 1.58
+     - 4.57
      - %
    * - Wafer-test bandwidth error, pad alone, converted
      - at most 10
-     - 0.02
-     - 0.02
-     - 5.19
+     - 1.18
+     - 1.22
+     - 6.96
      - %
+   * - Half-step shift of the test-mode bandwidth error
+     - at most 1
+     - 0.03
+     - 0.03
+     - 0.33
+     - points
+   * - Supply ripple at out, 100 MHz, through the bond wires
+     - at most -20
+     - -27.5
+     - -27.0
+     - -24.8
+     - dB
+   * - Phase change at 100 MHz, 1 to 30 uA tone
+     - at most 0.1
+     - 0.011
+     - 0.017
+     - 0.036
+     - deg
    * - Model bandwidth against the transistors
      - at most 10
-     - 0.46
-     - 2.99
-     - 4.45
+     - 0.77
+     - 3.03
+     - 3.76
      - %
    * - Model bandwidth against the transistors, pad alone
      - at most 10
-     - 2.53
-     - 4.13
-     - 4.95
+     - 2.36
+     - 4.31
+     - 5.39
      - %
    * - Model rms input noise against .noise, 1 to 200 MHz
      - at most 10
-     - 0.93
-     - 2.10
-     - 2.10
+     - 0.76
+     - 2.00
+     - 2.00
      - %
 
-The model noise row was added after that run. Its figures come from ``signoff sim signoff/nirs_tia.toml model --corner CORNER`` at each of the five corners, on the same extracted netlist with the routes.
+Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.2 % and the bandwidth error under 4.4 %, and at ff_cold and ss_cold_rclow the standing current stays above 62 uA and the output shift under 0.07 mV. The stretch rows read 693 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.05 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
 
-Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.0 % and the bandwidth error under 4.1 %, and at ff_cold and ss_cold_rclow the standing current stays above 67 uA and the output shift under 0.04 mV. The stretch rows read 707 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.04 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
+Every row is met. At half the charge step the tester's bandwidth error moves by 0.03 to 0.33 percentage points over the five corners, against 1 (section Test mode).
 
-One project row is unmet. At half the charge step the tester's bandwidth error moves by 1.21 percentage points at ff_cold against 1, and by 0.16 to 0.96 points at the other four corners. The step capacitor's plate now moves as one edge, its excursion against the edge under 10 % of the step at every corner (9.9 % at ff_cold), but at the fast corners the switches' gate kicks and the drive lines' wiring to the plate still add a charge that does not halve with the step (design notes, section Half charge step).
-
-Each drawn block also holds one row of its own in its own configuration, from the same run: the core's bandwidth at vo 748 to 1001 MHz, the DAC's full scale 58.5 to 60.1 uA, idac into the injector's diodes 19.6 to 20.1 uA, the servo's transconductance at 150 kHz 281 to 808 uS, the buffer's bandwidth into 150 fF 2867 to 3108 MHz, and the bandwidth at ``out`` of the top's flat extraction 646 to 835 MHz.
+Each drawn block also holds one row of its own in its own configuration, from the same run: the core's bandwidth at vo 748 to 1001 MHz, the DAC's full scale 58.5 to 60.1 uA, idac into the injector's diodes 19.6 to 20.1 uA, the servo's transconductance at 150 kHz 281 to 808 uS, the buffer's bandwidth into 150 fF 2867 to 3108 MHz, the supply filter's ripple on the core's node at 100 MHz -27.0 to -24.2 dB, and the bandwidth at ``out`` of the top's flat extraction 628 to 827 MHz.
 
 Test mode
 ---------
@@ -233,23 +249,26 @@ The production tester runs the sequence of the test procedure (settle, hold, DAC
      - Worst over the corners
    * - Gain against the .ac transimpedance
      - within 10 %
-     - 1.9 % (3.0 % over mismatch)
+     - 1.3 % (3.1 % over mismatch)
    * - Bandwidth against the .ac bandwidth
      - within 10 %
-     - 4.5 % (4.1 % over mismatch at tt)
+     - 4.6 % (4.4 % over mismatch at tt)
    * - Converted pad-only bandwidth against the .ac bandwidth with the photodiode
      - within 10 %
-     - 5.2 %
+     - 7.0 %
+   * - Bandwidth error moved by half the charge step
+     - under 1 point
+     - 0.33 points
    * - Peak excursion of ``out`` during the charge steps
      - under 60 mV
-     - 45.8 mV
+     - 44.9 mV
    * - Step plate's excursion against its edge (design figure, not seen by the tester)
      - under 10 % of the step
-     - 9.9 %
+     - 4.5 %
 
-The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``. The benches simulate 8 of the 48 step periods and complete the record with copies of the last one, once the last two are shown to agree within 0.1 mV rms.
+The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``. The benches simulate 4 of the 48 step periods (8 for the half-step case) and complete the record with copies of the last one, once the last two are shown to agree within 0.1 mV rms.
 
-The step capacitor's far plate is driven between vlo and vhi by two narrow low-threshold switches whose gates cross together: one gate line is driven through a pass gate that matches the other's first inverter, and a weak cross-coupled pair keeps the two in step. The plate never floats, so its edge scales with the step.
+The step capacitor's far plate is driven between vlo and vhi by two equal W 3 low-threshold switches, drawn as mirror images with each gate line shielded from the plate by its own level's stub. One gate line is driven through a pass gate that matches the other's first inverter, a weak cross-coupled pair keeps the two in step, and the last drive stages pull up harder than they pull down, so on each edge the closing switch turns on before the opening one turns off. The opening switch's charge then flows into a plate already tied to the new level, and the plate's edge scales with the step.
 
 Model
 -----
@@ -476,38 +495,38 @@ All rows of the dual are met. The match, tracking, test-mode and power rows come
      - Where
    * - Phase difference at 100 MHz, each channel driven alone
      - at most 1 deg
-     - 0.33 deg
+     - 0.36 deg
      - ss_cold (tt, ss_cold, ff_hot)
    * - Transimpedance difference at 10 MHz
      - at most 0.5 dB
-     - 0.20 dB
-     - ff_hot (tt, ss_cold, ff_hot)
+     - 0.23 dB
+     - ss_cold (tt, ss_cold, ff_hot)
    * - Phase difference moved by 50 uA of ambient on channel b
      - at most 0.1 deg
-     - 0.072 deg
+     - 0.058 deg
      - ss_cold (tt, ss_cold, ff_hot)
    * - Phase difference moved from -20 to 85 C, one draw at a time
      - at most 0.2 deg
-     - 0.028 deg
+     - 0.046 deg
      - tt
    * - Channel b's test-mode gain and bandwidth errors, channel a in normal mode
      - at most 10 % each
-     - 0.48 % and 3.8 %
+     - 0.91 % and 1.5 %
      - tt
    * - Power of both channels and their bias
      - at most 6 mW
-     - 4.31 mW
+     - 4.23 mW
      - tt
    * - Crosstalk from in_b to out_a, 10 to 200 MHz (flat extraction)
      - at most -70 dB
-     - -70.8 dB (-72.2 dB at tt)
-     - ss_cold, at 200 MHz
+     - -104.3 dB
+     - ss_cold_rclow
    * - Phase difference at 100 MHz without mismatch (flat extraction)
      - at most 0.2 deg
-     - 0.043 deg
+     - 0.044 deg
      - ss_cold
 
-The crosstalk rises towards 200 MHz as the board rail's and the bond wires' impedance grows, and its aim of -80 dB is not met. A rail for each channel on the board reads -91 dB at tt.
+The crosstalk aim of -80 dB is met. Before the supply filters the board rail that both channels share set it at -70.8 dB, through each channel's supply rejection.
 
 .. figure:: plot_crosstalk.png
 
@@ -534,13 +553,13 @@ With the reference's definitions (Section III, eqs. 15 and 16), at tt, with Z0 t
      - FOM1
      - FOM2
    * - This IP, tt
-     - 65.7
-     - 0.71
+     - 65.6
+     - 0.69
      - 2.3
-     - 7.59
-     - 2.17
-     - 190
-     - 627
+     - 7.63
+     - 2.13
+     - 188
+     - 623
    * - The reference's measured chip, 0.35 um CMOS (its Table 1)
      - 69
      - 1.7
@@ -555,9 +574,9 @@ FOM1 rewards a large source capacitance, which is where this IP differs from the
 Layout
 ------
 
-Every block is drawn in Magic from the kit's device generators and placed by the top's script. The IP measures 357 x 270 um. Its pins are on metal at its edges: ``in`` on metal4 at the left edge (the photodiode pad side), ``out`` on metal4 at the right edge, vdd and vss on metal5 at the bottom edge, the injector's controls, iref and en_bias on metal2 at the left edge, and en_servo, hold and en_buf on metal3 at the top edge. The bias tree's outputs face the top edge. ``make layout`` writes the abstract for placement as build/layout/nirs_tia.lef.
+Every block is drawn in Magic from the kit's device generators and placed by the top's script. The IP measures 703.5 x 270 um, of which the supply filter takes 344 x 270 um at the right. Its pins are on metal at its edges: ``in`` on metal4 at the left edge (the photodiode pad side), ``out`` on metal4 at the top edge beside the buffer, vdd and vss on metal5 at the bottom edge, the injector's controls, iref and en_bias on metal2 at the left edge, and en_servo, hold and en_buf on metal3 at the top edge. The bias tree's outputs face the top edge. ``make layout`` writes the abstract for placement as build/layout/nirs_tia.lef.
 
-The dual measures 778.9 x 279.0 um. It places the single channel twice in one orientation, with a 9 um strip under each channel for its feed resistors and 20 um between the channels. Each channel's pins keep their metal and reach the dual's edge: the left-edge pins of each channel run down to the bottom edge in a strip on its left, and each ``out`` runs up to the top edge in a strip on its right. ``make layout`` writes build/layout/nirs_dual.lef.
+The dual measures 1464.5 x 279.0 um. It places the single channel twice in one orientation, with a 9 um strip under each channel for its feed resistors and 20 um between the channels. Each channel's pins keep their metal and reach the dual's edge: the left-edge pins of each channel run down to the bottom edge in a strip on its left, and each ``out`` is already at the top edge. ``make layout`` writes build/layout/nirs_dual.lef.
 
 Plots
 -----
@@ -618,4 +637,4 @@ Each plot is made by doc/plots.py (``make plots``), which runs its own ``signoff
 
 .. figure:: nirs_tia_layout.png
 
-   Layout of the IP, 357 x 270 um: the injector at the bottom left, the core above it against the photodiode pad side, the bias tree at the top left, the servo and the buffer on the right, and 25.4 pF of supply decoupling under the servo (layout/render.py).
+   Layout of the IP, 703.5 x 270 um: the injector at the bottom left, the core above it against the photodiode pad side, the bias tree at the top left, the servo and the buffer in the middle, 25.4 pF of supply decoupling under the servo, and the supply filter at the right (layout/render.py).

@@ -340,7 +340,7 @@ Known deviations kept
 - The standing servo sink current is 71 to 74 uA at zero ambient, against a plan value of 30 uA, so that the 10 uA floor holds with 4 sigma of mismatch at every corner. The sink then carries about 122 uA at 50 uA of ambient. At ss_cold its degeneration drops 0.37 V, which leaves 0.26 V across the sink against a Vdsat of 0.09 V. Mb keeps 0.38 V against 0.13 V there (operating point of the ac deck at ss_cold, schematic).
 - The injector's extraction gives 5.5 fF from ``in`` to ``plate`` beside the 100 fF step capacitor. That is about the MIM's own edge term, so Magic may count it twice. It was not looked into. It adds about 5 % to the charge step, which the test-mode bandwidth measurement does not depend on.
 - No dummies stand at the ends of the Mb row or beside the four Rs2 units in the core's layout. The plan asks for none there.
-- The plan keeps each long transient under 3 minutes of one core. The test-mode decks now simulate 8 of the 48 step periods, and a whole testmode run (its .ac, .noise and transient) takes about 2 minutes of one core at tt with every leaf extracted; the half-step deck runs two transients. The README gives each bench's CPU time.
+- The plan keeps each long transient under 3 minutes of one core. The testmode, testmode_pad and dual_testmode decks simulate 4 of the 48 step periods and the half-step deck 8, each with its fine steps only through the charge steps (section Time steps of the long transients). The README gives each bench's CPU time.
 - The top has no planted fault of its own. The one planted fault of the three new blocks is the servo's half Miller array, caught by its transconductance row at the fast corners only, where the figure doubles past its limit; at tt and ss the doubled figure stays inside the row's window, which follows the loop's crossover budget.
 
 Time steps of the long transients
@@ -471,6 +471,11 @@ So the filter leaf (nirs_filter) feeds three nodes:
 - The servo's vdd through 2 kohm and 9.4 pF (about 45 mV at its 23 uA).
 
 The capacitors are nfet_01v8 fingers of W 120 and L 10 with their gates on the filtered node, three fingers to a device inside its own tap ring, with the MIM units above. The filter measures 344 x 270 um (0.093 mm2) beside the channel. The filter's own row (signoff/nirs_filter.toml) holds the core node's ripple at 100 MHz at -23.5 dB or less with 0.63 mA drawn, the budget that leaves supply_rejection 3 dB inside its limit at the lowest-RC corner.
+
+With the filter drawn and every leaf extracted, the supply bench reads -24.8 dB at ss_cold_rclow, -25.1 at ff_cold, -25.4 at ff_hot, -27.0 at tt and -27.5 at ss_cold, 21 to 37 nA per mV (clean-clone ``.ci/run``, datasheet section Supply rejection). The peaking at ss_cold_rclow with 50 uA went from 0.78 to 0.90 dB, as the 46 ohm shelf predicted, and the power did not move.
+
+- The MOS capacitors' channel and gate resistance is not in the kit's quasi-static models. By hand it is near a fifth of each finger's reactance at 100 MHz, which lowers the filters' attenuation by about 2 % in magnitude, since the resistance is in quadrature with the reactance. The rows' margins cover it.
+- The model's admittance probes now hold the core's filtered supply as well (model/extract.py). Left free, the filter couples ``vo`` into node X through R1 and R2 at 10 MHz, which the extraction read as about a fifth more gm3, and zero_on_first_pole read 26.3 % at ss_cold_rclow. With the node held it reads 24.8 %, against 25. The 20 to 30 mV that the filter takes off R2 lowers a1 at that corner from 3.48 to 3.27 (ac bench), which moves the first pole toward the zero.
 
 Filter capacitors and the tap distance
 --------------------------------------

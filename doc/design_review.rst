@@ -232,17 +232,17 @@ The drawn IP was run against a supply ripple at the modulation frequency in scra
    * - E6
      - Half-width dummy switches would not cancel the remaining kick: the two equal switches already cancel each other when their lines cross together, and dummies add 2 to 3 fF of gate line on the plate, so any skew kicks harder.
      - serious
-     - HALFSTEP_E6
+     - No dummies. The two switches are drawn as mirror images with both plate stubs in the middle, so each gate line leaves its switch behind its own level's stub, and the drive lines' wiring to the plate fell from 2.4 and 2.2 fF to 0.5 fF each. The switches' idle pfets were removed. The last two drive stages pull down with W 5 against W 18 pull-ups, so on each edge the closing switch turns on before the opening one turns off (design notes, Half charge step, second round). Alignment alone did not do it: the opening vlo switch's channel charge landed on the plate before the vhi switch turned on.
      - testmode_half_step and testmode_plate_clean at five corners; the ss hot crossing with low passives in make crossings
    * - E7
      - The half step stays unmet at ff_cold (1.21 points against 1) and the plate's excursion sits at 9.86 % of 10 % (9.82 % at ss hot with low passives).
      - moderate
-     - HALFSTEP_E7
+     - As E6. The half-step shift reads 0.03 to 0.33 points over the five corners in the clean-clone run, and 0.06 at ss hot with low passives (testmode_half bench, every leaf extracted). The plate's excursion reads 1.0 to 4.5 %.
      - the same rows
    * - E8
      - The 1 MHz noise aim cannot be reached from the buffer's bias filter alone, and a filter a decade lower would settle ``out`` after about 30 us against 20.
      - moderate
-     - NOISE_E8
+     - Not reached. The drawn design reads 14.8 pA/sqrt(Hz) at 1 MHz at tt with the supply filters. Nine schematic variants of the servo's crossover and the buffer's filter, one with a start-up bypass of the filter, reached 11.6 only with 12.5 pF on the buffer's bias filter, which does not fit its outline; the best that fits reads 12.6 (design notes, Noise at 1 MHz, servo crossover and the buffer's filter). It stays in signoff/pending.
      - noise bench at tt (noise_spectrum.txt); function bench settling row
    * - E9
      - A MOS capacitor array drawn in small fingers adds 200 to 430 extracted devices, and whole-top transients would grow 1.6 to 2.3 times.

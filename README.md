@@ -86,67 +86,78 @@ Each channel is a whole nirs_tia, so no bias line, supply or ground is shared on
 
 The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling (0.5 nH in series), and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
 
-Dual rows, all met, from the `.ci/run` of commit 09ae570 on a clean clone: the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
+Dual rows, all met, from the `.ci/run` of commit c523f42 on a clean clone: the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase difference at 100 MHz, each channel driven alone (phase_match) | at most 1 deg | 0.33 deg | ss_cold, over tt, ss_cold and ff_hot |
-| Transimpedance difference at 10 MHz (gain_match) | at most 0.5 dB | 0.20 dB | ff_hot, over the same |
-| Phase difference moved by 0 to 50 uA of ambient on channel b (ambient_tracking) | at most 0.1 deg | 0.072 deg | ss_cold, over the same |
-| Phase difference moved from -20 to 85 C, one draw at a time (temperature_tracking) | at most 0.2 deg | 0.028 deg | tt |
+| Phase difference at 100 MHz, each channel driven alone (phase_match) | at most 1 deg | 0.36 deg | ss_cold, over tt, ss_cold and ff_hot |
+| Transimpedance difference at 10 MHz (gain_match) | at most 0.5 dB | 0.23 dB | ss_cold, over the same |
+| Phase difference moved by 0 to 50 uA of ambient on channel b (ambient_tracking) | at most 0.1 deg | 0.058 deg | ss_cold, over the same |
+| Phase difference moved from -20 to 85 C, one draw at a time (temperature_tracking) | at most 0.2 deg | 0.046 deg | tt |
 | The same draw's cold difference before and after the hot run (temperature_draw_held) | at most 0.002 deg | 0 in every sample | tt |
-| Channel b's test-mode gain error, channel a in normal mode (dual_testmode_gain) | at most 10 % | 0.48 % | tt |
-| Channel b's test-mode bandwidth error (dual_testmode_bandwidth) | at most 10 % | 3.8 % | tt |
-| Power of both channels and their bias (dual_power) | at most 6 mW | 4.31 mW | tt |
-| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -70.8 dB (-72.2 at tt) | ss_cold, at 200 MHz |
-| Phase difference at 100 MHz without mismatch (dual_phase_match, flat extraction) | at most 0.2 deg | 0.043 deg | ss_cold |
+| Channel b's test-mode gain error, channel a in normal mode (dual_testmode_gain) | at most 10 % | 0.91 % | tt |
+| Channel b's test-mode bandwidth error (dual_testmode_bandwidth) | at most 10 % | 1.5 % | tt |
+| Power of both channels and their bias (dual_power) | at most 6 mW | 4.23 mW | tt |
+| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -104.3 dB | ss_cold_rclow |
+| Phase difference at 100 MHz without mismatch (dual_phase_match, flat extraction) | at most 0.2 deg | 0.044 deg | ss_cold |
 
-The crosstalk aim of -80 dB is not met. The board rail that both channels share sets it, through each channel's supply rejection, and a rail for each channel reads -91 dB (design notes, Bias for the second channel). It stays in signoff/pending as an aim.
+The crosstalk aim of -80 dB is now met as well. The board rail that both channels share set it at -70.8 dB before, through each channel's supply rejection, and the supply filters took that path away.
+
+## Supply rejection
+
+The patch drives its LEDs at the modulation frequency from the same battery, and a ripple that reaches `out` reads as phase. The supply filter (nirs_filter) feeds the core's vdd pin, which carries R1, its replica and R2's header, through 46 ohm and 664 pF, and the buffer and the servo through filters of their own. The supply bench drives the ripple at the board's side of 1 nH, 0.2 ohm bond wires on vdd and vss and reads `out` against vss with the photodiode, its pad and the load returned to vss. It read -0.11 to +0.61 dB at 100 MHz before the filter and reads -27.5 to -24.8 dB now (row supply_rejection, at most -20 dB). The photodiode, its pad and the next stage must return to the IP's own vss (doc/datasheet.rst, section Supply rejection, with the plot from 1 to 500 MHz).
+
+A 100 MHz tone's phase moves by 0.011 to 0.036 deg between 1 and 30 uA peak over the five corners (row amplitude_phase, at most 0.1 deg), so the reference channel's stronger light does not shift the phase it reads.
+
+## Views for integration
+
+verilog/nirs_tia.v and verilog/nirs_dual.v are black-box modules of the two tops, with every port in the subcircuit's order, its direction and the supply pins, for a digital integrator who places the hard macro beside its GDS and LEF. tests/test_verilog.py reads each with yosys and checks its ports against the SPICE subcircuit and against the LEF that `make layout` writes; a copy with a port dropped or a direction changed must fail.
 
 ## Results
 
-Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all five leaves extracted and benches/routes.spice included, in the clean-clone `.ci/run` of commit 09ae570, except the ambient bench's rows (output shift, standing current, phase change), which that run could not measure and which come from `signoff sim signoff/nirs_tia.toml ambient` after the bench was mended. The figures equal those of the design's previous clean-clone run. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all six leaves extracted and benches/routes.spice included, in the clean-clone `.ci/run` of commit c523f42 with an empty HOME. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transimpedance at 10 MHz | at least 63 dBOhm | 64.0 dBOhm | ss_cold_rclow, 50 uA |
-| -3 dB bandwidth | at least 200 MHz | 647 MHz | ss_cold, 50 uA |
-| Peaking | at most 1 dB | 0.78 dB | ss_cold_rclow, 50 uA |
-| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.39 pA/sqrt(Hz) | ff_hot, 50 uA |
-| Servo phase margin | at least 55 deg | 83.4 deg | ss_cold_rclow, 50 uA |
-| Servo high-pass corner | at most 1000 kHz | 215 kHz | ff_cold, 50 uA |
-| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.022 mV (0.012 mV over mismatch at tt) | ss_cold_rclow |
-| Test-mode gain error, production tester | at most 10 % | 1.9 % (3.0 % over mismatch) | ss_cold_rclow |
-| Test-mode bandwidth error, production tester | at most 10 % | 4.5 % | ff_cold |
-| Power, all blocks on, tt | at most 6 mW | 2.17 mW | tt |
+| Transimpedance at 10 MHz | at least 63 dBOhm | 63.95 dBOhm | ss_cold_rclow, 50 uA |
+| -3 dB bandwidth | at least 200 MHz | 628 MHz | ss_cold, 50 uA |
+| Peaking | at most 1 dB | 0.90 dB | ss_cold_rclow, 50 uA |
+| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.44 pA/sqrt(Hz) | ff_hot, 50 uA |
+| Servo phase margin | at least 55 deg | 82.1 deg | ss_cold |
+| Servo high-pass corner | at most 1000 kHz | 201 kHz | ff_cold, 50 uA |
+| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.041 mV (0.013 mV over mismatch at tt) | ss_cold_rclow |
+| Test-mode gain error, production tester | at most 10 % | 1.3 % (3.1 % over mismatch) | ff_hot |
+| Test-mode bandwidth error, production tester | at most 10 % | 4.6 % | ff_cold |
+| Power, all blocks on, tt | at most 6 mW | 2.13 mW | tt |
 | Whole IP, 100 MHz tone from a transient | at least 62 dBOhm | 63.8 dBOhm | ss_cold_rclow |
-| Overshoot after a current step | at most 25 % | 5.0 % | ss_cold |
-| Model bandwidth against transistors | at most 10 % | 4.4 % | ss_cold |
-| Bandwidth, stretch, tt | at least 300 MHz | 707 MHz | tt |
-| Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.04 deg | tt |
+| Overshoot after a current step | at most 25 % | 4.8 % | ss_cold |
+| Model bandwidth against transistors | at most 10 % | 3.8 % | ss_cold |
+| Bandwidth, stretch, tt | at least 300 MHz | 693 MHz | tt |
+| Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.046 deg | tt |
 
 Project rows, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Servo standing current at zero ambient | at least 10 uA | 70.9 uA | ff_hot |
-| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 67.3 uA | ss_cold_rclow |
-| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.032 mV | ss_cold_rclow |
-| Overshoot with the pad alone | at most 25 % | 4.8 % | ss_cold_rclow |
-| Test-mode bandwidth error over mismatch | at most 10 % | 4.1 % | tt |
-| Peak excursion of out during the charge steps | at most 60 mV | 45.8 mV | ss_cold |
-| Step plate's excursion against its edge | at most 10 % of the step | 9.9 % | ff_cold |
-| Wafer test, pad-only bandwidth converted by the tester | at most 10 % | 5.2 % | ff_hot |
-| Tester bandwidth error moved by half the charge step | at most 1 point | 1.21 points, unmet (0.16 to 0.96 elsewhere) | ff_cold |
-| Model bandwidth against transistors, pad alone | at most 10 % | 4.9 % | ff_hot |
-| Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 0.10 % | ss_cold_rclow |
-| gm3 R2 over half the bound of eq. 10 | at most 1 | 0.52 | ss_cold |
-| Degeneration zero against the first pole of eq. 9 | within 25 % | 24 % | ss_cold_rclow |
-| Model rms input noise against .noise, 1 to 200 MHz | at most 10 % | 2.1 % | tt |
+| Ripple at out per volt of board vdd at 100 MHz, through the bond wires (supply_rejection) | at most -20 dB | -24.8 dB (21 to 37 nA per mV input-referred) | ss_cold_rclow |
+| Phase change at 100 MHz from a 1 to a 30 uA tone (amplitude_phase) | at most 0.1 deg | 0.036 deg | ss_cold |
+| The same over the two halves of its window, and at a doubled time step | at most 0.01 deg each | 0.0016 and 0.0029 deg | ss_cold |
+| Servo standing current at zero ambient | at least 10 uA | 71.0 uA | ff_hot |
+| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 62.6 uA | ff_cold |
+| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.062 mV | ss_cold_rclow |
+| Overshoot with the pad alone | at most 25 % | 4.4 % | ss_cold_rclow |
+| Test-mode bandwidth error over mismatch | at most 10 % | 4.4 % | tt |
+| Peak excursion of out during the charge steps | at most 60 mV | 44.9 mV | ss_cold |
+| Step plate's excursion against its edge | at most 10 % of the step | 4.5 % | ss_cold_rclow |
+| Wafer test, pad-only bandwidth converted by the tester | at most 10 % | 7.0 % | ff_hot |
+| Tester bandwidth error moved by half the charge step | at most 1 point | 0.33 points | ss_cold |
+| Model bandwidth against transistors, pad alone | at most 10 % | 5.4 % | ff_hot |
+| Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 3.2 % | ss_cold_rclow |
+| gm3 R2 over half the bound of eq. 10 | at most 1 | 0.51 | ss_cold |
+| Degeneration zero against the first pole of eq. 9 | within 25 % | 24.8 % | ss_cold_rclow |
+| Model rms input noise against .noise, 1 to 200 MHz | at most 10 % | 2.0 % | tt |
 
-The model noise row is 0.9 to 2.1 % over the five corners in the clean-clone run of commit 09ae570.
-
-Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All seven end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the clean-clone run of commit 09ae570 (the dual's rows are in the section above):
+Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All eight end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the same run (the dual's rows are in the section above):
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -155,9 +166,11 @@ Each drawn block has its own configuration of kind analog, on the same five corn
 | signoff/nirs_bias.toml | idac into the injector's five pfet diodes | 19 to 21 uA | 19.6 uA | ss_cold_rclow |
 | signoff/nirs_servo.toml | transconductance from vo to the sink at 150 kHz | 130 to 1050 uS | 281 to 808 uS | ss_cold to ff_cold |
 | signoff/nirs_buffer.toml | bandwidth into 150 fF from 2.2 kohm | at least 2000 MHz | 2867 MHz | ff_hot |
-| signoff/nirs_tia_top.toml | bandwidth at out of the drawn IP, flat extraction | at least 200 MHz | 646 MHz | ss_cold, 50 uA |
+| signoff/nirs_filter.toml | ripple on the core's filtered supply at 100 MHz with 0.63 mA drawn | at most -23.5 dB | -24.2 dB | ss_cold_rclow |
+| signoff/nirs_filter.toml | DC drop of the core's filtered supply at 0.63 mA | at most 40 mV | 32.7 mV | ss_cold |
+| signoff/nirs_tia_top.toml | bandwidth at out of the drawn IP, flat extraction | at least 200 MHz | 628 MHz | ss_cold, 50 uA |
 
-The top's flat extraction reads 646.3 MHz where the leaves extracted apart with the routes of benches/routes.spice read 646.7 MHz, so the routes file carries what the top adds. The half-step row is the one figure not met. The step drive now crosses its two switch gates together and the plate never floats, and the row holds at four corners (0.16 to 0.96 points), but at ff_cold the switch kicks and the drive lines' wiring to the plate still leave a charge that does not halve with the step. It stays in signoff/pending after four recorded attempts in doc/design_notes.rst. The noise density at 1 MHz at tt fell from 23.8 to 14.1 pA/sqrt(Hz) with the servo's set-point and reference line filtered, short of the aim of half (design notes, Noise below 5 MHz).
+Every row of signoff/nirs_tia.toml is met, and it ends in SIGNOFF PASS. The half-step row, unmet at ff_cold before, now reads 0.03 to 0.33 points: the level switches are drawn as mirror images with each gate line shielded from the plate by its own level's stub, and the last drive stages make the closing switch turn on before the opening one turns off (design notes, Half charge step, second round). The noise density at 1 MHz at tt reads 14.8 pA/sqrt(Hz) against an aim of 12, which stays in signoff/pending with its attempts (design notes, Noise at 1 MHz, servo crossover and the buffer's filter).
 
 ## Model
 
@@ -169,7 +182,7 @@ The noise adds to the core's terms of eq. 12 the terms of the blocks around it: 
 
 tester/ is the production test procedure, `python3 -m tester RECORD [--pad-only]`, which reads a two-column record of `out` taken with the sequence of doc/test_procedure.rst and prints `gain_dbohm` and `bw_mhz`. It never sees an internal node or the corner. The testmode benches (testmode, testmode_pad and testmode_half) run it on the transistors' transient, sampled every 30 ps with seeded noise of the rms that .noise gives at `out`. `out` is specified at its 150 fF load, and a path from it to a tester must be de-embedded.
 
-The benches simulate 8 of the sequence's 48 step periods. With the servo held the periods repeat, so benches/testmode_post.py checks that the last two simulated periods agree (under 0.1 mV rms and 0.05 mV in level, or the run fails; about 0.01 mV is seen) and completes the record with copies of the last one. The testmode deck also writes the step capacitor's driven plate, and the post script prints its largest excursion against the direction of each edge (`plate_wrong_pct`).
+The testmode, testmode_pad and dual_testmode decks simulate 4 of the sequence's 48 step periods, and the half-step deck 8, because its reading follows the small differences between periods. With the servo held the periods repeat, so benches/testmode_post.py checks that the last two simulated periods agree (under 0.1 mV rms and 0.05 mV in level, or the run fails; about 0.02 mV is seen) and completes the record with copies of the last one. The decks take their 20 ps steps only from 10 ns before the first charge step; the sequence before runs on ngspice's truncation-error control, and the post script refuses a record whose steps through the charge steps exceed 20.5 ps. KLU runs every transient after .noise. The testmode deck also writes the step capacitor's driven plate, and the post script prints its largest excursion against the direction of each edge (`plate_wrong_pct`).
 
 ## Operating point
 
@@ -177,11 +190,13 @@ From the ac bench's log in the same run (`build/signoff/nirs_tia/spec/ac/CORNER_
 
 | Corner | in (V) | node X (V) | across R2 (V) | a1 at 10 MHz | vo (V) | out (V) | servo sink (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.604 | 1.352 | 0.42 | 4.17 | 1.220 | 0.522 | 71.4 |
-| ss_cold | 0.626 | 1.457 | 0.23 | 3.64 | 1.075 | 0.324 | 72.2 |
-| ff_hot | 0.578 | 1.232 | 0.63 | 4.22 | 1.374 | 0.739 | 70.9 |
-| ss_cold_rclow | 0.635 | 1.459 | 0.22 | 3.48 | 1.227 | 0.456 | 74.0 |
-| ff_cold | 0.615 | 1.315 | 0.55 | 4.50 | 1.401 | 0.726 | 74.2 |
+| tt | 0.599 | 1.348 | 0.40 | 4.01 | 1.192 | 0.487 | 71.6 |
+| ss_cold | 0.621 | 1.452 | 0.21 | 3.42 | 1.053 | 0.296 | 72.5 |
+| ff_hot | 0.572 | 1.228 | 0.60 | 4.09 | 1.341 | 0.698 | 71.0 |
+| ss_cold_rclow | 0.631 | 1.455 | 0.21 | 3.27 | 1.208 | 0.432 | 74.1 |
+| ff_cold | 0.610 | 1.311 | 0.52 | 4.34 | 1.371 | 0.688 | 74.3 |
+
+The core's supply sits 20 to 33 mV under vdd behind the supply filter, which takes that much off vo and off the drop across R2.
 
 ## Layout
 
@@ -218,7 +233,7 @@ The dual, layout/nirs_dual.tcl, reads the drawn top and places it twice in one o
 
 ## Running it
 
-The machine needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. The make targets set up their own Python environment in build/venv from requirements.txt.
+The machine needs ngspice, Magic, netgen, KLayout, Yosys, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. The make targets set up their own Python environment in build/venv from requirements.txt.
 
 ```
 make typical    # every bench at tt, printing its figures and rows
@@ -227,10 +242,10 @@ make routes     # benches/routes.spice again from the extracted top and leaves
 make crossings  # every bench at seven crossings of the ranges, outside CI
 make dual-corners  # the dual's mismatch rows at the two project corners, outside CI
 make plots      # the datasheet's plots in doc/, each from its own run
-make test       # what CI runs: pytest, the layouts, signoff run on each configuration, then signoff/pending
+make test       # what CI runs: the layouts, pytest, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The seven analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_tia_top and nirs_dual_top) end in SIGNOFF PASS. signoff/nirs_tia.toml ends in SIGNOFF OPEN, because the half-step row in signoff/pending is unmet. `make test` prints that list last; it also holds the aims that are not rows (the noise density at 1 MHz, the dual's crosstalk of -80 dB), the single channel's missing supply feed, and the CI time.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed, the CI time and the function bench's settling reference.
 
 `.ci/run` installs what it needs and calls `make test`, which runs signoff/nirs_tia.toml beside the drawn blocks' configurations and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit 09ae570, took 60.6 minutes of wall time and 335 minutes of CPU on 8 cores, against an aim of 20 minutes; it failed there on the ambient bench, which still named the enable sources outside their new subcircuit, and the bench was mended and run again at every corner and sample (`signoff sim signoff/nirs_tia.toml ambient`). The machine was slower that day than when the quiet column below was measured: the testmode bench at tt took 302 s of CPU with one other run beside it, against 123 s before, and the figures marked today were measured the same way. The earlier design's CI took 14.9 minutes on the faster machine. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
