@@ -314,4 +314,4 @@ CI runs the dual's match rows over ten fixed-seed samples at tt, ss_cold and ff_
      - 0
      - 0
 
-The drift rows are specified at the typical process and gate only there; at these corners they are printed by the same runs.
+The drift rows are specified at the typical process and gate only there. These runs printed them as well; since then the dual deck runs its drift steps at 27 C alone, which only the typical corner has, and ``make dual-corners`` reports the two drift rows as not measured.

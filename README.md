@@ -247,26 +247,28 @@ make test       # what CI runs: the layouts, pytest, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed, the CI time and the function bench's settling reference.
 
-`.ci/run` installs what it needs and calls `make test`, which runs signoff/nirs_tia.toml beside the drawn blocks' configurations and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit 09ae570, took 60.6 minutes of wall time and 335 minutes of CPU on 8 cores, against an aim of 20 minutes; it failed there on the ambient bench, which still named the enable sources outside their new subcircuit, and the bench was mended and run again at every corner and sample (`signoff sim signoff/nirs_tia.toml ambient`). The machine was slower that day than when the quiet column below was measured: the testmode bench at tt took 302 s of CPU with one other run beside it, against 123 s before, and the figures marked today were measured the same way. The earlier design's CI took 14.9 minutes on the faster machine. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
+`.ci/run` installs what it needs and calls `make test`, which builds the layouts, runs pytest and then every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit c523f42, ended green in 28.9 minutes of wall time on 8 cores, against an aim of 20 minutes and 50.8 minutes for the previous design; the run of commit 20762cf took 27.5. The drawn blocks' configurations were all done after 5 minutes, and signoff/nirs_tia.toml set the time: the half-step deck's five runs started late and took about 5 minutes each under load. Their rows and the amplitude bench's now come first among the project rows, which no whole run has timed yet. The machine ran the testmode bench at tt in 331 s of CPU this morning before the time-step changes, against 123 s on the day of the 14.5-minute run of the earlier design. The CI time stays in signoff/pending. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
-CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all five leaves extracted, on a quiet machine (`/usr/bin/time` around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them), the mean wall time of its runs in the clean-clone CI run above, with eight runs at once beside the drawn blocks' configurations, and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
+CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all six leaves extracted and the routes, three at once beside `make crossings` (`/usr/bin/time` user time around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them, and which includes about 55 s of netlisting and extraction that `signoff run` does once for the whole configuration; the supply bench, a single .ac, shows it), the mean wall time of its runs in the clean-clone CI run of c523f42, with every configuration running at once, and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
-| Bench | CPU at tt, quiet (s) | Mean run in CI (s) | Runs in CI | What one run holds |
+| Bench | CPU at tt (s) | Mean run in CI (s) | Runs in CI | What one run holds |
 |---|---|---|---|---|
-| ac | 14 | 21 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
-| noise | 15 | 11 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
-| servo | 11 | 6 | 10 | the servo's loop gain, at both ambient ends |
-| ambient | 10 | 11 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
-| step | 42 | 105 | 5 | two 120 ns transients, with the photodiode and with the pad alone |
-| testmode | 123 | 537 | 15 | .ac, .noise and 860 ns of the test sequence (5 corners and 10 samples at tt) |
-| testmode_pad | 122 | 390 | 5 | the same with the pad alone |
-| testmode_half | 248 | 857 | 5 | the same with two transients, at the full and at half the charge step |
-| function | 104 | 332 | 5 | 20.3 us from power-up with a 100 MHz tone |
-| model | 41 (today) | 28 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
-| dual | 60 (today) | 66 | 30 | both channels: .op, two .ac at each ambient end of channel b, and six .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
-| dual_testmode | 692 (today) | 1056 | 1 | both channels: .ac and .noise of channel b, and 860 ns of its test sequence on KLU with channel a in normal mode |
+| ac | 78 | 19 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
+| noise | 76 | 21 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
+| servo | 66 | 11 | 10 | the servo's loop gain, at both ambient ends |
+| ambient | 69 | 15 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
+| supply | 61 | 14 | 5 | .ac of the ripple through the bond wires from 1 to 500 MHz, with the IP's and the board's return, and the transimpedance at 100 MHz |
+| step | 113 | 91 | 5 | two 120 ns transients, with the photodiode and with the pad alone, 20 ps steps from 50 ns |
+| testmode | 131 | 108 | 15 | .ac, .noise and 780 ns of the test sequence on KLU, 20 ps steps from 690 ns (5 corners and 10 samples at tt) |
+| testmode_pad | 111 | 86 | 5 | the same with the pad alone |
+| testmode_half | 309 | 300 | 5 | the same with two 860 ns transients, at the full and at half the charge step |
+| function | 128 | 83 | 5 | 20.3 us from power-up on KLU, 5 ns steps, 0.5 ns breakpoints through the 100 MHz tone |
+| amplitude | 182 | 175 | 5 | four 260 ns transients, the 1 and 30 uA tones at a 40 ps step and again at 80 ps |
+| model | 106 | not read | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
+| dual | 142 | 76 | 30 | both channels: .op, two .ac at each ambient end of channel b, and at tt six .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
+| dual_testmode | 240 | 231 | 1 | both channels: .ac and .noise of channel b, and 780 ns of its test sequence on KLU with channel a in normal mode |
 
-The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The test-mode benches are most of the time, and the dual's test-mode run is the longest single run, so the dual's rows come first among the project rows. Each simulates 8 step periods instead of the sequence's 48, which the post script checks and completes as described above.
+The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The supply filter adds 60 extracted MOS fingers (W 120, L 10) and 99 MIM units to the 328 transistors of the other leaves, and the times above are taken with them in. How much of each transient they cost alone was not measured.
 
 Planted faults are patches in tests/faults/ that signoff applies to a copy:
 
