@@ -530,7 +530,7 @@ The crosstalk aim of -80 dB is met. Before the supply filters the board rail tha
 
 .. figure:: plot_crosstalk.png
 
-   Crosstalk from a current into in_b to channel a's output, over channel a's own transimpedance, at the five corners (dual_top bench, the drawn dual's flat extraction, with the bond wires and the shared board rail). The shaded band is the row's, 10 to 200 MHz. Above it the crosstalk rises to about -50 dB near 650 MHz, where the damped supply resonance of each channel lies.
+   Crosstalk from a current into in_b to channel a's output, over channel a's own transimpedance, at the five corners (dual_top bench, the drawn dual's flat extraction, with the bond wires and the shared board rail). The shaded band is the row's, 10 to 200 MHz, where the worst reading lies at its lower edge. Below the band the crosstalk rises towards -80 dB at 1 MHz, under the supply filters' corners, and above it to about -95 dB near 700 MHz, where the damped supply resonance of each channel lies.
 
 .. figure:: nirs_dual_layout.png
 
