@@ -4,11 +4,6 @@
 source [file join [file dirname [info script]] geometry.tcl]
 source [file join [file dirname [info script]] top_helpers.tcl]
 
-proc mcon {x y} {
-    centered $x $y 0.17 0.17
-    sky130::mcon_draw
-}
-
 # metal1 to metal4
 proc stack14 {x y} {
     via1 $x $y

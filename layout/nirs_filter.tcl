@@ -4,21 +4,10 @@
 source [file join [file dirname [info script]] geometry.tcl]
 source [file join [file dirname [info script]] top_helpers.tcl]
 
-proc mcon {x y} {
-    centered $x $y 0.17 0.17
-    sky130::mcon_draw
-}
-
 # metal1 to metal5
 proc stack15 {x y} {
     via1 $x $y
     via2 $x $y
-    via3 $x $y
-    via4 $x $y
-}
-
-# metal3 to metal5
-proc stack35 {x y} {
     via3 $x $y
     via4 $x $y
 }

@@ -17,12 +17,6 @@ proc stack25 {x y} {
     via4 $x $y
 }
 
-# metal3 to metal5
-proc stack35 {x y} {
-    via3 $x $y
-    via4 $x $y
-}
-
 # LEAVES
 # Each leaf is read from its own GDS and placed by its origin.
 

@@ -1,4 +1,9 @@
 # VIAS
+proc mcon {x y} {
+    centered $x $y 0.17 0.17
+    sky130::mcon_draw
+}
+
 # The leaves' metal1 bars are narrower than via1, so metal1 is grown around it.
 proc via1 {x y} {
     centered $x $y 0.32 0.32
@@ -22,6 +27,12 @@ proc via3 {x y} {
 proc via4 {x y} {
     centered $x $y 1.2 1.2
     sky130::via4_draw
+}
+
+# metal3 to metal5
+proc stack35 {x y} {
+    via3 $x $y
+    via4 $x $y
 }
 
 # PLACEMENT
