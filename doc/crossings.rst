@@ -281,6 +281,148 @@ Core and injector from their extracted layouts (capacitance only), the other blo
 - ss_cold_rclow keeps the least margin on peaking (0.79 dB against 1 dB). The peak lies at 1 MHz, the lower end of the measurement, on the servo's sensitivity shelf, which grows with the sink's current at 50 uA of ambient.
 - Noise is worst at the hot crossings, 9.09 pA/sqrt(Hz) at ss_hot_rclow, under the 9.6 that this round aimed for.
 
+Third run, with the supply filter
+---------------------------------
+
+Every leaf from its extracted layout (capacitance only), the supply filter included, with the top's routes, the make-before-break step drive and the re-read tester edges, on the design of commit c523f42, which the later commits change in no circuit, bench or drawn shape (``make crossings`` for the first three crossings, the last four started by hand with the same commands, two at a time). The benches now include the half step, the supply rejection and the phase against amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Standing sink (uA)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Noise (pA/sqrt(Hz))
+     - Servo PM (deg)
+     - Shift (mV)
+     - Test gain error (%)
+     - Test bandwidth error (%)
+     - Half-step shift (points)
+     - Plate excursion (%)
+     - 100 MHz tone (dBOhm)
+     - Overshoot (%)
+     - Supply ripple, 100 MHz (dB)
+     - Phase against amplitude (deg)
+     - Rows missed
+   * - ss_hot
+     - 69.6
+     - 522
+     - 0.55
+     - 8.94
+     - 86.6
+     - 0.014
+     - 2.0
+     - 2.3
+     - 0.39
+     - 2.4
+     - 66.4
+     - 4.6
+     - -28.3
+     - 0.057
+     - 0
+   * - ss_cold_1v9
+     - 72.1
+     - 743
+     - 0.68
+     - 6.89
+     - 85.6
+     - 0.011
+     - 1.1
+     - 1.5
+     - 0.11
+     - 1.4
+     - 66.3
+     - 3.5
+     - -28.4
+     - 0.017
+     - 0
+   * - ff_hot_1v7
+     - 71.3
+     - 623
+     - 0.55
+     - 8.58
+     - 86.2
+     - 0.014
+     - 0.6
+     - 1.4
+     - 0.13
+     - 2.4
+     - 64.4
+     - 0.0
+     - -25.4
+     - 0.018
+     - 0
+   * - ff_cold
+     - 74.3
+     - 826
+     - 0.53
+     - 6.95
+     - 85.9
+     - 0.015
+     - 0.2
+     - 4.6
+     - 0.28
+     - 1.0
+     - 64.1
+     - 0.0
+     - -25.1
+     - 0.011
+     - 0
+   * - ss_cold_rclow
+     - 74.1
+     - 742
+     - 0.90
+     - 7.35
+     - 83.1
+     - 0.041
+     - 0.7
+     - 1.7
+     - 0.15
+     - 4.5
+     - 63.8
+     - 3.5
+     - -24.8
+     - 0.016
+     - 0
+   * - ss_hot_rclow
+     - 71.0
+     - 626
+     - 0.59
+     - 9.00
+     - 85.9
+     - 0.013
+     - 0.4
+     - 0.1
+     - 0.05
+     - 3.6
+     - 64.2
+     - 4.0
+     - -25.5
+     - 0.020
+     - 0
+   * - ff_hot_rchigh
+     - 69.6
+     - 568
+     - 0.57
+     - 8.26
+     - 86.5
+     - 0.014
+     - 2.2
+     - 0.6
+     - 0.05
+     - 1.0
+     - 66.8
+     - 0.1
+     - -28.7
+     - 0.022
+     - 0
+
+- Every row holds at every crossing, the stretch rows included.
+- ss_cold_rclow keeps the least margin on peaking (0.90 dB against 1 dB) and on the supply row (-24.8 dB against -20 dB), both from the filter's 46 ohm and its low-RC passives.
+- The half-step shift is 0.05 to 0.39 points, 0.05 at ss hot with low passives, and the plate's excursion 1.0 to 4.5 %.
+- The tone's phase moves most at ss_hot, 0.057 deg from 1 to 30 uA against 0.1.
+
 Dual mismatch at the project corners
 ------------------------------------
 
