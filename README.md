@@ -174,7 +174,7 @@ Every row of signoff/nirs_tia.toml is met, and it ends in SIGNOFF PASS. The half
 
 ## Model
 
-model/ holds the reference's transfer function (Appendix, eq. 17) with a degenerated booster, M1's gds1 and gmb1, and the buffer's pole, and the input noise of its Section II-C. The model bench (`python3 -m model.bench`, run by signoff as a command bench) drives a 1 A ac source into one node at a time (`in`, node X, `vo`, the sources of M2, M3, Mb and the servo sink, and the gates of Mb and the sink) with every block attached, and inverts the impedance matrix among those nodes. The conductances at 10 MHz and the capacitances at 300 MHz are the model's parameters. The nodes are named nets of the extracted core, so no device is probed. The same command runs the transistors' .ac, checks the model's v(x)/v(in) at 10 MHz against it, then compares the bandwidths with the photodiode and with the pad alone, and checks gm3 R2 against half the bound of eq. 10 and the degeneration zero against the first pole of eq. 9.
+model/ holds the reference's transfer function (Appendix, eq. 17) with a degenerated booster, M1's gds1 and gmb1, and the buffer's pole, and the input noise of its Section II-C. The model bench (`python3 -m model.bench`, run by signoff as a command bench) drives a 1 A ac source into one node at a time (`in`, node X, `vo`, the sources of M2, M3, Mb and the servo sink, the gates of Mb and the sink, and the core's filtered supply, which the core's parameters take as held because R1 and R2 share it) with every block attached, and inverts the impedance matrix among those nodes. The conductances at 10 MHz and the capacitances at 300 MHz are the model's parameters. The nodes are named nets of the extracted core, so no device is probed. The same command runs the transistors' .ac, checks the model's v(x)/v(in) at 10 MHz against it, then compares the bandwidths with the photodiode and with the pad alone, and checks gm3 R2 against half the bound of eq. 10 and the degeneration zero against the first pole of eq. 9.
 
 The noise adds to the core's terms of eq. 12 the terms of the blocks around it: the channel noise of Mb and of the servo sink (thermal and flicker) with their degeneration resistors, the bias line on Mb's gate, the servo path on the sink's gate, and the buffer. The command runs .noise at `out` and at five named nets (`vo` and the sinks' sources and gates). From the sources' and gates' noise and the probed impedances it solves each sink's channel current and its gate line's current, and fits the channel as 4kT gamma gm + Kf / f. The buffer's term is the noise at `out` less the buffer's copy of the noise at `vo`. It then prints the model's rms over 1 to 200 MHz (`in_rms_pa`), that of its own .noise at `out` (`tr_in_rms_pa`) and their difference (`noise_err_pct`). The model reads 0.9 to 2.1 % low over the corners. Both sinks show a gamma near 2, and their current noise was most of what the model missed before.
 
