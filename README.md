@@ -285,9 +285,9 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy:
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the top |
-| layout/ | the Magic Tcl scripts of the five blocks and the top, the script that writes the routes file, and the one that renders the pictures |
-| benches/ | ngspice decks (ac, noise, servo, ambient, step, function, the three test-mode decks, the top's own and each block's own), their shared fixture, test sequence and routes, and the test-mode post script |
+| spice/ | one subcircuit a block, and both tops |
+| layout/ | the Magic Tcl scripts of the six blocks and both tops, their shared helpers, the script that writes the routes file, and the one that renders the pictures |
+| benches/ | ngspice decks (ac, noise, servo, ambient, step, function, supply, amplitude, the three test-mode decks, the dual's, the top's own and each block's own), their shared fixture, test sequence and routes, and the test-mode post script |
 | model/ | the model, its parameter extraction from node admittances, and its command bench |
 | tester/ | the production tester procedure |
 | signoff/ | the configurations, their corners, the locked limits, the crossings sweep and the pending list |
