@@ -247,7 +247,7 @@ make test       # what CI runs: the layouts, pytest, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed, the CI time and the function bench's settling reference.
 
-`.ci/run` installs what it needs and calls `make test`, which builds the layouts, runs pytest and then every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit c523f42, ended green in 28.9 minutes of wall time on 8 cores, against an aim of 20 minutes and 50.8 minutes for the previous design; the run of commit 20762cf took 27.5. The drawn blocks' configurations were all done after 5 minutes, and signoff/nirs_tia.toml set the time: the half-step deck's five runs started late and took about 5 minutes each under load. Their rows and the amplitude bench's now come first among the project rows; a third clean-clone run, of c526f4e, was still past 26 minutes when its rows were done. The machine ran the testmode bench at tt in 331 s of CPU this morning before the time-step changes, against 123 s on the day of the 14.5-minute run of the earlier design. The CI time stays in signoff/pending. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
+`.ci/run` installs what it needs and calls `make test`, which builds the layouts, runs pytest and then every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit c523f42, ended green in 28.9 minutes of wall time on 8 cores, against an aim of 20 minutes and 50.8 minutes for the previous design; the run of commit 20762cf took 27.5. The drawn blocks' configurations were all done after 5 minutes, and signoff/nirs_tia.toml set the time: the half-step deck's five runs started late and took about 5 minutes each under load. Their rows and the amplitude bench's now come first among the project rows; a third clean-clone run, of c526f4e, ended green in 26.9 minutes. The machine ran the testmode bench at tt in 331 s of CPU this morning before the time-step changes, against 123 s on the day of the 14.5-minute run of the earlier design. The CI time stays in signoff/pending. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
 CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all six leaves extracted and the routes, three at once beside `make crossings` (`/usr/bin/time` user time around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them, and which includes about 55 s of netlisting and extraction that `signoff run` does once for the whole configuration; the supply bench, a single .ac, shows it), the mean wall time of its runs in the clean-clone CI run of c523f42, with every configuration running at once, and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
