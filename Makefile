@@ -8,10 +8,15 @@ CONFIGS := signoff/nirs_tia.toml $(DRAWN_CONFIGS)
 LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo nirs_filter
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 BENCHES := ac noise servo ambient step testmode testmode_half function supply amplitude
 TYPICAL_BENCHES := $(BENCHES) testmode_pad model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+# One thread for NumPy's and SciPy's linear algebra in the post scripts, the tester, the model and the
+# tests: every core already runs a simulation, and idle BLAS threads spinning beside them tripled the
+# CPU of the half-step post script (16.5 s against 5.0 s, the same wall time and figures).
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: setup typical crossings dual-corners layout layout-png routes plots test pytest signoff clean
 
@@ -87,7 +92,10 @@ plots: setup layout-png
 	$(PYTHON) doc/plots.py
 
 # WHAT CI RUNS
-test: layout pytest signoff
+# The layouts build side by side, then the tests run beside the configurations.
+test:
+	$(MAKE) -j $(JOBS) setup layout
+	$(MAKE) -j 2 pytest signoff
 
 # The views' test reads the LEF abstracts that the layout writes.
 pytest: setup layout

@@ -38,14 +38,15 @@ setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 
-* Eight of the 48 step periods. The post script checks that the last two repeat, then copies the last.
-* The half-step shift reads differences between periods that the repeat check lets through, so this deck
-* keeps the eight periods that its figure was taken on. Steps are held to 20 ps from 10 ns before the first
+* Four of the 48 step periods, as in the testmode deck. The post script checks that the last two repeat,
+* then copies the last. The half-step shift reads differences between periods that the repeat check lets
+* through: completed from the first four of eight simulated periods it read 0.014 to 0.334 points at the
+* five corners, against 0.029 to 0.333 from all eight. Steps are held to 20 ps from 10 ns before the first
 * charge step. The testmode deck says how.
 option klu
 set nostepsizelimit
 stop when time = 690n
-tran 20p 860n
+tran 20p 780n
 delete all
 unset nostepsizelimit
 resume
@@ -57,7 +58,7 @@ let step_half_mv = 1e3 * (v(xdut.vhi) - v(xdut.vlo))
 echo "step_half_mv = $&step_half_mv" >> testmode_levels.txt
 set nostepsizelimit
 stop when time = 690n
-tran 20p 860n
+tran 20p 780n
 delete all
 unset nostepsizelimit
 resume

@@ -266,7 +266,7 @@ The production tester runs the sequence of the test procedure (settle, hold, DAC
      - under 10 % of the step
      - 4.5 %
 
-The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``. The benches simulate 4 of the 48 step periods (8 for the half-step case) and complete the record with copies of the last one, once the last two are shown to agree within 0.1 mV rms.
+The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``. The benches simulate 4 of the 48 step periods and complete the record with copies of the last one, once the last two are shown to agree within 0.1 mV rms.
 
 The step capacitor's far plate is driven between vlo and vhi by two equal W 3 low-threshold switches, drawn as mirror images with each gate line shielded from the plate by its own level's stub. One gate line is driven through a pass gate that matches the other's first inverter, a weak cross-coupled pair keeps the two in step, and the last drive stages pull up harder than they pull down, so on each edge the closing switch turns on before the opening one turns off. The opening switch's charge then flows into a plate already tied to the new level, and the plate's edge scales with the step.
 

@@ -340,7 +340,7 @@ Known deviations kept
 - The standing servo sink current is 71 to 74 uA at zero ambient, against a plan value of 30 uA, so that the 10 uA floor holds with 4 sigma of mismatch at every corner. The sink then carries about 122 uA at 50 uA of ambient. At ss_cold its degeneration drops 0.37 V, which leaves 0.26 V across the sink against a Vdsat of 0.09 V. Mb keeps 0.38 V against 0.13 V there (operating point of the ac deck at ss_cold, schematic).
 - The injector's extraction gives 5.5 fF from ``in`` to ``plate`` beside the 100 fF step capacitor. That is about the MIM's own edge term, so Magic may count it twice. It was not looked into. It adds about 5 % to the charge step, which the test-mode bandwidth measurement does not depend on.
 - No dummies stand at the ends of the Mb row or beside the four Rs2 units in the core's layout. The plan asks for none there.
-- The plan keeps each long transient under 3 minutes of one core. The testmode, testmode_pad and dual_testmode decks simulate 4 of the 48 step periods and the half-step deck 8, each with its fine steps only through the charge steps (section Time steps of the long transients). The README gives each bench's CPU time.
+- The plan keeps each long transient under 3 minutes of one core. The testmode, testmode_pad, testmode_half and dual_testmode decks simulate 4 of the 48 step periods, each with its fine steps only through the charge steps (sections Time steps of the long transients and CI time with the supply filter). The README gives each bench's CPU time.
 - The top has no planted fault of its own. The one planted fault of the three new blocks is the servo's half Miller array, caught by its transconductance row at the fast corners only, where the figure doubles past its limit; at tt and ss the doubled figure stays inside the row's window, which follows the loop's crossover budget.
 
 Time steps of the long transients
@@ -391,7 +391,7 @@ Fewer simulated step periods
 
 - Seen: with the servo held, the last two of the first three step periods already repeat within 0.032 mV rms and 0.012 mV in level at tt (0.019 and 0.014 mV at ff_cold), against 0.1 and 0.05 mV. On the eight-period records, completing the sequence from four periods gave the same tester readings as from eight to the printed digit, except the half step.
 - Cause: the half-step shift compares two clean fits a few tenths of a MHz apart, and it reads the differences between periods that the repeat check lets through. On the eight-period records of ff_cold it read 1.25, 1.25, 1.23, 1.22, 1.18 and 1.21 percentage points when completed from 3 to 8 periods.
-- Fix: the testmode, testmode_pad and dual_testmode decks simulate four periods. The half-step deck keeps eight (``--periods 8`` to the post script), so its reading is taken on the same record as before.
+- Fix: the testmode, testmode_pad and dual_testmode decks simulate four periods. The half-step deck kept eight (``--periods 8`` to the post script), so that its reading was taken on the same record as before. After the half-step repair it simulates four as well (section CI time with the supply filter).
 
 Supply rejection
 ----------------
@@ -645,3 +645,40 @@ The function bench read start_us 16.99 at tt and 19.45 at ss_cold. With eight Mi
 A filter a decade lower needs help at start-up. The function bench reads start_us against the mean of ``out`` over 19 to 20 us, which hides a slow tail, so a scratch copy of the deck was run to 45 us at tt and ``out`` was compared with its mean over 40 to 45 us. The present schematic is still 1.9 mV off over 19 to 20 us and comes within 1 mV near 22 us. With 12.5 pF alone it is 4.1 mV off and needs about 27 us, while the bench still read 18.76 us. We therefore tried a bypass that shorts the filter resistor for about 3 us after ``en`` rises. A 1 pF timer node is held at vss while the buffer is off and charged through a pfet of W 0.42 and L 20 once it is on, and an inverter on that node drives a W 4 nfet across the resistor. With it ``out`` is within 1 mV of its final level from 16.3 us. The bypass is off in normal operation and adds nothing to the noise.
 
 None of this was drawn. The buffer's guard ring is 42.6 by 47 um, and 12.5 pF of MIM alone would take about 79 by 79 um. Even a MIM over the whole cell, about 35 by 40 um inside the ring, would hold under 3 pF, and with 2.5 pF and the servo changes that fit the schematic reads 12.6. The servo's capacitor band has fourteen unit places and all of them are taken, so six Miller units cost two of the hold units. Eight do not fit. No layout, block configuration or extracted figure was run for these cases, and the landed design keeps 14.8 pA/sqrt(Hz) at 1 MHz. Reaching 12 takes a larger outline for the buffer, or a filter capacitor outside it, placed by the top.
+
+CI time with the supply filter
+------------------------------
+
+- Seen: three clean-clone runs of ``.ci/run`` with the supply filter took 26.9 to 28.9 minutes on 8 cores, against an aim of 20. This machine's speed also moves within a day: one testmode run folder at tt, run alone by ngspice (``ngspice -b run.sp`` with one thread, used below as the yardstick), took 15.6 s at one hour and 23.2 s 45 minutes later with nothing else running. Times below are therefore compared only within one measurement.
+- Seen: ``signoff run`` of signoff/nirs_tia.toml alone at ``-j 8`` took 1949 s of CPU and 329 s of wall time (yardstick 15.6 s). From its run folders, the dual bench held 24 % of the run time, testmode_half 17 %, testmode 15 % and amplitude 12 %. The eight drawn configurations, run next all at once at ``-j 2``, took 927 s of CPU. Among them nirs_dual_top took 525 s of CPU and 367 s of wall time, longer than signoff/nirs_tia.toml: its flat DRC took 254 s, on a GDS of 87.8 MB.
+- Cause: the filter's GDS was 29.8 MB of the top's 39.1 MB. The MIM generator contacts each unit's top plate over its whole area, and the 99 units held 374,633 via3 cuts, 80 % of the filter's shapes. Every DRC, extraction and LVS of the filter, the top and the dual reads them flat.
+- Cause: NumPy in the post scripts, the tester and the model ran several BLAS threads beside the simulations. The half-step post script took 16.5 s of CPU with them and 5.0 s with one thread, in the same wall time and with the same output to the last digit.
+- Cause: the dual deck ran four .ac analyses a sample, each channel driven alone at each ambient end, and six more at tt for the drift, each with its own operating point of both channels. The half-step deck still simulated eight step periods through 20 ps steps, twice.
+- Fix: the MIM generator's contact coverage is 10 %, a centred strip 2.46 um wide with 366 via3 cuts a unit (42,488 in the filter). The filter's GDS is now 8.6 MB, the top's 17.9 MB and the dual's flat DRC input 45.2 MB, and KLayout's DRC (the kit's deck on the flat GDS that signoff checks, old and new run side by side) took 24.6 s against 55.5 s for the filter, 39.7 against 77.9 s for the top and 82.7 against 159.5 s for the dual. The capacitance-only extraction does not hold the contact, so no figure moves. The top plate now spreads its current sideways to the strip, over 11 um at most; at an assumed 10 ohm/sq for the top plate, which the kit's Magic rules do not give, that is about 0.75 ohm a unit and 8 mohm for the 99 units, against the 46 ohm in front of them. The vss vias from the metal5 plate first stood on the strips of the sixth row, and Magic flagged a sliver of contact under each (33 via3.1 errors). They now stand in the gap between the fifth and sixth rows, on a metal4 patch that joins the two rows' strips.
+- Fix: the Makefile exports OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1, builds the layouts side by side and runs pytest beside the configurations. nproc honours OMP_NUM_THREADS, so JOBS is read with that variable unset.
+- Fix: the dual deck drives both channels at once, each from its own source, and reads each channel at its own ``out``: one .ac at each ambient end and three for the drift. In a scratch copy of one sample run at tt, channel b's drive reached channel a's ``out`` at -133 dB, and driving both at once moved each channel's phase at 100 MHz by 1.1e-5 deg and its gain by 3e-5 dB. On three samples at tt (``signoff sim signoff/nirs_tia.toml dual --corner tt --samples 3``) every figure read as before to 1e-5 deg or dB, and one sample at tt took 19.6 s of ngspice against 25.5 s, run back to back.
+- Fix: the half-step deck simulates four periods, as the other test-mode decks do. The post script completed the records of the eight-period half-step runs of the ``signoff run`` above (commit 2331cd5) from their first four periods, which read as follows (bw_err_shift_pct, percentage points, row at most 1):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - eight periods
+       - first four
+     * - tt
+       - 0.029
+       - 0.014
+     * - ss_cold
+       - 0.333
+       - 0.317
+     * - ff_hot
+       - 0.276
+       - 0.334
+     * - ss_cold_rclow
+       - 0.148
+       - 0.148
+     * - ff_cold
+       - 0.278
+       - 0.302
+
+- Seen, not fixed: the logs of the decks that stop and resume a transient (testmode, step, dual_testmode) print ``doAnalyses: Too many iterations without convergence`` beside ``tran simulation interrupted`` at the stop. A small RC deck with the same stop, KLU and nostepsizelimit prints only the second line. The runs resume and reach their stop time: the test-mode post script refuses a record that ends early, and the step bench's measures after the stop would void the run. Where the message comes from in ngspice was not looked into.

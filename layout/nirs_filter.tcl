@@ -220,9 +220,14 @@ vwire metal3 $core_x $core_upper [expr {$core_high + 0.3}] 1.0
 
 # MIM ARRAY
 # MIM units over both rows, bottom plates on the core's node and top plates on vss. The generator joins
-# each column's top plates in one metal4 sheet and brings its bottom plates to a metal4 line along the
+# each column's top plates by their contact strips in metal4 and brings its bottom plates to a metal4 line along the
 # column's right side; the lines rise to a bar above the array, which meets the core's spine.
 set mim_unit 25.0
+# The top plate's contact is a centred strip a tenth of the plate wide (2.46 um, 366 via3 cuts a unit).
+# The plate's own spreading to it adds milliohms to the array against the 46 ohm in front of it; the
+# full-plate contact's 374,000 cuts were three quarters of the IP's GDS and set the time of its DRC
+# and extraction.
+set mim_contact_cover 10
 set mim_columns 11
 set mim_rows 9
 set column_pitch [expr {$mim_unit + 3.06}]
@@ -232,7 +237,7 @@ set mim_y 145.1
 load nirs_filter_mim -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $mim_unit l $mim_unit nx $mim_columns ny $mim_rows]]
+    [list w $mim_unit l $mim_unit nx $mim_columns ny $mim_rows ccov $mim_contact_cover]]
 load nirs_filter
 place nirs_filter_mim xmim $mim_x $mim_y
 
@@ -244,8 +249,11 @@ for {set k 0} {$k < $mim_columns} {incr k} {
     set line_x($k) [expr {$array_left + $k * $column_pitch + $mim_unit + 1.6}]
     vwire metal4 $line_x($k) [expr {$array_top - 0.6}] $bar_y2 0.52
     set plate_x [expr {$array_left + $k * $column_pitch + 0.2 + $mim_unit / 2.0}]
-    for {set j -5} {$j <= 5} {incr j} {
-        via4 [expr {$plate_x + 2.0 * $j}] 185.5
+    # Vias down from the vss plate land in the gap between the fifth and sixth rows, where metal4 joins
+    # the two rows' contact strips and no contact lies beneath.
+    rect metal4 [expr {$plate_x - 3.08}] 184.0 [expr {$plate_x + 3.08}] 186.0
+    for {set j -1} {$j <= 1} {incr j} {
+        via4 [expr {$plate_x + 2.0 * $j}] 185.0
     }
 }
 rect metal4 [expr {$line_x(0) - 0.26}] $bar_y1 [expr {$core_x + 0.3}] $bar_y2

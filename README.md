@@ -182,7 +182,7 @@ The noise adds to the core's terms of eq. 12 the terms of the blocks around it: 
 
 tester/ is the production test procedure, `python3 -m tester RECORD [--pad-only]`, which reads a two-column record of `out` taken with the sequence of doc/test_procedure.rst and prints `gain_dbohm` and `bw_mhz`. It never sees an internal node or the corner. The testmode benches (testmode, testmode_pad and testmode_half) run it on the transistors' transient, sampled every 30 ps with seeded noise of the rms that .noise gives at `out`. `out` is specified at its 150 fF load, and a path from it to a tester must be de-embedded.
 
-The testmode, testmode_pad and dual_testmode decks simulate 4 of the sequence's 48 step periods, and the half-step deck 8, because its reading follows the small differences between periods. With the servo held the periods repeat, so benches/testmode_post.py checks that the last two simulated periods agree (under 0.1 mV rms and 0.05 mV in level, or the run fails; about 0.02 mV is seen) and completes the record with copies of the last one. The decks take their 20 ps steps only from 10 ns before the first charge step; the sequence before runs on ngspice's truncation-error control, and the post script refuses a record whose steps through the charge steps exceed 20.5 ps. KLU runs every transient after .noise. The testmode deck also writes the step capacitor's driven plate, and the post script prints its largest excursion against the direction of each edge (`plate_wrong_pct`).
+The testmode, testmode_pad, testmode_half and dual_testmode decks simulate 4 of the sequence's 48 step periods. With the servo held the periods repeat, so benches/testmode_post.py checks that the last two simulated periods agree (under 0.1 mV rms and 0.05 mV in level, or the run fails; about 0.02 mV is seen) and completes the record with copies of the last one. The decks take their 20 ps steps only from 10 ns before the first charge step; the sequence before runs on ngspice's truncation-error control, and the post script refuses a record whose steps through the charge steps exceed 20.5 ps. KLU runs every transient after .noise. The testmode deck also writes the step capacitor's driven plate, and the post script prints its largest excursion against the direction of each edge (`plate_wrong_pct`).
 
 ## Operating point
 
@@ -213,7 +213,7 @@ The top places the six cells with the core against the photodiode pad side (left
 | nirs_servo | 203.4 x 95.2 um | the input pair as a crossed quad of halves with a dummy at each row end, the mirror loads side by side, the two input resistors side by side beside the vo and vset pins, Miller, hold and filter capacitors as 14 MIM units, the hold switch beside the hold capacitor, the sink's 10 fingers with their degeneration in one row |
 | nirs_buffer | 43.8 x 48.2 um | the follower's 6 fingers and the sink's 16 in one row, the 1.25 pF filter MIM under the sink, the 300 kohm filter as 12 straight units |
 | nirs_bias | 28.5 x 28.5 um | the master stack in the middle of its stacked copies with an end dummy each side, the pfet diode among its four copies with end dummies, the step ladder's units in one row with end dummies |
-| nirs_filter | 344.3 x 269.8 um | the core's 57 capacitor fingers (W 120, L 10) in 19 devices of three fingers, each in its own tap ring, in two rows, with 99 MIM units of 25 um over them; the buffer's and the servo's capacitors at the left end of the upper row; the resistors along the bottom; metal3 spines at both edges and metal5 plates where the top's straps arrive |
+| nirs_filter | 344.3 x 269.8 um | the core's 57 capacitor fingers (W 120, L 10) in 19 devices of three fingers, each in its own tap ring, in two rows, with 99 MIM units of 25 um over them, each top plate contacted along a centred strip a tenth of its width (design notes, CI time with the supply filter); the buffer's and the servo's capacitors at the left end of the upper row; the resistors along the bottom; metal3 spines at both edges and metal5 plates where the top's straps arrive |
 
 ![nirs_tia layout](doc/nirs_tia_layout.png)
 
