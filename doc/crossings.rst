@@ -423,6 +423,41 @@ Every leaf from its extracted layout (capacitance only), the supply filter inclu
 - The half-step shift is 0.05 to 0.39 points, 0.05 at ss hot with low passives, and the plate's excursion 1.0 to 4.5 %.
 - The tone's phase moves most at ss_hot, 0.057 deg from 1 to 30 uA against 0.1.
 
+Fourth run, half step and supply after the CI-time changes
+----------------------------------------------------------
+
+The half-step deck now simulates four step periods, and the filter's MIM units contact their top plates along a strip, which takes 4.9 pF of metal4-to-metal3 wiring capacitance off the core's filtered node (design notes, CI time with the supply filter). The two rows these changes touch were run again at the seven crossings on the design of commit ccd1744: ``signoff sim signoff/crossings.toml testmode_half supply --corner C --at ... --samples 0`` with the crossings of ``make crossings``, every leaf extracted with the top's routes. The other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Half-step shift (points, at most 1)
+     - Supply ripple at 100 MHz (dB, at most -20)
+   * - ss_hot
+     - 0.376
+     - -28.2
+   * - ss_cold_1v9
+     - 0.094
+     - -28.3
+   * - ff_hot_1v7
+     - 0.159
+     - -25.3
+   * - ff_cold
+     - 0.302
+     - -25.0
+   * - ss_cold_rclow
+     - 0.148
+     - -24.8
+   * - ss_hot_rclow
+     - 0.032
+     - -25.5
+   * - ff_hot_rchigh
+     - 0.017
+     - -28.6
+
+- Both rows hold at every crossing. The half-step shift is 0.017 to 0.376 points, 0.032 at ss hot with low passives, against 0.05 to 0.39 in the third run.
+
 Dual mismatch at the project corners
 ------------------------------------
 

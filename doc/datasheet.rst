@@ -98,7 +98,7 @@ Nothing is trimmed.
 Results
 -------
 
-Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` in the ``.ci/run`` of commit c523f42 on a clean clone with an empty HOME, with every block as extracted layout (capacitance only) and the top's routes from its own extraction. The model rows come from the model bench of the same run.
+Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` in the ``.ci/run`` of commit ccd1744 on a clean clone with an empty HOME, with every block as extracted layout (capacitance only) and the top's routes from its own extraction. The model rows come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - at most 25
      - 0.04
      - 1.15
-     - 4.76
+     - 4.75
      - %
    * - 100 MHz tone from a transient, whole IP
      - at least 62
@@ -179,7 +179,7 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - at most 10
      - 0.12
      - 0.80
-     - 1.32
+     - 1.31
      - %
    * - Test-mode bandwidth error
      - at most 10
@@ -191,12 +191,12 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - at most 10
      - 1.18
      - 1.22
-     - 6.96
+     - 6.95
      - %
    * - Half-step shift of the test-mode bandwidth error
      - at most 1
-     - 0.03
-     - 0.03
+     - 0.01
+     - 0.01
      - 0.33
      - points
    * - Supply ripple at out, 100 MHz, through the bond wires
@@ -232,7 +232,7 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
 
 Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.2 % and the bandwidth error under 4.4 %, and at ff_cold and ss_cold_rclow the standing current stays above 62 uA and the output shift under 0.07 mV. The stretch rows read 693 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.05 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
 
-Every row is met. At half the charge step the tester's bandwidth error moves by 0.03 to 0.33 percentage points over the five corners, against 1 (section Test mode).
+Every row is met. At half the charge step the tester's bandwidth error moves by 0.01 to 0.33 percentage points over the five corners, against 1 (section Test mode).
 
 Each drawn block also holds one row of its own in its own configuration, from the same run: the core's bandwidth at vo 748 to 1001 MHz, the DAC's full scale 58.5 to 60.1 uA, idac into the injector's diodes 19.6 to 20.1 uA, the servo's transconductance at 150 kHz 281 to 808 uS, the buffer's bandwidth into 150 fF 2867 to 3108 MHz, the supply filter's ripple on the core's node at 100 MHz -27.0 to -24.2 dB, and the bandwidth at ``out`` of the top's flat extraction 628 to 827 MHz.
 
@@ -396,32 +396,32 @@ The supply bench drives the ripple at the board's side of a 1 nH, 0.2 ohm bond w
    * - tt
      - -27.0
      - -126
-     - 23.9
+     - 24.1
      - -32.4
      - -27.1
    * - ss_cold
      - -27.5
      - -144
-     - 20.8
-     - -30.0
+     - 20.9
+     - -29.9
      - -30.6
    * - ff_hot
      - -25.4
      - -115
-     - 32.0
+     - 32.3
      - -32.9
      - -24.7
    * - ss_cold_rclow
      - -24.8
      - -127
-     - 37.1
-     - -29.9
+     - 37.4
+     - -29.8
      - -25.9
    * - ff_cold
-     - -25.1
+     - -25.0
      - -111
-     - 34.8
-     - -32.5
+     - 35.1
+     - -32.4
      - -24.2
 
 Before the filters the same bench read -0.11 to +0.61 dB at 100 MHz, 522 to 636 nA per mV (design notes, section Supply rejection). The rejection is made for the modulation band. Below the filters' corners, from 1 to about 10 MHz, the ripple reaches ``out`` at -2.9 to -6.9 dB at its largest.
@@ -493,7 +493,7 @@ All rows of the dual are met. The match, tracking, test-mode and power rows come
      - Limit
      - Worst
      - Where
-   * - Phase difference at 100 MHz, each channel driven alone
+   * - Phase difference at 100 MHz, each channel driven by its own source
      - at most 1 deg
      - 0.36 deg
      - ss_cold (tt, ss_cold, ff_hot)
@@ -519,7 +519,7 @@ All rows of the dual are met. The match, tracking, test-mode and power rows come
      - tt
    * - Crosstalk from in_b to out_a, 10 to 200 MHz (flat extraction)
      - at most -70 dB
-     - -104.3 dB
+     - -104.2 dB
      - ss_cold_rclow
    * - Phase difference at 100 MHz without mismatch (flat extraction)
      - at most 0.2 deg

@@ -237,7 +237,7 @@ The drawn IP was run against a supply ripple at the modulation frequency in scra
    * - E7
      - The half step stays unmet at ff_cold (1.21 points against 1) and the plate's excursion sits at 9.86 % of 10 % (9.82 % at ss hot with low passives).
      - moderate
-     - As E6. The half-step shift reads 0.03 to 0.33 points over the five corners in the clean-clone run, and 0.05 at ss hot with low passives (``make crossings``), every leaf extracted. The plate's excursion reads 1.0 to 4.5 %.
+     - As E6. The half-step shift reads 0.01 to 0.33 points over the five corners in the clean-clone run of ccd1744, on four step periods, and 0.03 at ss hot with low passives (doc/crossings.rst, fourth run), every leaf extracted. The plate's excursion reads 1.0 to 4.5 %.
      - the same rows
    * - E8
      - The 1 MHz noise aim cannot be reached from the buffer's bias filter alone, and a filter a decade lower would settle ``out`` after about 30 us against 20.

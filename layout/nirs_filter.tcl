@@ -224,9 +224,9 @@ vwire metal3 $core_x $core_upper [expr {$core_high + 0.3}] 1.0
 # column's right side; the lines rise to a bar above the array, which meets the core's spine.
 set mim_unit 25.0
 # The top plate's contact is a centred strip a tenth of the plate wide (2.46 um, 366 via3 cuts a unit).
-# The plate's own spreading to it adds milliohms to the array against the 46 ohm in front of it; the
-# full-plate contact's 374,000 cuts were three quarters of the IP's GDS and set the time of its DRC
-# and extraction.
+# The plate's spreading to it adds about 8 mohm to the array at an assumed 10 ohm/sq (design notes),
+# against the 46 ohm in front of it. The full-plate contact's 368,000 cuts made the filter 30 MB of the
+# IP's 39 MB of GDS and set the time of its DRC and extraction.
 set mim_contact_cover 10
 set mim_columns 11
 set mim_rows 9

@@ -86,11 +86,11 @@ Each channel is a whole nirs_tia, so no bias line, supply or ground is shared on
 
 The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling (0.5 nH in series), and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
 
-Dual rows, all met, from the `.ci/run` of commit c523f42 on a clean clone: the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
+Dual rows, all met, from the `.ci/run` of commit ccd1744 on a clean clone: the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase difference at 100 MHz, each channel driven alone (phase_match) | at most 1 deg | 0.36 deg | ss_cold, over tt, ss_cold and ff_hot |
+| Phase difference at 100 MHz, each channel driven by its own source (phase_match) | at most 1 deg | 0.36 deg | ss_cold, over tt, ss_cold and ff_hot |
 | Transimpedance difference at 10 MHz (gain_match) | at most 0.5 dB | 0.23 dB | ss_cold, over the same |
 | Phase difference moved by 0 to 50 uA of ambient on channel b (ambient_tracking) | at most 0.1 deg | 0.058 deg | ss_cold, over the same |
 | Phase difference moved from -20 to 85 C, one draw at a time (temperature_tracking) | at most 0.2 deg | 0.046 deg | tt |
@@ -98,7 +98,7 @@ Dual rows, all met, from the `.ci/run` of commit c523f42 on a clean clone: the m
 | Channel b's test-mode gain error, channel a in normal mode (dual_testmode_gain) | at most 10 % | 0.91 % | tt |
 | Channel b's test-mode bandwidth error (dual_testmode_bandwidth) | at most 10 % | 1.5 % | tt |
 | Power of both channels and their bias (dual_power) | at most 6 mW | 4.23 mW | tt |
-| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -104.3 dB | ss_cold_rclow |
+| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -104.2 dB | ss_cold_rclow |
 | Phase difference at 100 MHz without mismatch (dual_phase_match, flat extraction) | at most 0.2 deg | 0.044 deg | ss_cold |
 
 The crosstalk aim of -80 dB is now met as well. The board rail that both channels share set it at -70.8 dB before, through each channel's supply rejection, and the supply filters took that path away.
@@ -115,7 +115,7 @@ verilog/nirs_tia.v and verilog/nirs_dual.v are black-box modules of the two tops
 
 ## Results
 
-Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all six leaves extracted and benches/routes.spice included, in the clean-clone `.ci/run` of commit c523f42 with an empty HOME. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all six leaves extracted and benches/routes.spice included, in the clean-clone `.ci/run` of commit ccd1744 with an empty HOME. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -170,7 +170,7 @@ Each drawn block has its own configuration of kind analog, on the same five corn
 | signoff/nirs_filter.toml | DC drop of the core's filtered supply at 0.63 mA | at most 40 mV | 32.7 mV | ss_cold |
 | signoff/nirs_tia_top.toml | bandwidth at out of the drawn IP, flat extraction | at least 200 MHz | 628 MHz | ss_cold, 50 uA |
 
-Every row of signoff/nirs_tia.toml is met, and it ends in SIGNOFF PASS. The half-step row, unmet at ff_cold before, now reads 0.03 to 0.33 points: the level switches are drawn as mirror images with each gate line shielded from the plate by its own level's stub, and the last drive stages make the closing switch turn on before the opening one turns off (design notes, Half charge step, second round). The noise density at 1 MHz at tt reads 14.8 pA/sqrt(Hz) against an aim of 12, which stays in signoff/pending with its attempts (design notes, Noise at 1 MHz, servo crossover and the buffer's filter).
+Every row of signoff/nirs_tia.toml is met, and it ends in SIGNOFF PASS. The half-step row, unmet at ff_cold before, now reads 0.01 to 0.33 points: the level switches are drawn as mirror images with each gate line shielded from the plate by its own level's stub, and the last drive stages make the closing switch turn on before the opening one turns off (design notes, Half charge step, second round). The noise density at 1 MHz at tt reads 14.8 pA/sqrt(Hz) against an aim of 12, which stays in signoff/pending with its attempts (design notes, Noise at 1 MHz, servo crossover and the buffer's filter).
 
 ## Model
 
@@ -245,28 +245,28 @@ make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: the layouts, pytest, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed, the CI time and the function bench's settling reference.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed and the function bench's settling reference.
 
-`.ci/run` installs what it needs and calls `make test`, which builds the layouts, runs pytest and then every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit c523f42, ended green in 28.9 minutes of wall time on 8 cores, against an aim of 20 minutes and 50.8 minutes for the previous design; the run of commit 20762cf took 27.5. The drawn blocks' configurations were all done after 5 minutes, and signoff/nirs_tia.toml set the time: the half-step deck's five runs started late and took about 5 minutes each under load. Their rows and the amplitude bench's now come first among the project rows; a third clean-clone run, of c526f4e, ended green in 26.9 minutes. The machine ran the testmode bench at tt in 331 s of CPU this morning before the time-step changes, against 123 s on the day of the 14.5-minute run of the earlier design. The CI time stays in signoff/pending. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
+`.ci/run` installs what it needs and calls `make test`, which builds the layouts side by side, then runs pytest beside every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit ccd1744, ended green in 9.6 minutes of wall time on 8 cores, against an aim of 20. It took 1.4 minutes to install and build the layouts, then 8.2 minutes of configurations, whose end signoff/nirs_tia.toml set; nirs_dual_top was done 1.4 minutes before it, and the other drawn blocks within 2.5 minutes of the start. Four changes came before that run (design notes, CI time with the supply filter): the filter's MIM units contact their top plates along a strip, which halved the KLayout DRC of the filter, the top and the dual; the dual deck drives both channels in one .ac; the half-step deck simulates four step periods; and NumPy runs one BLAS thread. The machine's own speed moves between runs as well. The yardstick of that section, one testmode run folder run alone by ngspice, read 23.3 s just before this run and 16.7 s just after it. The three clean-clone runs of the design before these changes (commits 20762cf, c523f42 and c526f4e) took 27.5, 28.9 and 26.9 minutes; no yardstick was read on those days, so how much of the difference is the machine's is not known. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
-CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all six leaves extracted and the routes, three at once beside `make crossings` (`/usr/bin/time` user time around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them, and which includes about 55 s of netlisting and extraction that `signoff run` does once for the whole configuration; the supply bench, a single .ac, shows it), the mean wall time of its runs in the clean-clone CI run of c523f42, with every configuration running at once, and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
+CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all six leaves extracted and the routes, three at once with nothing else running (`/usr/bin/time` user time around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them, and which includes about 33 s of netlisting and extraction that `signoff run` does once for the whole configuration; the supply bench, a single .ac, shows it; the yardstick read 19.8 s before these runs and 17.5 s after), the mean wall time of its runs in the clean-clone CI run of ccd1744, with every configuration running at once (from each run folder's first and last file), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
 | Bench | CPU at tt (s) | Mean run in CI (s) | Runs in CI | What one run holds |
 |---|---|---|---|---|
-| ac | 78 | 19 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
-| noise | 76 | 21 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
-| servo | 66 | 11 | 10 | the servo's loop gain, at both ambient ends |
-| ambient | 69 | 15 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
-| supply | 61 | 14 | 5 | .ac of the ripple through the bond wires from 1 to 500 MHz, with the IP's and the board's return, and the transimpedance at 100 MHz |
-| step | 113 | 91 | 5 | two 120 ns transients, with the photodiode and with the pad alone, 20 ps steps from 50 ns |
-| testmode | 131 | 108 | 15 | .ac, .noise and 780 ns of the test sequence on KLU, 20 ps steps from 690 ns (5 corners and 10 samples at tt) |
-| testmode_pad | 111 | 86 | 5 | the same with the pad alone |
-| testmode_half | 309 | 300 | 5 | the same with two 860 ns transients, at the full and at half the charge step |
-| function | 128 | 83 | 5 | 20.3 us from power-up on KLU, 5 ns steps, 0.5 ns breakpoints through the 100 MHz tone |
-| amplitude | 182 | 175 | 5 | four 260 ns transients, the 1 and 30 uA tones at a 40 ps step and again at 80 ps |
-| model | 106 | not read | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
-| dual | 142 | 76 | 30 | both channels: .op, two .ac at each ambient end of channel b, and at tt six .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
-| dual_testmode | 240 | 231 | 1 | both channels: .ac and .noise of channel b, and 780 ns of its test sequence on KLU with channel a in normal mode |
+| ac | 37 | 8.9 | 10 | .op, .ac with the photodiode, with the pad alone, and the input impedance, at both ambient ends |
+| noise | 45 | 8.8 | 10 | .noise with the per-device summary and the spectrum, at both ambient ends |
+| servo | 36 | 5.1 | 10 | the servo's loop gain, at both ambient ends |
+| ambient | 39 | 6.5 | 35 | operating points at 0 and 50 uA, the 100 MHz phase and the Off mode (5 corners, 10 samples at tt, 10 at each project corner) |
+| supply | 39 | 5.7 | 5 | .ac of the ripple through the bond wires from 1 to 500 MHz, with the IP's and the board's return, and the transimpedance at 100 MHz |
+| step | 57 | 34 | 5 | two 120 ns transients, with the photodiode and with the pad alone, 20 ps steps from 50 ns |
+| testmode | 56 | 41 | 15 | .ac, .noise and 780 ns of the test sequence on KLU, 20 ps steps from 690 ns (5 corners and 10 samples at tt) |
+| testmode_pad | 58 | 24 | 5 | the same with the pad alone |
+| testmode_half | 76 | 67 | 5 | the same with two 780 ns transients, at the full and at half the charge step |
+| function | 67 | 28 | 5 | 20.3 us from power-up on KLU, 5 ns steps, 0.5 ns breakpoints through the 100 MHz tone |
+| amplitude | 87 | 70 | 5 | four 260 ns transients, the 1 and 30 uA tones at a 40 ps step and again at 80 ps |
+| model | 49 | 27 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
+| dual | 48 | 15 | 30 | both channels, each driven by its own source at once: .op, one .ac at each ambient end of channel b, and at tt three .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
+| dual_testmode | 103 | 92 | 1 | both channels: .ac and .noise of channel b, and 780 ns of its test sequence on KLU with channel a in normal mode |
 
 The two planted faults of signoff/nirs_tia.toml rerun the ambient and model benches at the five corners. The supply filter adds 60 extracted MOS fingers (W 120, L 10) and 99 MIM units to the 328 transistors of the other leaves, and the times above are taken with them in. How much of each transient they cost alone was not measured.
 
