@@ -220,8 +220,9 @@ vwire metal3 $core_x $core_upper [expr {$core_high + 0.3}] 1.0
 
 # MIM ARRAY
 # MIM units over both rows, bottom plates on the core's node and top plates on vss. The generator joins
-# each column's top plates by their contact strips in metal4 and brings its bottom plates to a metal4 line along the
-# column's right side; the lines rise to a bar above the array, which meets the core's spine.
+# each column's top plates by their contact strips in metal4 and brings its bottom plates to a metal4
+# line along the column's right side; the lines rise to a bar above the array, which meets the core's
+# spine.
 set mim_unit 25.0
 # The top plate's contact is a centred strip a tenth of the plate wide (2.46 um, 366 via3 cuts a unit).
 # The plate's spreading to it adds about 8 mohm to the array at an assumed 10 ohm/sq (design notes),
