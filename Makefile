@@ -8,14 +8,13 @@ CONFIGS := signoff/nirs_tia.toml $(DRAWN_CONFIGS)
 LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo nirs_filter
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+JOBS ?= $(shell nproc)
 BENCHES := ac noise servo ambient step testmode testmode_half function supply amplitude
 TYPICAL_BENCHES := $(BENCHES) testmode_pad model
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-# One thread for NumPy's and SciPy's linear algebra in the post scripts, the tester, the model and the
-# tests: every core already runs a simulation, and idle BLAS threads spinning beside them tripled the
-# CPU of the half-step post script (16.5 s against 5.0 s, the same wall time and figures).
-export OMP_NUM_THREADS := 1
+# One thread for the OpenBLAS under NumPy and SciPy in the post scripts, the tester, the model and the
+# tests: every core already runs a simulation, and idle BLAS threads spinning beside them took four times
+# the CPU of the half-step post script (14.4 s against 3.6 s, the same wall time and figures).
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: setup typical crossings dual-corners layout layout-png routes plots test pytest signoff clean

@@ -13,9 +13,9 @@ RECORD_END = 1660e-9
 NOISE_SEED = 1
 STEP_SECTION = (700e-9, 1670e-9)
 
-# The decks stop after the first SIMULATED_PERIODS of the 48 step periods, or after --periods where a deck
-# keeps more. With the servo held the rest repeat, so the record is completed with copies of the last
-# simulated period, once it is shown to repeat the one before it.
+# The decks stop after the first SIMULATED_PERIODS of the 48 step periods. With the servo held the rest
+# repeat, so the record is completed with copies of the last simulated period, once it is shown to repeat
+# the one before it.
 STEP_START = 700e-9
 STEP_PERIOD = 20e-9
 STEP_PERIODS = 48
@@ -165,10 +165,10 @@ def signed_error_pct(measured, reference):
     return 100 * (measured / reference - 1)
 
 
-def main(folder, mode, periods):
+def main(folder, mode):
     zt_dbohm, bw_mhz, noise_mv = read_figures(os.path.join(folder, "testmode_ac.txt"),
                                               ["ac_zt_10mhz_dbohm", "ac_bw_mhz", "onoise_mv"])
-    time, out, repeat_rms, repeat_drift = repeat_periods(*read_wave(os.path.join(folder, "testmode_wave.txt")), periods)
+    time, out, repeat_rms, repeat_drift = repeat_periods(*read_wave(os.path.join(folder, "testmode_wave.txt")))
     seed = NOISE_SEED + int(os.environ.get("SIGNOFF_SEED") or 0)
     record = tester_record(time, out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
     gain_dbohm, tester_bw_mhz = run_tester(folder, "record.txt", *record, pad_only=(mode == "pad"))
@@ -187,7 +187,7 @@ def main(folder, mode, periods):
         # Linearity is judged on records without the amplifier's noise, because the noise of one record moves
         # the reading by about as much as the row allows. The noisy half-step reading is printed beside it.
         full_mv, half_mv = read_figures(os.path.join(folder, "testmode_levels.txt"), ["step_full_mv", "step_half_mv"])
-        half_time, half_out, _, _ = repeat_periods(*read_wave(os.path.join(folder, "testmode_half_wave.txt")), periods)
+        half_time, half_out, _, _ = repeat_periods(*read_wave(os.path.join(folder, "testmode_half_wave.txt")))
         half_record = tester_record(half_time, half_out, noise_mv * 1e-3, bw_mhz * 1e6, seed)
         _, half_bw_mhz = run_tester(folder, "record_half.txt", *half_record, pad_only=False)
         _, clean_bw_mhz = run_tester(folder, "record_clean.txt", *tester_record(time, out, CLEAN_RMS, bw_mhz * 1e6, seed),
@@ -204,7 +204,7 @@ def main(folder, mode, periods):
         })
     if mode == "photodiode":
         plate_time, plate = read_wave(os.path.join(folder, "testmode_plate.txt"))
-        figures["plate_wrong_pct"] = plate_wrong_way_pct(plate_time, plate, periods)
+        figures["plate_wrong_pct"] = plate_wrong_way_pct(plate_time, plate)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
@@ -212,10 +212,9 @@ def main(folder, mode, periods):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["photodiode", "pad", "half"], default="photodiode")
-    parser.add_argument("--periods", type=int, default=SIMULATED_PERIODS, help="step periods that the deck simulates")
     arguments = parser.parse_args()
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."), arguments.mode, arguments.periods)
+        main(os.environ.get("SIGNOFF_DIR", "."), arguments.mode)
     except PostError as error:
         print(f"testmode_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -655,9 +655,9 @@ CI time with the supply filter
 - Cause: NumPy in the post scripts, the tester and the model ran several BLAS threads beside the simulations. The half-step post script took 16.5 s of CPU with them and 5.0 s with one thread, in the same wall time and with the same output to the last digit.
 - Cause: the dual deck ran four .ac analyses a sample, each channel driven alone at each ambient end, and six more at tt for the drift, each with its own operating point of both channels. The half-step deck still simulated eight step periods through 20 ps steps, twice.
 - Fix: the MIM generator's contact coverage is 10 %, a centred strip 2.46 um wide with 366 via3 cuts a unit (42,488 via3 cuts in the filter in all). The filter's GDS is now 8.6 MB, the top's 17.9 MB and the dual's flat DRC input 45.2 MB, and KLayout's DRC (the kit's deck on the flat GDS that signoff checks, old and new run side by side) took 24.6 s against 55.5 s for the filter, 39.7 against 77.9 s for the top and 82.7 against 159.5 s for the dual. The capacitance-only extraction holds no contact, but the metal4 that covered each whole plate also faced the bottom plate's metal3 beyond it: the filter's wiring capacitance from vdd_core to vss fell from 8.23 to 3.37 pF, beside 664 pF of MOS and MIM. In the clean-clone run below, supply_rejection read -24.78 dB at ss_cold_rclow against -24.8 before (c523f42), and the input-referred ripple 20.9 to 37.4 nA per mV against 20.8 to 37.1; of the rows the README and the datasheet print, only the crosstalk (-104.2 against -104.3 dB), the overshoot's worst (4.75 against 4.76 %), the test-mode gain error's (1.31 against 1.32 %) and the wafer-test error's (6.95 against 6.96 %) moved in their printed digits. The top plate now spreads its current sideways to the strip, over 11 um at most; at an assumed 10 ohm/sq for the top plate, which the kit's Magic rules do not give, that is about 0.75 ohm a unit and 8 mohm for the 99 units, against the 46 ohm in front of them. The vss vias from the metal5 plate first stood on the strips of the sixth row, and Magic flagged a sliver of contact under each (33 via3.1 errors). They now stand in the gap between the fifth and sixth rows, on a metal4 patch that joins the two rows' strips.
-- Fix: the Makefile exports OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1, builds the layouts side by side and runs pytest beside the configurations. nproc honours OMP_NUM_THREADS, so JOBS is read with that variable unset.
-- Fix: the dual deck drives both channels at once, each from its own source, and reads each channel at its own ``out``: one .ac at each ambient end and three for the drift. In a scratch copy of one sample run at tt, channel b's drive reached channel a's ``out`` at -133 dB, and driving both at once moved each channel's phase at 100 MHz by 1.1e-5 deg and its gain by 3e-5 dB. On three samples at tt (``signoff sim signoff/nirs_tia.toml dual --corner tt --samples 3``) every figure read as before to 1e-5 deg or dB, and one sample at tt took 19.6 s of ngspice against 25.5 s, run back to back.
-- Fix: the half-step deck simulates four periods, as the other test-mode decks do. The post script completed the records of the eight-period half-step runs of a second ``signoff run`` of signoff/nirs_tia.toml, made with the filter and dual changes of this section but before this one, from their first four periods, which read as follows (bw_err_shift_pct, percentage points, row at most 1):
+- Fix: the Makefile exports OPENBLAS_NUM_THREADS=1 (NumPy and SciPy here run on OpenBLAS), builds the layouts side by side and runs pytest beside the configurations. It first exported OMP_NUM_THREADS=1 as well, which nproc honours, so JOBS read 1 and every configuration would have run on one core; OpenBLAS needs only its own variable, with which the half-step post script took 3.6 s of CPU against 14.4 s, with the same output. The runs of ccd1744 and fef1eb8 below still exported both, with JOBS read with OMP_NUM_THREADS unset.
+- Fix: the dual deck drives both channels at once, each from its own source, and reads each channel at its own ``out``: one .ac at each ambient end and three for the drift. In a scratch copy of one sample run at tt (every leaf extracted, with the routes), channel b's drive reached channel a's ``out`` at -133 dB, and driving both at once moved each channel's phase at 100 MHz by 1.1e-5 deg and its gain by 3e-5 dB. On three samples at tt (``signoff sim signoff/nirs_tia.toml dual --corner tt --samples 3``) every figure read as before to 1e-5 deg or dB, and one sample at tt took 19.6 s of ngspice against 25.5 s, run back to back.
+- Fix: the half-step deck simulates four periods, as the other test-mode decks do. The post script completed the records of the eight-period half-step runs of a second ``signoff run`` of signoff/nirs_tia.toml, made with the filter and dual changes of this section but before this one (every leaf extracted, with the routes), from their first four periods, which read as follows (bw_err_shift_pct, percentage points, row at most 1):
 
   .. list-table::
      :header-rows: 1
