@@ -681,5 +681,5 @@ CI time with the supply filter
        - 0.278
        - 0.302
 
-- Result: the clean-clone ``.ci/run`` of commit ccd1744 (empty HOME) ended green in 9.6 minutes on 8 cores, every configuration at SIGNOFF PASS. The yardstick read 23.3 s just before it and 16.7 s just after. A second clean-clone run, of commit fef1eb8 (documents, plots and comments only since), ended green in 7.7 minutes, the yardstick reading 17.0 s before and 14.8 s after. The earlier runs of 26.9 to 28.9 minutes had no yardstick, so the share of the machine's speed in the difference is not known.
+- Result: the clean-clone ``.ci/run`` of commit ccd1744 (empty HOME) ended green in 9.6 minutes on 8 cores, every configuration at SIGNOFF PASS. The yardstick read 23.3 s just before it and 16.7 s just after. A second clean-clone run, of commit fef1eb8 (documents, plots and comments only since), ended green in 7.7 minutes, the yardstick reading 17.0 s before and 14.8 s after. A third, of commit 979bbe0, with OPENBLAS_NUM_THREADS alone, ended green in 7.7 minutes as well (yardstick 14.7 and 19.1 s). The earlier runs of 26.9 to 28.9 minutes had no yardstick, so the share of the machine's speed in the difference is not known.
 - Seen, not fixed: the logs of the decks that stop and resume a transient (testmode, step, dual_testmode) print ``doAnalyses: Too many iterations without convergence`` beside ``tran simulation interrupted`` at the stop. A small RC deck with the same stop, KLU and nostepsizelimit prints only the second line. The runs resume and reach their stop time: the test-mode post script refuses a record that ends early, and the step bench's measures after the stop would void the run. Where the message comes from in ngspice was not looked into.

@@ -247,7 +247,7 @@ make test       # what CI runs: the layouts, pytest, signoff run on each configu
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed and the function bench's settling reference.
 
-`.ci/run` installs what it needs and calls `make test`, which builds the layouts side by side, then runs pytest beside every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit ccd1744, ended green in 9.6 minutes of wall time on 8 cores, against an aim of 20. It took 1.4 minutes to install and build the layouts, then 8.2 minutes of configurations, whose end signoff/nirs_tia.toml set; nirs_dual_top was done 1.4 minutes before it, and the other drawn blocks within 2.5 minutes of the start. Four changes came before that run (design notes, CI time with the supply filter): the filter's MIM units contact their top plates along a strip, which halved the KLayout DRC of the filter, the top and the dual; the dual deck drives both channels in one .ac; the half-step deck simulates four step periods; and NumPy runs one BLAS thread. A second clean-clone run, of commit fef1eb8, which changes only documents, plots, signoff/pending, one row's description and a script comment, ended green in 7.7 minutes. The machine's own speed moves between runs as well. The yardstick of that section, one testmode run folder run alone by ngspice, read 23.3 s just before the run of ccd1744 and 16.7 s just after it, and 17.0 and 14.8 s around the run of fef1eb8. The three clean-clone runs of the design before these changes (commits 20762cf, c523f42 and c526f4e) took 27.5, 28.9 and 26.9 minutes; no yardstick was read on those days, so how much of the difference is the machine's is not known. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
+`.ci/run` installs what it needs and calls `make test`, which builds the layouts side by side, then runs pytest beside every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit ccd1744, ended green in 9.6 minutes of wall time on 8 cores, against an aim of 20. It took 1.4 minutes to install and build the layouts, then 8.2 minutes of configurations, whose end signoff/nirs_tia.toml set; nirs_dual_top was done 1.4 minutes before it, and the other drawn blocks within 2.5 minutes of the start. Four changes came before that run (design notes, CI time with the supply filter): the filter's MIM units contact their top plates along a strip, which halved the KLayout DRC of the filter, the top and the dual; the dual deck drives both channels in one .ac; the half-step deck simulates four step periods; and NumPy runs one BLAS thread. A second clean-clone run, of commit fef1eb8, which changes only documents, plots, signoff/pending, one row's description and a script comment, ended green in 7.7 minutes, and a third, of commit 979bbe0, which holds only OpenBLAS and not OpenMP to one thread and drops the post script's unused `--periods` option, also in 7.7 minutes. The machine's own speed moves between runs as well. The yardstick of that section, one testmode run folder run alone by ngspice, read 23.3 s just before the run of ccd1744 and 16.7 s just after it, 17.0 and 14.8 s around the run of fef1eb8, and 14.7 and 19.1 s around that of 979bbe0. The three clean-clone runs of the design before these changes (commits 20762cf, c523f42 and c526f4e) took 27.5, 28.9 and 26.9 minutes; no yardstick was read on those days, so how much of the difference is the machine's is not known. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
 CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all six leaves extracted and the routes, three at once with nothing else running (`/usr/bin/time` user time around `signoff sim signoff/nirs_tia.toml BENCH --corner tt --samples 0`, which covers both ambient ends where the bench has them, and which includes about 33 s of netlisting and extraction that `signoff run` does once for the whole configuration; the supply bench, a single .ac, shows it; the yardstick read 19.8 s before these runs and 17.5 s after), the mean wall time of its runs in the clean-clone CI run of ccd1744, with every configuration running at once (from each run folder's first and last file), and how many runs `signoff run` makes of it (a run is one corner, one ambient end and one sample):
 
