@@ -2,13 +2,13 @@
 * The top's wiring on each net less its leaves' own, to ground, and the couplings between routes above
 * 0.01 fF.
 .subckt nirs_routes dac0 dac1 dac2 dac3 en_bias en_buf en_inj en_servo hold idac in iref nb nbuf out step vdd_buf vdd_core vdd_servo vhi vlo vo vset vss
-croute_dac0 dac0 vss 0.4124f
-croute_dac1 dac1 vss 0.2628f
-croute_dac2 dac2 vss 0.2617f
-croute_dac3 dac3 vss 0.8188f
+croute_dac0 dac0 vss 0.4125f
+croute_dac1 dac1 vss 0.2629f
+croute_dac2 dac2 vss 0.2618f
+croute_dac3 dac3 vss 0.8189f
 croute_en_bias en_bias vss 4.0340f
 croute_en_buf en_buf vss 8.3578f
-croute_en_inj en_inj vss 1.1665f
+croute_en_inj en_inj vss 1.1666f
 croute_en_servo en_servo vss 4.3396f
 croute_hold hold vss 4.3623f
 croute_idac idac vss 13.8305f
@@ -17,10 +17,10 @@ croute_iref iref vss 2.0163f
 croute_nb nb vss 10.6130f
 croute_nbuf nbuf vss 8.5289f
 croute_out out vss 1.8519f
-croute_step step vss 1.5747f
-croute_vdd_buf vdd_buf vss 22.2803f
+croute_step step vss 1.5750f
+croute_vdd_buf vdd_buf vss 22.2763f
 croute_vdd_core vdd_core vss 59.3494f
-croute_vdd_servo vdd_servo vss 17.9490f
+croute_vdd_servo vdd_servo vss 17.9509f
 croute_vhi vhi vss 16.5253f
 croute_vlo vlo vss 6.7728f
 croute_vo vo vss 10.5836f
@@ -66,7 +66,7 @@ ccouple_nbuf_vlo nbuf vlo 0.2494f
 ccouple_nbuf_vo nbuf vo 0.3211f
 ccouple_out_vdd_buf out vdd_buf 1.6083f
 ccouple_vdd_buf_vo vdd_buf vo 0.0474f
-ccouple_vdd_core_vdd_servo vdd_core vdd_servo 0.7320f
+ccouple_vdd_core_vdd_servo vdd_core vdd_servo 0.7321f
 ccouple_vdd_core_vo vdd_core vo 0.2414f
 ccouple_vdd_core_vset vdd_core vset 0.2389f
 ccouple_vhi_vlo vhi vlo 17.7057f

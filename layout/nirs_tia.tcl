@@ -4,6 +4,13 @@
 source [file join [file dirname [info script]] geometry.tcl]
 source [file join [file dirname [info script]] top_helpers.tcl]
 
+# metal1 to metal4
+proc stack14 {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
 # metal2 to metal4
 proc stack24 {x y} {
     via2 $x $y
@@ -218,16 +225,16 @@ foreach dx {-1.2 -0.4} {
 }
 
 # SUPPLY
-# Metal5 straps, 4.4 to 5 um wide. vdd comes from the bottom edge along the bottom, up the left side
-# and into the filter at the right. The filter's three outputs return on the straps over the core's
-# rail, across the servo's top and above the buffer; vss runs up the left edge, across above the core
-# and under the servo into the filter.
+# Metal5 straps, 4.4 to 5 um wide. vdd_feed comes from the feed row under the bottom edge along the
+# bottom, up the left side and into the filter at the right. The filter's three outputs return on the
+# straps over the core's rail, across the servo's top and above the buffer; vss runs up the left edge,
+# across above the core and under the servo into the filter.
 set vss_left_x1 0.0
 set vss_left_x2 5.0
 set vdd_left_x1 6.8
 set vdd_left_x2 11.2
 
-# vdd: bottom and left side
+# vdd_feed: bottom and left side
 rect metal5 $vdd_left_x1 0 $filter_edge 5.0
 rect metal5 $vdd_left_x1 0 $vdd_left_x2 181.0
 
@@ -308,9 +315,9 @@ vwire metal4 $buf_vss_x [expr {$vss_stack_y - 0.6}] 212.4 1.6
 via4 $buf_vss_x $vss_stack_y
 
 # DECOUPLING
-# MIM units from vdd to vss in the free area right of the injector and under the servo. The
+# MIM units from vdd_feed to vss in the free area right of the injector and under the servo. The
 # generator joins each column's top plates in one metal4 sheet and its bottom plates in a metal4
-# line along the column's right side. The sheets reach under the vdd strap at the bottom edge;
+# line along the column's right side. The sheets reach under the vdd_feed strap at the bottom;
 # the lines rise to a metal4 bar under the vss strap.
 set decouple_unit 25.0
 set decouple_columns 5
@@ -332,7 +339,7 @@ set row_pitch [expr {$decouple_unit + 1.6}]
 set array_left [expr {$decouple_x - ($decouple_columns * $column_pitch - 1.2) / 2.0}]
 set array_top [expr {$decouple_y + $decouple_rows * $row_pitch / 2.0}]
 
-# top plates into the vdd strap
+# top plates into the vdd_feed strap
 for {set k 0} {$k < $decouple_columns} {incr k} {
     set plate_x [expr {$array_left + $k * $column_pitch + 0.2 + $decouple_unit / 2.0}]
     for {set j -5} {$j <= 5} {incr j} {
@@ -355,10 +362,78 @@ for {set x [expr {$line_x(0) + 0.6}]} {$x < 344.0} {set x [expr {$x + 2.0}]} {
     via4 $x $bar_y
 }
 
+# SUPPLY FEED
+# The feed row runs under the bottom edge, right of the supply pins. The vdd pin meets only the lower pads,
+# on metal5. The upper pads rise on metal4 and metal5 into the vdd_feed strap along the bottom, so the
+# whole supply current crosses the row.
+set feed_units 22               ;# change with the unit list of nirs_feed in the schematic
+set feed_unit_length 0.7
+set feed_bottom -9.0
+
+load nirs_tia_feed_resistor -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
+    [list l $feed_unit_length nx $feed_units]]
+load nirs_tia
+
+set resistor_pitch 6.21                             ;# generator's unit pitch at 5.73 um
+set resistor_half [expr {$feed_units * $resistor_pitch / 2.0 + 0.535}]
+set resistor_x [expr {12.7 + $resistor_half}]       ;# 1.5 um right of the vdd pin
+set resistor_y [expr {$feed_bottom + 4.0}]          ;# tap ring 0.8 um above the edge
+set resistor_left [expr {$resistor_x - $resistor_half}]
+set resistor_right [expr {$resistor_x + $resistor_half}]
+set lower_pad [expr {$resistor_y - 1.35}]
+set upper_pad [expr {$resistor_y + 1.35}]
+set upper_via [expr {$resistor_y + 2.15}]           ;# keeps the two metal5 plates 1.95 um apart
+place nirs_tia_feed_resistor xfeed $resistor_x $resistor_y
+
+# pin side: a metal5 plate from the vdd pin over the lower pads
+rect metal5 $vdd_left_x1 $feed_bottom $resistor_right [expr {$lower_pad + 0.8}]
+
+# strap side: a metal4 bar over the upper pads, and a metal5 plate from it into the vdd_feed strap. The
+# bar stops 2.1 um below the decoupling sheets, which reach the old bottom edge on metal4.
+rect metal4 [expr {$resistor_left + 0.3}] [expr {$upper_pad - 0.3}] [expr {$resistor_right - 0.3}] \
+    [expr {$upper_via + 0.75}]
+rect metal5 [expr {$resistor_left + 0.3}] [expr {$upper_via - 0.75}] [expr {$resistor_right - 0.3}] 2.0
+
+# Each pad takes two stacks: about 55 uA a unit at 22 units, against 0.29 mA for one via1.
+for {set k 0} {$k < $feed_units} {incr k} {
+    set x [expr {$resistor_x + ($k - ($feed_units - 1) / 2.0) * $resistor_pitch}]
+    foreach dx {-1.5 1.5} {
+        stack14 [expr {$x + $dx}] $lower_pad
+        via4 [expr {$x + $dx}] $lower_pad
+        stack14 [expr {$x + $dx}] $upper_pad
+        via4 [expr {$x + $dx}] $upper_via
+    }
+}
+
+# tap ring to vss: metal1 along its lower side, metal3 under the row to the vss strap
+set ring_y [expr {$resistor_y - 2.995}]
+hwire metal1 [expr {$resistor_left + 0.2}] [expr {$resistor_right - 0.2}] $ring_y 0.4
+for {set x [expr {$resistor_left + 0.6}]} {$x < $resistor_right - 0.5} {set x [expr {$x + 0.72}]} {
+    mcon $x $ring_y
+}
+for {set x [expr {$resistor_left + 1.0}]} {$x < $resistor_right - 0.9} {set x [expr {$x + 2.0}]} {
+    via1 $x $ring_y
+    via2 $x $ring_y
+}
+rect metal3 0.5 [expr {$feed_bottom + 0.4}] $resistor_right [expr {$ring_y + 0.25}]
+foreach layer {metal3 metal4} {
+    rect $layer 0.5 [expr {$feed_bottom + 0.4}] 4.5 [expr {$feed_bottom + 6.6}]
+}
+for {set y 1.5} {$y < 6.0} {set y [expr {$y + 2.0}]} {
+    via3 2.5 [expr {$feed_bottom + $y}]
+    via4 2.5 [expr {$feed_bottom + $y}]
+}
+
+# vss strap down to the new bottom edge
+rect metal5 $vss_left_x1 $feed_bottom $vss_left_x2 1.6
+
 # PORTS
 # Every port is a pin at the cell's edge, on the metal of its wire.
-pin vdd metal5 $vdd_left_x1 0 $vdd_left_x2 1.6 1 inout power
-pin vss metal5 $vss_left_x1 0 $vss_left_x2 1.6 2 inout ground
+set pin_top [expr {$feed_bottom + 1.6}]
+pin vdd metal5 $vdd_left_x1 $feed_bottom $vdd_left_x2 $pin_top 1 inout power
+pin vss metal5 $vss_left_x1 $feed_bottom $vss_left_x2 $pin_top 2 inout ground
 pin in metal4 0 [expr {$in_y - 1.5}] 1.6 [expr {$in_y + 1.5}] 3 inout signal
 pin out metal4 [expr {$out_column - 1.2}] [expr {$top_edge - 1.6}] [expr {$out_column + 1.2}] $top_edge 4 output signal
 pin iref metal2 0 [expr {$iref_y - 0.15}] 1.6 [expr {$iref_y + 0.15}] 5 input signal

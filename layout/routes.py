@@ -1,11 +1,12 @@
 """Writes benches/routes.spice from the extracted top and its extracted leaves (make routes)."""
 
+import os
 import re
 import sys
 from collections import defaultdict
 
 TOP = "nirs_tia"
-SUPPLIES = {"vdd", "vss"}
+SUPPLIES = {"vdd", "vdd_feed", "vss"}
 COUPLING_MIN = 0.01e-15
 
 
@@ -20,12 +21,13 @@ def subckt_ports(path, name):
 
 def instances(path):
     """Leaf instances of the top schematic: instance name, leaf name and the top's nets on its ports.
-    Kit devices, such as the supply decoupling, are no leaves."""
+    Only blocks with a file of their own in spice/ are leaves. Kit devices, such as the supply
+    decoupling, and the supply feed, which the top draws itself, are part of the top's wiring."""
     found = []
     with open(path) as handle:
         for line in handle:
             words = [word for word in line.split("$")[0].split() if "=" not in word]
-            if words and words[0].lower().startswith("x") and not words[-1].startswith("sky130_fd_pr__"):
+            if words and words[0].lower().startswith("x") and os.path.exists(f"spice/{words[-1]}.spice"):
                 found.append((words[0], words[-1], words[1:-1]))
     if not found:
         raise SystemExit(f"routes: no instances in {path}")
