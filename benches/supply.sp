@@ -1,47 +1,22 @@
 supply: out against vss per volt of board-side vdd ripple, through the bond wires
 .include spice/nirs_tia.spice
-.include benches/bond_wire.spice
-.param supply_start=1 supply_ramp=1n
-
-* BOARD SUPPLY AND BOND WIRES
-vsupply vdd_board 0 dc {vdd} ac 1
-xbond_vdd vdd_board vdd bond_wire
-xbond_vss 0 vss bond_wire
-
-* BENCH RAIL
-vbench bench 0 dc {vdd}
-iref bench iref dc 20u
-rref_source bench iref 10meg
-cref_pad iref vss 0.3p
-
-* PHOTODIODE, PAD AND NEXT STAGE
-* They return to the IP's vss through rreturn_ip. Swapping the two return resistors puts them on the
-* board's ground instead, which the datasheet shows for contrast.
-cphotodiode in ret 2p
-rphotodiode in ret 1g
-cpad in ret 0.3p
-cload out ret 150f
-rreturn_ip ret vss 1m
-rreturn_board ret 0 1g
-
-* PIN DRIVERS
-.include benches/pins.spice
-xpins en_bias_level en_servo_level hold_level en_buf_level en_inj_level dac3_level dac2_level dac1_level
-+ dac0_level step_level en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step pin_drivers
+.include benches/bonded_fixture.spice
 .include benches/normal_mode.spice
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
 .include benches/routes_dut.spice
 
 * PHOTOCURRENT
-isignal bench in dc 0 ac 0
+isignal ret in dc 0 ac 0
 
 .control
 op
 
 * RIPPLE FROM 1 TO 500 MHZ
+* The ripple is read per volt of the board rail, so the board's decoupling does not enter the figure.
+alter vsupply acmag=1
 ac dec 40 1e6 500e6
-let ripple = v(out) - v(vss)
+let ripple = (v(out) - v(vss)) / v(vdd_board)
 let ripple_db = db(ripple)
 meas ac supply_100mhz_db find ripple_db at=100e6
 let ripple_deg = 180 / pi * ph(ripple)
@@ -65,7 +40,7 @@ alter isignal acmag=0
 alter rreturn_ip = 1g
 alter rreturn_board = 1m
 ac dec 40 1e6 500e6
-let board = v(out) - v(vss)
+let board = (v(out) - v(vss)) / v(vdd_board)
 let board_db = db(board)
 meas ac board_return_100mhz_db find board_db at=100e6
 print board_return_100mhz_db

@@ -1,20 +1,20 @@
 testmode_pad: wafer test, the tester's pad-only record converted to the photodiode load, against the .ac
 .include spice/nirs_tia.spice
-.include benches/fixture.spice
+.include benches/bonded_fixture.spice
 .include benches/test_sequence.spice
-.param supply_start=1 supply_ramp=1n
 
 xdut vdd vss in out iref en_bias en_servo hold en_buf en_inj dac3 dac2 dac1 dac0 step nirs_tia
 .include benches/routes_dut.spice
 
 * PHOTOCURRENT
-iambient bench in dc 0
-isignal bench in dc 0 ac 1
+iambient ret in dc 0
+isignal ret in dc 0 ac 1
 
+* The tester reads out against the IP's own vss, as the next stage does.
 .control
 op
 ac dec 40 1e6 20e9
-let zt = vdb(out)
+let zt = db(v(out) - v(vss))
 meas ac ac_zt_10mhz_dbohm find zt at=10e6
 let lim = ac_zt_10mhz_dbohm - 3
 meas ac ac_bw_hz when zt=lim fall=last
@@ -24,7 +24,7 @@ echo "ac_bw_mhz = $&ac_bw_mhz" >> testmode_ac.txt
 
 * Wafer test, photodiode not yet bonded
 alter cphotodiode = 1e-21
-noise v(out) isignal dec 20 1e6 10e9
+noise v(out, vss) isignal dec 20 1e6 10e9
 setplot noise2
 let onoise_mv = 1e3 * onoise_total
 echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
@@ -38,6 +38,7 @@ tran 20p 780n
 delete all
 unset nostepsizelimit
 resume
-wrdata testmode_wave.txt v(out)
+let out_own = v(out) - v(vss)
+wrdata testmode_wave.txt out_own
 .endc
 .end
