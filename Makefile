@@ -27,10 +27,10 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # BENCHES AT THE TYPICAL CORNER
+# One signoff sim runs every bench side by side and prints their figures and rows when all are done.
 typical: setup
-	@set -o pipefail; for bench in $(TYPICAL_BENCHES); do \
-		signoff sim signoff/nirs_tia.toml $$bench --corner tt | grep -E "^(row|$$bench) " || exit 1; \
-	done
+	@set -o pipefail; benches="$(TYPICAL_BENCHES)"; \
+	signoff sim signoff/nirs_tia.toml $$benches --corner tt -j $(JOBS) | grep -E "^(row|$${benches// /|}) "
 
 # CROSSINGS, OUTSIDE CI
 # Each entry is name:corner:settings, the settings joined by + and passed as --at.
