@@ -683,3 +683,72 @@ CI time with the supply filter
 
 - Result: the clean-clone ``.ci/run`` of commit ccd1744 (empty HOME) ended green in 9.6 minutes on 8 cores, every configuration at SIGNOFF PASS. The yardstick read 23.3 s just before it and 16.7 s just after. A second clean-clone run, of commit fef1eb8 (documents, plots and comments only since), ended green in 7.7 minutes, the yardstick reading 17.0 s before and 14.8 s after. A third, of commit 979bbe0, with OPENBLAS_NUM_THREADS alone, ended green in 7.7 minutes as well (yardstick 14.7 and 19.1 s). The earlier runs of 26.9 to 28.9 minutes had no yardstick, so the share of the machine's speed in the difference is not known.
 - Seen, not fixed: the logs of the decks that stop and resume a transient (testmode, step, dual_testmode) print ``doAnalyses: Too many iterations without convergence`` beside ``tran simulation interrupted`` at the stop. A small RC deck with the same stop, KLU and nostepsizelimit prints only the second line. The runs resume and reach their stop time: the test-mode post script refuses a record that ends early, and the step bench's measures after the stop would void the run. Where the message comes from in ngspice was not looked into.
+
+Overload clamp and flag, first schematic
+----------------------------------------
+
+The leaf nirs_overload (spice/nirs_overload.spice) is designed on the schematic and is not yet drawn or placed, so neither top carries it. The figures below come from scratch decks built on the run folders of ``signoff sim signoff/nirs_tia.toml`` with every other leaf extracted and the routes included, and are not kept in the repository.
+
+- Clamp: a pfet_01v8 of W 100 with its source on ``in``, its drain on vss and its well on the core's supply, so that the excess photocurrent flows through the channel and no junction on ``in`` forward-biases into a well. Its gate comes from a replica chain: one finger of M2 at 12.5 uA on six of M2's degeneration units sets the input's level, 14.4 kohm at the same current puts the clamp's onset 0.18 V above it, and a pfet of a tenth of the clamp's width, diode-connected at 1.25 uA, sets the gate. In Off mode the gate is pulled to vss, where the clamp alone holds ``in``.
+- Flag: vo and vset each pass 93 kohm and 0.5 pF, an nfet pair compares them, and the half tail current on 14.4 kohm (plus 4.8 kohm while the flag is low) in the vo side's source sets the threshold near 9 and 12 mV.
+
+.. list-table:: Schematic leaf, every other leaf extracted, zero ambient unless stated
+   :header-rows: 1
+
+   * - Corner
+     - ``in`` dark (V)
+     - ``in`` at 2 mA, Normal (V)
+     - Test (V)
+     - Off (V)
+     - Clamp leak dark (nA)
+     - Flag rises at (uA)
+     - ``out`` shift there (mV)
+   * - tt
+     - 0.599
+     - 1.169
+     - 1.194
+     - 1.010
+     - 84
+     - 149.5
+     - 15.5
+   * - ss_cold
+     - 0.621
+     - 1.248
+     - 1.266
+     - 1.150
+     - 5
+     - 133.5
+     - 12.7
+   * - ff_hot
+     - 0.572
+     - 1.078
+     - 1.112
+     - 0.835
+     - 837
+     - 165.5
+     - 14.5
+   * - ss_cold_rclow
+     - 0.630
+     - 1.205
+     - 1.229
+     - 1.150
+     - 15
+     - 198.5
+     - 10.9
+   * - ff_cold
+     - 0.610
+     - 1.085
+     - 1.115
+     - 0.961
+     - 99
+     - 189.5
+     - 13.2
+
+The 2 mA levels of Normal and Test mode come from the margin resistor at 16 kohm, the first cut; the leak and the flag columns from 14.4 kohm.
+
+Failures met on the way:
+
+- Seen: at ss_cold_rclow the flag sat high in the dark (.op). Cause: with pfet_01v8 mirror loads the load diode needs about 1.15 V of source-gate voltage at -20 C on the ss corner, and vo sits only 0.47 V under the supply, so the pair's drains came within 40 mV of its tail and the comparator had no gain. Fix: pfet_01v8_lvt loads.
+- Seen: a .dc sweep of the ambient on the whole extracted IP costs 3 to 8 s of CPU a point, 373 to 494 s for 300 points at the five corners. Every point fails Newton's iteration and falls back to gmin stepping; itl2 of 2000 and reltol of 1e-3 did not avoid it. The flag's threshold bench will therefore bisect the ambient with separate operating points and sweep only the last few microamps upward.
+- Seen: a 72 us transient (Off mode with a 2 mA flash and 2 mA steady, start-up with the light present until 5 us, a 20 us step to 2 mA and a 100 ns flash) read, at tt and ss_cold: the largest ``in`` 1.20 and 1.28 V in Normal mode and 1.02 and 1.16 V in Off mode, recovery after the step 14.9 and 18.9 us and after the flash 3.5 and 4.1 us, against 20 and 5 us. After the step ``out`` first falls up to 0.26 V below its level for about 10 us, because the sink's gate is wound up, and the flag, which compares vo above vset only, is already low then. After the start-up under light ``out`` was still 155 mV high at 24 us at ss_cold, because the servo's bias filter and its vset filter start from their Off levels. Both stand in signoff/pending.
+- Floorplan: the clamp must sit on the ``in`` bus, for its 2 mA, and the flag's 93 kohm resistor must sit at vo, so that vo sees under 5 fF. The free band above the core, beside the vo and vset columns and under the nb track, takes the leaf; ``in`` then rises along the left edge to it, about 105 um of metal4, which is estimated at 15 to 20 fF besides the clamp's own 37 fF (scratch .ac of the device).

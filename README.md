@@ -6,8 +6,8 @@ It comes as two products, built from the same drawn leaves:
 
 | Product | Top | What it holds | Size |
 |---|---|---|---|
-| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | one channel: core, bias tree, servo, buffer, test injector, the supply filter that feeds the core, the servo and the buffer, and 25.4 pF of supply decoupling | 703.5 x 270 um |
-| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree and decoupling, fed through a series resistor that damps its bond wires | 1464.5 x 279 um |
+| nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | one channel: core, bias tree, servo, buffer, test injector, the supply filter that feeds the core, the servo and the buffer, 25.4 pF of supply decoupling, and the 4.9 ohm series feed ahead of it that damps the bond wires | 703.3 x 279 um |
+| nirs_dual | spice/nirs_dual.spice, layout/nirs_dual.tcl | two matched channels for the measurement and the reference photodiode, each a whole nirs_tia with its own supply and ground pins, bias tree, decoupling and supply feed | 1464.5 x 279 um |
 
 A frequency-domain oximeter reads the tissue's phase as the difference between the measurement channel and a reference channel that sees the source directly. The offset between the channels is calibrated once, so the dual is specified on how well the channels match and how little that difference drifts with ambient light and temperature.
 
@@ -65,8 +65,6 @@ Every block is hand-written SPICE on the PDK's devices, and every block and both
 
 ```
               vdd_a  vss_a                                  vdd_b  vss_b
-                |      |                                      |      |
-              [feed]   |                                    [feed]   |
                 |      |                                      |      |
   in_a ----> [ nirs_tia, channel a ] ----> out_a   in_b ----> [ nirs_tia, channel b ] ----> out_b
   iref_a, en_*_a, hold_a, dac*_a, step_a            iref_b, en_*_b, hold_b, dac*_b, step_b
@@ -206,7 +204,7 @@ The top places the six cells with the core against the photodiode pad side (left
 
 | Cell | Size | Matching and placement |
 |---|---|---|
-| nirs_dual | 1464.5 x 279 um | two nirs_tia in one orientation, 20 um apart, each on a 9 um strip with its 22 feed resistors in one row, the substrate marker over channel b; signoff/nirs_dual_top.toml checks drc, lvs, pex and its LEF |
+| nirs_dual | 1464.5 x 279 um | two nirs_tia in one orientation, 20 um apart, each with its 22 feed resistors in one row along its bottom edge, the substrate marker over channel b; signoff/nirs_dual_top.toml checks drc, lvs, pex and its LEF |
 | nirs_tia | 703.5 x 270 um | the six cells, the routes and the supply decoupling, the filter at the right; signoff/nirs_tia_top.toml checks drc, lvs, pex and its LEF |
 | nirs_core | 114.3 x 68.3 um | R1 in the middle of its 13 replica units with an end dummy each side, Mb's halves around its diode finger in one row, their 11 degeneration units in one row with end dummies, M2 and M3 side by side, the 4 pF filter as four MIM units |
 | nirs_injector | 192.1 x 105.9 um | the 5 reference diodes and 15 units of the DAC in one 4 x 5 common-centroid array inside a ring of 22 dummies, the step drive and its switches in the logic row |
@@ -245,7 +243,7 @@ make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: the layouts, pytest, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the single channel's missing supply feed and the function bench's settling reference.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the overload leaf and its rows (designed on the schematic, not yet drawn), two overload findings, and the high-gain mode.
 
 `.ci/run` installs what it needs and calls `make test`, which builds the layouts side by side, then runs pytest beside every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit ccd1744, ended green in 9.6 minutes of wall time on 8 cores, against an aim of 20. It took 1.4 minutes to install and build the layouts, then 8.2 minutes of configurations, whose end signoff/nirs_tia.toml set; nirs_dual_top was done 1.4 minutes before it, and the other drawn blocks within 2.5 minutes of the start. Four changes came before that run (design notes, CI time with the supply filter): the filter's MIM units contact their top plates along a strip, which halved the KLayout DRC of the filter, the top and the dual; the dual deck drives both channels in one .ac; the half-step deck simulates four step periods; and NumPy runs one BLAS thread. A second clean-clone run, of commit fef1eb8, which changes only documents, plots, signoff/pending, one row's description and a script comment, ended green in 7.7 minutes, and a third, of commit 979bbe0, which holds only OpenBLAS and not OpenMP to one thread and drops the post script's unused `--periods` option, also in 7.7 minutes. The machine's own speed moves between runs as well. The yardstick of that section, one testmode run folder run alone by ngspice, read 23.3 s just before the run of ccd1744 and 16.7 s just after it, 17.0 and 14.8 s around the run of fef1eb8, and 14.7 and 19.1 s around that of 979bbe0. The three clean-clone runs of the design before these changes (commits 20762cf, c523f42 and c526f4e) took 27.5, 28.9 and 26.9 minutes; no yardstick was read on those days, so how much of the difference is the machine's is not known. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
@@ -262,7 +260,7 @@ CPU time of one run of each bench of signoff/nirs_tia.toml at tt with all six le
 | testmode | 56 | 41 | 15 | .ac, .noise and 780 ns of the test sequence on KLU, 20 ps steps from 690 ns (5 corners and 10 samples at tt) |
 | testmode_pad | 58 | 24 | 5 | the same with the pad alone |
 | testmode_half | 76 | 67 | 5 | the same with two 780 ns transients, at the full and at half the charge step |
-| function | 67 | 28 | 5 | 20.3 us from power-up on KLU, 5 ns steps, 0.5 ns breakpoints through the 100 MHz tone |
+| function | 67 | 28 | 5 | 30.3 us from power-up on KLU, 5 ns steps, 0.5 ns breakpoints through the 100 MHz tone (figures taken at 20.3 us, before the tone moved to 30 us) |
 | amplitude | 87 | 70 | 5 | four 260 ns transients, the 1 and 30 uA tones at a 40 ps step and again at 80 ps |
 | model | 49 | 27 | 5 | the model's admittance probes, six .noise runs and the transistors' .ac |
 | dual | 48 | 15 | 30 | both channels, each driven by its own source at once: .op, one .ac at each ambient end of channel b, and at tt three .ac at -20, 85 and -20 C (3 corners, 10 samples each) |
