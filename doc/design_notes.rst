@@ -752,3 +752,10 @@ Failures met on the way:
 - Seen: a .dc sweep of the ambient on the whole extracted IP costs 3 to 8 s of CPU a point, 373 to 494 s for 300 points at the five corners. Every point fails Newton's iteration and falls back to gmin stepping; itl2 of 2000 and reltol of 1e-3 did not avoid it. The flag's threshold bench will therefore bisect the ambient with separate operating points and sweep only the last few microamps upward.
 - Seen: a 72 us transient (Off mode with a 2 mA flash and 2 mA steady, start-up with the light present until 5 us, a 20 us step to 2 mA and a 100 ns flash) read, at tt and ss_cold: the largest ``in`` 1.20 and 1.28 V in Normal mode and 1.02 and 1.16 V in Off mode, recovery after the step 14.9 and 18.9 us and after the flash 3.5 and 4.1 us, against 20 and 5 us. After the step ``out`` first falls up to 0.26 V below its level for about 10 us, because the sink's gate is wound up, and the flag, which compares vo above vset only, is already low then. After the start-up under light ``out`` was still 155 mV high at 24 us at ss_cold, because the servo's bias filter and its vset filter start from their Off levels. Both stand in signoff/pending.
 - Floorplan: the clamp must sit on the ``in`` bus, for its 2 mA, and the flag's 93 kohm resistor must sit at vo, so that vo sees under 5 fF. The free band above the core, beside the vo and vset columns and under the nb track, takes the leaf; ``in`` then rises along the left edge to it, about 105 um of metal4, which is estimated at 15 to 20 fF besides the clamp's own 37 fF (scratch .ac of the device).
+
+Hysteresis in a .dc sweep
+-------------------------
+
+- Seen: the first block bench read the falling threshold from a downward .dc sweep, and under ``signoff sim`` it came out above the rising one (18.25 against 18.05 mV at tt, schematic, before the second stage was changed). The same deck read 14.75 mV when ngspice ran it without signoff's start-up file.
+- Cause: with ``ngbehavior=hsa``, which signoff sets for this kit, a downward .dc sweep retraces the upward one point for point, so a comparator with hysteresis shows none.
+- Fix: the block bench ramps vo - vset from -40 to +60 mV and back at 0.2 mV/us in a transient. At tt on the schematic it reads 13.06 and 9.62 mV, against 13.03 and 9.63 mV from .dc sweeps run without the HSPICE mode. benches/overload_dc.sp of signoff/nirs_tia.toml still reads its falling threshold from a downward .dc sweep.
