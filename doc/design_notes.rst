@@ -753,6 +753,13 @@ Failures met on the way:
 - Seen: a 72 us transient (Off mode with a 2 mA flash and 2 mA steady, start-up with the light present until 5 us, a 20 us step to 2 mA and a 100 ns flash) read, at tt and ss_cold: the largest ``in`` 1.20 and 1.28 V in Normal mode and 1.02 and 1.16 V in Off mode, recovery after the step 14.9 and 18.9 us and after the flash 3.5 and 4.1 us, against 20 and 5 us. After the step ``out`` first falls up to 0.26 V below its level for about 10 us, because the sink's gate is wound up, and the flag, which compares vo above vset only, is already low then. After the start-up under light ``out`` was still 155 mV high at 24 us at ss_cold, because the servo's bias filter and its vset filter start from their Off levels. Both stand in signoff/pending.
 - Floorplan: the clamp must sit on the ``in`` bus, for its 2 mA, and the flag's 93 kohm resistor must sit at vo, so that vo sees under 5 fF. The free band above the core, beside the vo and vset columns and under the nb track, takes the leaf; ``in`` then rises along the left edge to it, about 105 um of metal4, which is estimated at 15 to 20 fF besides the clamp's own 37 fF (scratch .ac of the device).
 
+Overload flag threshold
+-----------------------
+
+- Seen: on the schematic the flag rose at 14.3 to 19.6 mV of vo above vset and fell at 11.1 to 15.5 mV, over the 18 mV limit at tt (18.6 mV) and ff_hot (19.6 mV), against the 12 and 9 mV the comparator was sized for (``signoff sim signoff/nirs_overload.toml overload_block --schematic``).
+- Cause: the second stage's pfet_01v8 (W 2, L 0.5) needs about 0.97 V of Vsg to carry its 1 uA load, so stage1 had to fall about 0.44 V below the mirror's level (1.27 V at tt) before the flag moved. With a first-stage gain near 75, that took about 6 mV of input beyond the threshold resistors' drop.
+- Fix: xsecond is a pfet_01v8_lvt of the same size. It carries its load near the lvt mirror's Vsg, so it adds no offset. The flag now rises at 9.5 to 13.1 mV and falls at 6.9 to 9.6 mV, on the schematic and the extracted leaf alike. Both sit a little under 12 and 9 mV because the tail (W 1, L 4) copies 1.04 uA at tt instead of the 1.25 uA its comment gives.
+
 Hysteresis in a .dc sweep
 -------------------------
 

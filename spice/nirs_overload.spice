@@ -52,7 +52,7 @@ xmhysteresis threshold_mid ovl tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 
 xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, vo sits only 0.47 V under vdd at ss, 1.7 V and -20 C
 xload_out stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xload_diode
 xstage1_off stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second stage off when disabled
-xsecond decision stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stage1 swings from vdd down to the tail near 0.7 V
+xsecond decision stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, so it trips near the mirror's level and adds no offset
 xsecond_load decision nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA
 xdecision_off decision enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flag low when disabled
 
