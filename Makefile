@@ -3,9 +3,10 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 DRAWN_CONFIGS := signoff/nirs_core.toml signoff/nirs_injector.toml signoff/nirs_bias.toml signoff/nirs_buffer.toml \
-	signoff/nirs_servo.toml signoff/nirs_filter.toml signoff/nirs_tia_top.toml signoff/nirs_dual_top.toml
+	signoff/nirs_servo.toml signoff/nirs_filter.toml signoff/nirs_overload.toml signoff/nirs_tia_top.toml \
+	signoff/nirs_dual_top.toml
 CONFIGS := signoff/nirs_tia.toml $(DRAWN_CONFIGS)
-LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo nirs_filter
+LAYOUTS := nirs_core nirs_injector nirs_bias nirs_buffer nirs_servo nirs_filter nirs_overload
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
@@ -65,8 +66,8 @@ layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/nirs_tia.gds build/layout/n
 build/layout/nirs_tia.gds: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/nirs_dual.gds: build/layout/nirs_tia.gds
 
-build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_tia.gds build/layout/nirs_dual.gds: \
-	layout/geometry.tcl
+build/layout/nirs_bias.gds build/layout/nirs_buffer.gds build/layout/nirs_overload.gds build/layout/nirs_tia.gds \
+	build/layout/nirs_dual.gds: layout/geometry.tcl
 
 build/layout/nirs_tia.gds build/layout/nirs_dual.gds: layout/top_helpers.tcl
 

@@ -766,3 +766,11 @@ Hysteresis in a .dc sweep
 - Seen: the first block bench read the falling threshold from a downward .dc sweep, and under ``signoff sim`` it came out above the rising one (18.25 against 18.05 mV at tt, schematic, before the second stage was changed). The same deck read 14.75 mV when ngspice ran it without signoff's start-up file.
 - Cause: with ``ngbehavior=hsa``, which signoff sets for this kit, a downward .dc sweep retraces the upward one point for point, so a comparator with hysteresis shows none.
 - Fix: the block bench ramps vo - vset from -40 to +60 mV and back at 0.2 mV/us in a transient. At tt on the schematic it reads 13.06 and 9.62 mV, against 13.03 and 9.63 mV from .dc sweeps run without the HSPICE mode. benches/overload_dc.sp of signoff/nirs_tia.toml still reads its falling threshold from a downward .dc sweep.
+
+Overload clamp's capacitance on in
+----------------------------------
+
+- Seen: the first drawing of nirs_overload read 53.2 to 61.2 fF at ``in`` with the clamp off, against 34.4 to 42.1 fF on the schematic and at most 50 fF allowed (``signoff run signoff/nirs_overload.toml``, extracted leaf, ``in`` held at 0.6 V).
+- Cause: the extraction gave 18.3 fF from ``in`` to vss, nearly all of it between the clamp's own source and drain strips. The generator runs li and m1 along every strip, and each ``in`` strip faces a vss strip over its 10 um on both sides, 1.53 fF a pair and about 15 fF over the ten pairs. Another finger split would not help, because the facing length is the total width. The straps and the metal4 pin added about 1.3 fF.
+- Fix: the clamp's m1 covers only the lower half of each ``in`` strip and the upper half of each vss strip, where the straps meet them, and the li still runs the whole strip. A pair now couples 0.77 fF, the wiring on ``in`` is 12.3 fF, and ``in`` reads 44.7 to 46.1 fF at four corners. ``in`` also takes the five inner strips (16.5 um2 of junction against 19.4 um2 on the six outer ones).
+- Seen, not fixed: at ff_hot ``in`` reads 52.6 fF, because the clamp already conducts 1.3 uA at 0.6 V there and is no longer off (82 nA at tt). In the top, ``in`` sits at 0.572 V at ff_hot. The li now carries up to half of each strip's current, and the clamp's current density at 2 mA was not checked.

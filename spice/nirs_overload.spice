@@ -30,14 +30,22 @@ xmvg_off vg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * INPUT CLAMP
 * Source on in, drain on vss, well on vdd: the excess photocurrent flows through the channel to vss and
 * no junction on in can forward-bias into the well.
-xmclamp vss vg in vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 2 mA at under 1.3 V, about 37 fF on in when off
+xmclamp vss vg in vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=123.5 ps=102.9 $ 2 mA at under 1.3 V, in on the five inner strips for less junction on in
 
 * FLAG INPUT FILTERS
-* A 93 kohm resistor and 0.5 pF on each input keep the 100 MHz signal at vo, up to 66 mV peak, under
-* 2.5 mV at the pair.
-xrvo vo vo_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ 93 kohm, its far end alone touches vo
-xrvset vset vset_filtered vss sky130_fd_pr__res_high_po_0p35 l=100 $ matched to xrvo
-xcvo vo_filtered vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 3.4 MHz with xrvo
+* A 104 kohm resistor and 0.5 pF on each input keep the 100 MHz signal at vo, up to 66 mV peak, under
+* 2.5 mV at the pair. Each resistor is five 20 um units in series, drawn on their side beside the pins.
+xrvo1 vo vo_1 vss sky130_fd_pr__res_high_po_0p35 l=20 $ 104 kohm in five units at tt, only this unit's near end touches vo
+xrvo2 vo_1 vo_2 vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvo3 vo_2 vo_3 vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvo4 vo_3 vo_4 vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvo5 vo_4 vo_filtered vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvset1 vset vset_1 vss sky130_fd_pr__res_high_po_0p35 l=20 $ matched to xrvo unit for unit
+xrvset2 vset_1 vset_2 vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvset3 vset_2 vset_3 vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvset4 vset_3 vset_4 vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xrvset5 vset_4 vset_filtered vss sky130_fd_pr__res_high_po_0p35 l=20 $ repeated unit
+xcvo vo_filtered vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 3.1 MHz with xrvo
 xcvset vset_filtered vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to xcvo
 
 * COMPARATOR
