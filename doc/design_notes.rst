@@ -687,7 +687,7 @@ CI time with the supply filter
 Overload clamp and flag, first schematic
 ----------------------------------------
 
-The leaf nirs_overload (spice/nirs_overload.spice) is designed on the schematic and is not yet drawn or placed, so neither top carries it. The figures below come from scratch decks built on the run folders of ``signoff sim signoff/nirs_tia.toml`` with every other leaf extracted and the routes included, and are not kept in the repository.
+The leaf nirs_overload (spice/nirs_overload.spice, layout/nirs_overload.tcl) is drawn and checked in its own configuration, but not yet placed, so neither top carries it and nirs_tia has no ``ovl`` pin yet. The figures below come from scratch decks built on the run folders of ``signoff sim signoff/nirs_tia.toml`` with every other leaf extracted and the routes included, and are not kept in the repository.
 
 - Clamp: a pfet_01v8 of W 100 with its source on ``in``, its drain on vss and its well on the core's supply, so that the excess photocurrent flows through the channel and no junction on ``in`` forward-biases into a well. Its gate comes from a replica chain: one finger of M2 at 12.5 uA on six of M2's degeneration units sets the input's level, 14.4 kohm at the same current puts the clamp's onset 0.18 V above it, and a pfet of a tenth of the clamp's width, diode-connected at 1.25 uA, sets the gate. In Off mode the gate is pulled to vss, where the clamp alone holds ``in``.
 - Flag: vo and vset each pass 93 kohm and 0.5 pF, an nfet pair compares them, and the half tail current on 14.4 kohm (plus 4.8 kohm while the flag is low) in the vo side's source sets the threshold near 9 and 12 mV.
@@ -765,7 +765,7 @@ Hysteresis in a .dc sweep
 
 - Seen: the first block bench read the falling threshold from a downward .dc sweep, and under ``signoff sim`` it came out above the rising one (18.25 against 18.05 mV at tt, schematic, before the second stage was changed). The same deck read 14.75 mV when ngspice ran it without signoff's start-up file.
 - Cause: with ``ngbehavior=hsa``, which signoff sets for this kit, a downward .dc sweep retraces the upward one point for point, so a comparator with hysteresis shows none.
-- Fix: the block bench ramps vo - vset from -40 to +60 mV and back at 0.2 mV/us in a transient. At tt on the schematic it reads 13.06 and 9.62 mV, against 13.03 and 9.63 mV from .dc sweeps run without the HSPICE mode. benches/overload_dc.sp of signoff/nirs_tia.toml still reads its falling threshold from a downward .dc sweep.
+- Fix: the block bench ramps vo - vset from -40 to +60 mV and back at 0.2 mV/us in a transient. At tt on the schematic it reads 13.06 and 9.62 mV, against 13.03 and 9.63 mV from .dc sweeps run without the HSPICE mode. The top's threshold bench must not take the falling threshold from a downward .dc sweep either.
 
 Overload clamp's capacitance on in
 ----------------------------------

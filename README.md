@@ -40,6 +40,7 @@ Every block is hand-written SPICE on the PDK's devices, and every block and both
 | nirs_buffer | spice/nirs_buffer.spice, layout/nirs_buffer.tcl | nfet_01v8_lvt source follower and its 400 uA sink on a filtered line |
 | nirs_injector | spice/nirs_injector.spice, layout/nirs_injector.tcl | 4-bit pfet current DAC (4 uA units, 60 uA full scale) with its five reference diodes in one array, steered into `in` or a dump, 100 fF MIM stepped between vlo and vhi by two switches whose gates cross together |
 | nirs_filter | spice/nirs_filter.spice, layout/nirs_filter.tcl | RC filters on the supplies of the core (46 ohm, 538 pF of thin-oxide MOS under 126 pF of MIM), the buffer (503 ohm, 19 pF) and the servo (2 kohm, 9.4 pF) |
+| nirs_overload | spice/nirs_overload.spice, layout/nirs_overload.tcl | input clamp (pfet W 100 from `in` to vss, its gate set 0.18 V above a replica of the input's level) and the overload flag's comparator of vo against vset with hysteresis; drawn and signed off alone (signoff/nirs_overload.toml), not yet placed in either top |
 | nirs_tia | spice/nirs_tia.spice, layout/nirs_tia.tcl | top level, the six leaves and 25.4 pF of supply decoupling |
 
 ## Ports
@@ -243,7 +244,7 @@ make plots      # the datasheet's plots in doc/, each from its own run
 make test       # what CI runs: the layouts, pytest, signoff run on each configuration, then signoff/pending
 ```
 
-`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The eight analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the overload leaf and its rows (designed on the schematic, not yet drawn), two overload findings, and the high-gain mode.
+`signoff` is the project's sign-off tool, and the project needs it installed. Its last line is the verdict, and only SIGNOFF PASS is signed off. The nine analog configurations (nirs_core, nirs_injector, nirs_bias, nirs_servo, nirs_buffer, nirs_filter, nirs_overload, nirs_tia_top and nirs_dual_top) and signoff/nirs_tia.toml end in SIGNOFF PASS. `make test` prints signoff/pending last; it holds what is open and not a row: the noise density at 1 MHz, the overload leaf and its rows (designed on the schematic, not yet drawn), two overload findings, and the high-gain mode.
 
 `.ci/run` installs what it needs and calls `make test`, which builds the layouts side by side, then runs pytest beside every configuration at once (signoff/nirs_tia.toml on all cores, each drawn block's on two) and prints each log whole at the end. Its clean-clone run with an empty HOME, of commit ccd1744, ended green in 9.6 minutes of wall time on 8 cores, against an aim of 20. It took 1.4 minutes to install and build the layouts, then 8.2 minutes of configurations, whose end signoff/nirs_tia.toml set; nirs_dual_top was done 1.4 minutes before it, and the other drawn blocks within 2.5 minutes of the start. Four changes came before that run (design notes, CI time with the supply filter): the filter's MIM units contact their top plates along a strip, which halved the KLayout DRC of the filter, the top and the dual; the dual deck drives both channels in one .ac; the half-step deck simulates four step periods; and NumPy runs one BLAS thread. A second clean-clone run, of commit fef1eb8, which changes only documents, plots, signoff/pending, one row's description and a script comment, ended green in 7.7 minutes, and a third, of commit 979bbe0, which holds only OpenBLAS and not OpenMP to one thread and drops the post script's unused `--periods` option, also in 7.7 minutes. The machine's own speed moves between runs as well. The yardstick of that section, one testmode run folder run alone by ngspice, read 23.3 s just before the run of ccd1744 and 16.7 s just after it, 17.0 and 14.8 s around the run of fef1eb8, and 14.7 and 19.1 s around that of 979bbe0. The three clean-clone runs of the design before these changes (commits 20762cf, c523f42 and c526f4e) took 27.5, 28.9 and 26.9 minutes; no yardstick was read on those days, so how much of the difference is the machine's is not known. The leaves are checked in their own configurations only; each top's configuration lists the top alone, with the leaves' schematics as files for its LVS.
 
@@ -278,6 +279,7 @@ Planted faults are patches in tests/faults/ that signoff applies to a copy:
 | servo_miller_half.patch | half of the Miller capacitor's MIM units left out, in the layout and the schematic alike, so LVS passes | servo_gm_150khz (signoff/nirs_servo.toml), at the fast corners where the transconductance doubles past 1050 uS |
 | dual_substrate_marker_missing.patch | the substrate marker left off channel b in the dual's script, so both channels tap one substrate | the dual's LVS (signoff/nirs_dual_top.toml), which finds vss_a and vss_b shorted |
 | filter_row_on_core_supply.patch | the lower row of the core filter's MOS capacitors with its sources and drains on the filtered node instead of vss, in the layout script and the schematic alike, so LVS passes | filter_core_100mhz (signoff/nirs_filter.toml) at every corner, where the row loses most of its capacitance |
+| overload_inputs_swapped.patch | the overload comparator's vo and vset inputs swapped at its pair, in the layout script and the schematic alike, so LVS passes | overload_threshold (signoff/nirs_overload.toml), which reads -40 mV at every corner |
 
 ## Repository
 
