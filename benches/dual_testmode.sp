@@ -36,7 +36,10 @@ echo "onoise_mv = $&onoise_mv" >> testmode_ac.txt
 * Four of the 48 step periods, with steps held to 20 ps from 10 ns before the first charge step (the single
 * channel's testmode deck says how). Both channels are in normal mode until hold rises at 100 ns, which is
 * where the power of the pair is read. KLU is chosen after .noise, which it breaks.
+* The 1 Tohm shunt on every node keeps the first time point from failing at vss_a ("Timestep too small"),
+* which it did at tt after routes moved by under 0.001 fF. It moves no figure past its fourth digit.
 option klu
+option rshunt=1e12
 set nostepsizelimit
 stop when time = 690n
 tran 20p 780n
