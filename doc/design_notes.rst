@@ -774,3 +774,17 @@ Overload clamp's capacitance on in
 - Cause: the extraction gave 18.3 fF from ``in`` to vss, nearly all of it between the clamp's own source and drain strips. The generator runs li and m1 along every strip, and each ``in`` strip faces a vss strip over its 10 um on both sides, 1.53 fF a pair and about 15 fF over the ten pairs. Another finger split would not help, because the facing length is the total width. The straps and the metal4 pin added about 1.3 fF.
 - Fix: the clamp's m1 covers only the lower half of each ``in`` strip and the upper half of each vss strip, where the straps meet them, and the li still runs the whole strip. A pair now couples 0.77 fF, the wiring on ``in`` is 12.3 fF, and ``in`` reads 44.7 to 46.1 fF at four corners. ``in`` also takes the five inner strips (16.5 um2 of junction against 19.4 um2 on the six outer ones).
 - Seen, not fixed: at ff_hot ``in`` reads 52.6 fF, because the clamp already conducts 1.3 uA at 0.6 V there and is no longer off (82 nA at tt). In the top, ``in`` sits at 0.572 V at ff_hot. The li now carries up to half of each strip's current, and the clamp's current density at 2 mA was not checked.
+
+Test-mode decks on the bond wires
+---------------------------------
+
+- Seen: with the supply feed in nirs_tia and the three test-mode decks on the bond-wire fixture (benches/bonded_fixture.spice), the tester refused the testmode records at ff_hot and ss_cold_rclow and the testmode_half records at all five corners, because the charge pulses had the wrong sign for the step edges. Where it read a record, plate_wrong_pct was 32.6 to 45.5 % against 1.0 to 4.5 % on the ideal supply (``signoff sim signoff/nirs_tia.toml testmode testmode_pad testmode_half supply --corner tt,ss_cold,ff_hot,ss_cold_rclow,ff_cold --samples 0``, leaves extracted with the routes).
+- Cause: the decks still read ``out`` and the step plate against the board's ground. The IP's vss moves against it through its 1 nH wire at every charge step, and the tester took that bounce for part of the pulse.
+- Fix: the decks read ``out``, its noise and the plate against the IP's vss, as the next stage and the dual's test-mode deck do, and the photocurrent returns beside the photodiode. In the same run every test-mode row holds, with plate_wrong_pct at most 4.58 % (ss_cold_rclow) and the wafer-test error at most 7.22 % (ff_hot).
+
+Start-up against the final level
+--------------------------------
+
+- Seen: read against the operating point of the sources' final levels, the function bench's start-up at tt is 23.7 us, against 18.7 us read against the mean of ``out`` over 19 to 20 us (``signoff sim signoff/nirs_tia.toml function --corner tt``, leaves extracted with the routes). Over 19 to 20 us ``out`` is still 3.7 mV under its final level.
+- Cause: the slow tail of the servo's set-point filter (section Noise at 1 MHz, servo crossover and the buffer's filter), on which the old reference sat.
+- Fix: the bench runs 30 us before its tone and reads ``start_us`` against a plain .op after the transient. A scratch copy of the deck run to 45 us at tt put that level 3.3 uV from the mean of ``out`` over 40 to 45 us, and the start-up read against that mean was 23.66 us. The design itself is unchanged, so the start-up time quoted from the old reference is out of date.
