@@ -70,7 +70,7 @@ Modes
      - 1
      - 1
 
-The servo needs up to about 18 us after power-up to settle, most of it the set-point filter's (function bench). In test mode the DAC steps 60 uA into ``in`` at code 15, and each edge of ``step`` injects about 10 fC.
+The servo settles to within 1 mV of its final level 23.7 us after power-up at tt, most of it the set-point filter's (function bench against its final operating point, every leaf extracted, signoff sim at tt). In test mode the DAC steps 60 uA into ``in`` at code 15, and each edge of ``step`` injects about 10 fC.
 
 Operating conditions
 --------------------
