@@ -689,8 +689,8 @@ Overload clamp and flag, first schematic
 
 The leaf nirs_overload (spice/nirs_overload.spice, layout/nirs_overload.tcl) is drawn and checked in its own configuration, but not yet placed, so neither top carries it and nirs_tia has no ``ovl`` pin yet. The figures below come from scratch decks built on the run folders of ``signoff sim signoff/nirs_tia.toml`` with every other leaf extracted and the routes included, and are not kept in the repository.
 
-- Clamp: a pfet_01v8 of W 100 with its source on ``in``, its drain on vss and its well on the core's supply, so that the excess photocurrent flows through the channel and no junction on ``in`` forward-biases into a well. Its gate comes from a replica chain: one finger of M2 at 12.5 uA on six of M2's degeneration units sets the input's level, 14.4 kohm at the same current puts the clamp's onset 0.18 V above it, and a pfet of a tenth of the clamp's width, diode-connected at 1.25 uA, sets the gate. In Off mode the gate is pulled to vss, where the clamp alone holds ``in``.
-- Flag: vo and vset each pass 93 kohm and 0.5 pF, an nfet pair compares them, and the half tail current on 14.4 kohm (plus 4.8 kohm while the flag is low) in the vo side's source sets the threshold near 9 and 12 mV.
+- Clamp: a pfet_01v8 of W 100 with its source on ``in``, its drain on vss and its well on the core's supply, so that the excess photocurrent flows through the channel and no junction on ``in`` forward-biases into a well. Its gate comes from a replica chain: one finger of M2 at 12.5 uA on six of M2's degeneration units sets the input's level, the margin resistor (l 15.5, about 16 kohm at tt) at the same current puts the clamp's onset about 0.2 V above it, and a pfet of a tenth of the clamp's width, diode-connected at 1.25 uA, sets the gate. In Off mode the gate is pulled to vss, where the clamp alone holds ``in``.
+- Flag: vo and vset each pass 93 kohm and 0.5 pF, an nfet pair compares them, and the half tail current on the threshold resistor in the vo side's source, with a second one shorted while the flag is high, sets the threshold (13.1 mV rising and 9.6 mV falling at tt on the extracted leaf, section Overload flag threshold).
 
 .. list-table:: Schematic leaf, every other leaf extracted, zero ambient unless stated
    :header-rows: 1
@@ -744,7 +744,7 @@ The leaf nirs_overload (spice/nirs_overload.spice, layout/nirs_overload.tcl) is 
      - 189.5
      - 13.2
 
-The 2 mA levels of Normal and Test mode come from the margin resistor at 16 kohm, the first cut; the leak and the flag columns from 14.4 kohm.
+The 2 mA levels of Normal and Test mode come from the first cut's margin resistor (l 17); the leak and the flag columns from the present one (l 15.5).
 
 Failures met on the way:
 
