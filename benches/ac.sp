@@ -35,7 +35,8 @@ ac dec 20 100 20e9
 let zt = vdb(out)
 meas ac zt_10mhz_dbohm find zt at=10e6
 let lim = zt_10mhz_dbohm - 3
-meas ac zpeak max zt from=1e6 to=20e9
+* Peaking is the largest rise over the 10 MHz level anywhere in the sweep, the servo's band included.
+meas ac zpeak max zt
 meas ac fhp_hz when zt=lim rise=1
 meas ac bw_hz when zt=lim fall=last
 let bw_mhz = bw_hz / 1e6

@@ -130,8 +130,14 @@ def bandwidth_hz(frequency, response):
 
 
 def peaking_db(frequency, response):
+    """Largest rise of the magnitude over its 10 MHz value, over the whole record."""
+    frequency = np.asarray(frequency, dtype=float)
     magnitude = 20 * np.log10(np.abs(response))
-    return float(np.max(magnitude[frequency >= 1e6]) - np.interp(10e6, frequency, magnitude))
+    if len(frequency) == 0 or not frequency[0] <= 10e6 <= frequency[-1]:
+        raise ValueError("the record does not span 10 MHz")
+    if not np.all(np.isfinite(magnitude)):
+        raise ValueError("the record holds a value that is not finite")
+    return float(np.max(magnitude) - np.interp(10e6, frequency, magnitude))
 
 
 def pad_ratio_r1_sensitivity(p, frequency, photodiode_f, step=0.05):

@@ -83,6 +83,46 @@ def test_response_without_a_corner_fails():
         transfer.bandwidth_hz(frequency, 1 / (1 + 1j * frequency / 1e9))
 
 
+def second_order(frequency, corner, q, high_pass=False):
+    x = 1j * frequency / corner
+    return (x * x if high_pass else 1) / (1 + x / q + x * x)
+
+
+def test_peaking_of_a_known_resonance():
+    frequency = np.logspace(3, 10, 70001)
+    # Q = 1 peaks at Q / sqrt(1 - 1 / (4 Q^2)), 1.249 dB
+    response = second_order(frequency, 1e9, 1.0)
+    assert transfer.peaking_db(frequency, response) == pytest.approx(1.249, abs=0.005)
+    assert transfer.peaking_db(frequency, second_order(frequency, 1e9, 0.5)) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_peaking_below_1mhz_counts():
+    frequency = np.logspace(3, 10, 70001)
+    response = second_order(frequency, 300e3, 1.0, high_pass=True)
+    assert transfer.peaking_db(frequency, response) == pytest.approx(1.249, abs=0.01)
+
+
+def test_peaking_takes_the_larger_bump_either_way():
+    frequency = np.logspace(3, 10, 70001)
+    low_high = second_order(frequency, 300e3, 1.0, high_pass=True) * second_order(frequency, 1e9, 0.8)
+    high_low = second_order(frequency, 300e3, 0.8, high_pass=True) * second_order(frequency, 1e9, 1.0)
+    assert transfer.peaking_db(frequency, low_high) == pytest.approx(1.249, abs=0.02)
+    assert transfer.peaking_db(frequency, high_low) == pytest.approx(1.249, abs=0.02)
+
+
+def test_peaking_of_a_bad_record_fails():
+    frequency = np.logspace(3, 10, 701)
+    response = second_order(frequency, 1e9, 1.0)
+    with pytest.raises(ValueError):
+        transfer.peaking_db(frequency[frequency > 20e6], response[frequency > 20e6])
+    with pytest.raises(ValueError):
+        transfer.peaking_db(frequency[:0], response[:0])
+    garbled = response.copy()
+    garbled[300] = np.nan
+    with pytest.raises(ValueError):
+        transfer.peaking_db(frequency, garbled)
+
+
 def test_eq10_bound_and_eq9_pole():
     p = nominal()
     a1 = transfer.booster_gain(p)
