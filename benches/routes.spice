@@ -19,7 +19,7 @@ croute_nbuf nbuf vss 8.5289f
 croute_out out vss 1.8519f
 croute_step step vss 1.5750f
 croute_vdd_buf vdd_buf vss 22.2763f
-croute_vdd_core vdd_core vss 59.3494f
+croute_vdd_core vdd_core vss 59.3487f
 croute_vdd_servo vdd_servo vss 17.9509f
 croute_vhi vhi vss 16.5253f
 croute_vlo vlo vss 6.7728f

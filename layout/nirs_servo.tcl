@@ -364,18 +364,24 @@ rect m1 [expr {$degen_x - 0.295}] -0.3 [expr {$degen_x + 0.295}] $degen_bottom
 mcon [expr {$degen_x + 0.91}] [expr {$sink_y - 5.0}]
 rect m1 [expr {$degen_x + 0.7}] -0.3 [expr {$degen_x + 1.1}] [expr {$sink_y - 4.8}]
 
-# Hold switch. Each half keeps the generator's own tap ring.
+# Hold switch, four fingers a half. Their gate contacts alternate between the two ends, so a poly bar
+# joins the top ones and m1 bars give each end's pads their area. Each half keeps the generator's own tap ring.
 foreach {kind generator x y gate} {n nfet_01v8_lvt 6.5 26.0 holdb p pfet_01v8 15.5 38.0 holdp} {
-    place sky130_fd_pr__$generator {w 4 l 0.15 nf 1} $x $y
+    place sky130_fd_pr__$generator {w 4 l 0.15 nf 4} $x $y
     set pad [expr {2.0 + ($kind eq "p" ? 0.32 : 0.275)}]
-    rect m1 [expr {$x - 0.145}] [expr {$y + $pad}] [expr {$x + 0.145}] [expr {$y + $pad + 0.5}]
-    stack $x [expr {$y + $pad + 0.5}]
-    stub $gate $x [expr {$y + $pad + 0.5}]
-    rect m1 [expr {$x - 0.3}] [expr {$y - $pad - 0.115}] [expr {$x + 0.3}] [expr {$y - $pad + 0.115}]
-    via1 [expr {$x - 0.22}] $y
-    via1 [expr {$x + 0.22}] [expr {$y - 1.0}]
-    rect m2 [expr {$x - 2.55}] [expr {$y - 0.15}] [expr {$x - 0.09}] [expr {$y + 0.15}]
-    rect m2 [expr {$x + 0.09}] [expr {$y - 1.15}] [expr {$x + 2.55}] [expr {$y - 0.85}]
+    rect poly [expr {$x - 0.795}] [expr {$y + 2.11}] [expr {$x + 0.885}] [expr {$y + $pad + 0.165}]
+    rect m1 [expr {$x - 0.385}] [expr {$y + $pad - 0.115}] [expr {$x + 0.865}] [expr {$y + $pad + 0.115}]
+    rect m1 [expr {$x - 0.865}] [expr {$y - $pad - 0.115}] [expr {$x + 0.385}] [expr {$y - $pad + 0.115}]
+    set riser [expr {$x - 0.24}]
+    rect m1 [expr {$riser - 0.145}] [expr {$y + $pad}] [expr {$riser + 0.145}] [expr {$y + $pad + 0.5}]
+    stack $riser [expr {$y + $pad + 0.5}]
+    stub $gate $riser [expr {$y + $pad + 0.5}]
+
+    # gate net on the outer and middle strips, drive on the other two
+    foreach offset {-0.96 0.0 0.96} {via1 [expr {$x + $offset}] $y}
+    foreach offset {-0.48 0.48} {via1 [expr {$x + $offset}] [expr {$y - 1.0}]}
+    rect m2 [expr {$x - 2.55}] [expr {$y - 0.15}] [expr {$x + 1.12}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.64}] [expr {$y - 1.15}] [expr {$x + 2.55}] [expr {$y - 0.85}]
     via2 [expr {$x - 2.4}] $y
     stub gate [expr {$x - 2.4}] $y
     via2 [expr {$x + 2.4}] [expr {$y - 1.0}]
