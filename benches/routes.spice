@@ -23,7 +23,7 @@ croute_vdd_core vdd_core vss 59.3487f
 croute_vdd_servo vdd_servo vss 17.9509f
 croute_vhi vhi vss 16.5253f
 croute_vlo vlo vss 6.7728f
-croute_vo vo vss 10.5836f
+croute_vo vo vss 10.5834f
 croute_vset vset vss 3.4500f
 ccouple_dac0_dac1 dac0 dac1 1.0917f
 ccouple_dac0_en_inj dac0 en_inj 0.3639f

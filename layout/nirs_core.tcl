@@ -202,7 +202,7 @@ mosfet xm1 nfet_01v8_lvt 75.585 34.16 5 0.15 4
 mosfet xm2 nfet_01v8_lvt 84.975 34.16 5 0.15 24
 mosfet xm3 nfet_01v8 94.55 34.16 1 2 1
 resistors r3 res_high_po_0p35 100.195 34.16 3.82 5
-device cell_c3 sky130_fd_pr__cap_mim_m3_1 {w 2.4 l 2.4}
+device cell_c3 sky130_fd_pr__cap_mim_m3_1 {w 2.5 l 2.5}
 place cell_c3 xc3 105.99 34.16
 
 # Load and replica row, R1 in the middle, and the two unit copies of nb

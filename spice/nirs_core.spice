@@ -22,7 +22,7 @@ xrs2d s2 vss vss sky130_fd_pr__res_high_po_1p41 l=1.2 $ repeated unit
 * NEGATIVE-RC PATH A2
 xm3 x vo s3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long and narrow so gm3 R2 stays under half the eq. 10 bound, W doubled with R2 halved
 xr3 s3 vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kohm degeneration, gm3 R3 near 0.4
-xc3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF puts the degeneration zero on the first pole
+xc3 s3 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 14 fF, with the wiring on s3 it centres the degeneration zero's spread over the corners on the first pole
 
 * INPUT SINK MB WITH FILTERED GATE
 * Mb is 10 fingers against the replica's 13 units, so the servo's standing current is about 70 uA nominal

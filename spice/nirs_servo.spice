@@ -65,8 +65,8 @@ xdrive_off drive enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 * HOLD
 * The switch passes 0.8 to 1.15 V. At ss, 1.7 V and -20 C both halves are weakest near 0.95 V, and with
 * W 4 the switch and the hold capacitor made a pole at 1.1 MHz, whose phase above crossover gave the servo's
-* sensitivity 1.06 dB of peaking. W 16 moves that pole to about 5.4 MHz.
-xhold_n drive holdb gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9 $ low threshold, about 6 kohm at 0.95 V at the slow corner
+* sensitivity 1.06 dB of peaking. W 16 moves that pole to about 4.5 MHz.
+xhold_n drive holdb gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9 $ with the pfet about 6 kohm at 0.95 V at ss and -20 C, 28 kohm at W 4
 xhold_p drive holdp gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9 $ same size as the nfet to cancel part of its charge injection
 xhold_cap1 gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.5 $ four units make 4 pF, which holds the gate and filters the OTA noise above 3 MHz
 xhold_cap2 gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22.5 $ repeated unit
