@@ -278,7 +278,7 @@ Core and injector from their extracted layouts (capacitance only), the other blo
      - 0
 
 - Every row holds at every crossing, the stretch rows included. The standing current is 69 to 74 uA.
-- ss_cold_rclow keeps the least margin on peaking (0.79 dB against 1 dB). The peak lies at 1 MHz, the lower end of the measurement, on the servo's sensitivity shelf, which grows with the sink's current at 50 uA of ambient.
+- ss_cold_rclow keeps the least margin on peaking (0.79 dB against 1 dB). The peak was read at 1 MHz, the lower end of the measurement then, on the servo's sensitivity shelf, which grows with the sink's current at 50 uA of ambient. The bench now reads the whole sweep (fifth run).
 - Noise is worst at the hot crossings, 9.09 pA/sqrt(Hz) at ss_hot_rclow, under the 9.6 that this round aimed for.
 
 Third run, with the supply filter
@@ -457,6 +457,66 @@ The half-step deck now simulates four step periods, and the filter's MIM units c
      - -28.6
 
 - Both rows hold at every crossing. The half-step shift is 0.017 to 0.376 points, 0.032 at ss hot with low passives, against 0.05 to 0.39 in the third run.
+
+Fifth run, peaking over the whole sweep
+---------------------------------------
+
+The ac bench took its peaking figure from 1 MHz up until this run, and missed the servo's bump below 1 MHz: 1.06 dB at 447 kHz at ss_cold with no ambient. The bench now reads the whole sweep, and the servo's hold switch is four times wider (design notes, Servo bump below 1 MHz at ss_cold). The two benches this touches were run at the seven crossings on the design of commit cbdc08c: ``signoff sim signoff/crossings.toml ac servo --corner C --at ... --samples 0`` with the crossings of ``make crossings``, every leaf extracted with the top's routes. The frequency is where the larger of the two peaks lies. The other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Peaking, 0 uA (dB)
+     - Peaking, 50 uA (dB)
+     - At (kHz)
+     - Servo PM (deg)
+     - Bandwidth (MHz)
+   * - ss_hot
+     - 0.51
+     - 0.52
+     - 892
+     - 86.9
+     - 520
+   * - ss_cold_1v9
+     - 0.52
+     - 0.57
+     - 1123
+     - 86.5
+     - 741
+   * - ff_hot_1v7
+     - 0.49
+     - 0.52
+     - 1414
+     - 86.4
+     - 621
+   * - ff_cold
+     - 0.48
+     - 0.51
+     - 1780
+     - 86.1
+     - 826
+   * - ss_cold_rclow
+     - 0.56
+     - 0.64
+     - 1260
+     - 85.6
+     - 739
+   * - ss_hot_rclow
+     - 0.47
+     - 0.51
+     - 1260
+     - 86.5
+     - 623
+   * - ff_hot_rchigh
+     - 0.53
+     - 0.56
+     - 1001
+     - 86.6
+     - 567
+
+- Peaking reads 0.47 to 0.64 dB at every crossing, against 1 dB, with its peak between 0.8 and 1.8 MHz. The servo's phase margin and bandwidth are the lower of the two ambient ends.
+- At the five CI corners ``signoff run signoff/nirs_tia.toml`` of the same commit reads 0.48 to 0.67 dB, the largest at ss_cold with no ambient (795 kHz).
 
 Dual mismatch at the project corners
 ------------------------------------

@@ -1,7 +1,7 @@
 queryable-nirs-frontend datasheet
 =================================
 
-The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 628 to 827 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light. A dual version (nirs_dual) holds two matched channels for the oximeter's measurement and reference photodiodes (section Second channel).
+The IP is a photodiode transimpedance amplifier for a wearable frequency-domain near-infrared tissue oximeter, on SKY130. It converts the current of a 2 pF photodiode on a 0.3 pF pad into a voltage for a 150 fF next stage, with 64 to 66 dBOhm and 625 to 828 MHz of bandwidth from 1.7 to 1.9 V and -20 to 85 C. An ambient servo sinks up to 50 uA of steady photocurrent, and a test mode lets a tester measure gain and bandwidth without light. A dual version (nirs_dual) holds two matched channels for the oximeter's measurement and reference photodiodes (section Second channel).
 
 The core is a modified dual-feedback regulated cascode after "Low-Noise Modified-RGC Transimpedance Amplifier With Bandwidth Enhancement Using an Intrinsic Negative-RC Network" (IEEE Access, Section II). M1 is the common-gate input, a degenerated common-source booster (M2, R2) regulates its gate, and a second path (M3 with R3 parallel to C3, drain on node X) adds the negative-RC network. Five blocks surround it: a mirror bias tree, a two-stage Miller OTA servo with a hold switch, an nfet_01v8_lvt source follower, a test injector with a 4-bit current DAC and a 100 fF charge-step capacitor, and a supply filter that feeds the core, the servo and the buffer (section Supply rejection).
 
@@ -98,7 +98,7 @@ Nothing is trimmed.
 Results
 -------
 
-Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` in the ``.ci/run`` of commit ccd1744 on a clean clone with an empty HOME, with every block as extracted layout (capacitance only) and the top's routes from its own extraction. The model rows come from the model bench of the same run.
+Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.9 V, 85 C, low), ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Typical is tt, at zero ambient where a row also runs at 50 uA. Minimum and maximum cover both ambient ends. Every figure comes from ``signoff run signoff/nirs_tia.toml`` of commit cbdc08c (later commits change documents only), with every block as extracted layout (capacitance only) and the top's routes from its own extraction. The model rows come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -111,51 +111,51 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - Unit
    * - Transimpedance at 10 MHz
      - at least 63
-     - 63.9
+     - 63.96
      - 65.6
      - 66.3
      - dBOhm
    * - -3 dB bandwidth
      - at least 200
-     - 628
-     - 695
-     - 827
+     - 625
+     - 694
+     - 828
      - MHz
    * - Peaking
      - at most 1
      - 0.48
-     - 0.52
-     - 0.90
+     - 0.51
+     - 0.67
      - dB
    * - Input-referred noise, rms over 1 to 200 MHz
      - at most 12
      - 6.93
-     - 7.63
-     - 8.44
+     - 7.64
+     - 8.45
      - pA/sqrt(Hz)
    * - Servo phase margin
      - at least 55
-     - 82.1
-     - 86.6
-     - 86.6
+     - 85.6
+     - 86.7
+     - 86.7
      - deg
    * - Servo high-pass corner
      - at most 1000
-     - 86
+     - 90
      - 118
      - 201
      - kHz
    * - Output shift, 0 to 50 uA of ambient
      - at most 20
      - 0.011
-     - 0.012
-     - 0.041
+     - 0.011
+     - 0.042
      - mV
    * - Overshoot after a current step
      - at most 25
-     - 0.04
-     - 1.15
-     - 4.75
+     - 0.05
+     - 1.14
+     - 4.92
      - %
    * - 100 MHz tone from a transient, whole IP
      - at least 62
@@ -166,7 +166,7 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
    * - Power, all blocks on
      - at most 6
      -
-     - 2.13
+     - 2.12
      -
      - mW
    * - Servo standing current at zero ambient
@@ -177,64 +177,64 @@ Minimum, typical and maximum over the five sign-off corners: tt (1.8 V, 27 C), s
      - uA
    * - Test-mode gain error
      - at most 10
-     - 0.12
-     - 0.80
-     - 1.31
+     - 0.25
+     - 0.86
+     - 1.40
      - %
    * - Test-mode bandwidth error
      - at most 10
-     - 0.07
+     - 0.08
      - 1.58
-     - 4.57
+     - 4.78
      - %
    * - Wafer-test bandwidth error, pad alone, converted
      - at most 10
-     - 1.18
-     - 1.22
-     - 6.95
+     - 1.12
+     - 1.12
+     - 6.99
      - %
    * - Half-step shift of the test-mode bandwidth error
      - at most 1
      - 0.01
-     - 0.01
+     - 0.06
      - 0.33
      - points
    * - Supply ripple at out, 100 MHz, through the bond wires
      - at most -20
-     - -27.5
-     - -27.0
-     - -24.8
+     - -28.6
+     - -28.2
+     - -26.1
      - dB
    * - Phase change at 100 MHz, 1 to 30 uA tone
      - at most 0.1
      - 0.011
      - 0.017
-     - 0.036
+     - 0.037
      - deg
    * - Model bandwidth against the transistors
      - at most 10
-     - 0.77
-     - 3.03
-     - 3.76
+     - 0.73
+     - 2.96
+     - 3.61
      - %
    * - Model bandwidth against the transistors, pad alone
      - at most 10
-     - 2.36
-     - 4.31
-     - 5.39
+     - 2.21
+     - 4.23
+     - 5.36
      - %
    * - Model rms input noise against .noise, 1 to 200 MHz
      - at most 10
-     - 0.76
-     - 2.00
-     - 2.00
+     - 0.77
+     - 2.02
+     - 2.02
      - %
 
-Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.2 % and the bandwidth error under 4.4 %, and at ff_cold and ss_cold_rclow the standing current stays above 62 uA and the output shift under 0.07 mV. The stretch rows read 693 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.05 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
+Over ten fixed-seed mismatch samples at tt the test-mode gain error stays under 3.5 % and the bandwidth error under 4.4 %, and at ff_cold and ss_cold_rclow the standing current stays above 63 uA and the output shift under 0.07 mV. The stretch rows read 691 MHz of bandwidth at tt (300 MHz asked) and a phase change of 0.04 deg at 100 MHz from 0 to 50 uA of ambient (1 deg asked).
 
 Every row is met. At half the charge step the tester's bandwidth error moves by 0.01 to 0.33 percentage points over the five corners, against 1 (section Test mode).
 
-Each drawn block also holds one row of its own in its own configuration, from the same run: the core's bandwidth at vo 748 to 1001 MHz, the DAC's full scale 58.5 to 60.1 uA, idac into the injector's diodes 19.6 to 20.1 uA, the servo's transconductance at 150 kHz 281 to 808 uS, the buffer's bandwidth into 150 fF 2867 to 3108 MHz, the supply filter's ripple on the core's node at 100 MHz -27.0 to -24.2 dB, and the bandwidth at ``out`` of the top's flat extraction 628 to 827 MHz.
+Each drawn block also holds one row of its own in its own configuration, from the runs of the same commit: the core's bandwidth at vo 749 to 1004 MHz, the DAC's full scale 58.5 to 60.1 uA, idac into the injector's diodes 19.6 to 20.1 uA, the servo's transconductance at 150 kHz 282 to 808 uS, the buffer's bandwidth into 150 fF 2867 to 3108 MHz, the supply filter's ripple on the core's node at 100 MHz -27.0 to -24.2 dB, the overload flag's rising threshold 9.5 to 13.1 mV (a leaf not yet placed in the top), and the bandwidth at ``out`` of the top's flat extraction 625 to 828 MHz.
 
 Test mode
 ---------
@@ -249,10 +249,10 @@ The production tester runs the sequence of the test procedure (settle, hold, DAC
      - Worst over the corners
    * - Gain against the .ac transimpedance
      - within 10 %
-     - 1.3 % (3.1 % over mismatch)
+     - 1.4 % (3.4 % over mismatch)
    * - Bandwidth against the .ac bandwidth
      - within 10 %
-     - 4.6 % (4.4 % over mismatch at tt)
+     - 4.8 % (4.4 % over mismatch at tt)
    * - Converted pad-only bandwidth against the .ac bandwidth with the photodiode
      - within 10 %
      - 7.0 %
@@ -261,10 +261,10 @@ The production tester runs the sequence of the test procedure (settle, hold, DAC
      - 0.33 points
    * - Peak excursion of ``out`` during the charge steps
      - under 60 mV
-     - 44.9 mV
+     - 44.6 mV
    * - Step plate's excursion against its edge (design figure, not seen by the tester)
      - under 10 % of the step
-     - 4.5 %
+     - 4.6 %
 
 The observation point is ``out`` at its 150 fF load. A path from ``out`` to a tester (probe, sampler, cable) is outside the IP and must be de-embedded before its record is read. The testbench figures above come from records with seeded noise of the rms that .noise gives at ``out``. The benches simulate 4 of the 48 step periods and complete the record with copies of the last one, once the last two are shown to agree within 0.1 mV rms.
 
@@ -287,45 +287,45 @@ model/ holds the transfer function of the reference's Appendix (eq. 17), with a 
      - gm3 R2 over half the eq. 10 bound
      - Zero against the eq. 9 pole
    * - tt
-     - 3.56
-     - 4.18
-     - 4.17
-     - 730
-     - 708
-     - 0.43
-     - 1 %
+     - 3.47
+     - 4.07
+     - 3.99
+     - 715
+     - 694
+     - 0.42
+     - 5 %
    * - ss_cold
-     - 2.97
-     - 3.65
-     - 3.64
-     - 678
-     - 649
-     - 0.52
-     - 12 %
+     - 2.82
+     - 3.47
+     - 3.39
+     - 651
+     - 628
+     - 0.51
+     - 16 %
    * - ff_hot
-     - 3.75
-     - 4.23
-     - 4.22
-     - 701
-     - 697
-     - 0.34
-     - 14 %
+     - 3.69
+     - 4.16
+     - 4.08
+     - 693
+     - 688
+     - 0.33
+     - 10 %
    * - ss_cold_rclow
-     - 2.92
-     - 3.49
-     - 3.48
-     - 776
-     - 760
-     - 0.46
-     - 24 %
-   * - ff_cold
-     - 3.87
-     - 4.50
-     - 4.50
-     - 855
-     - 837
-     - 0.49
+     - 2.80
+     - 3.35
+     - 3.25
+     - 756
+     - 740
+     - 0.45
      - 20 %
+   * - ff_cold
+     - 3.81
+     - 4.43
+     - 4.34
+     - 850
+     - 829
+     - 0.48
+     - 14 %
 
 The model's noise adds, to the core terms of eq. 12, the terms that the reference's circuit does not have. Each is a noise source times the square of its transfer to the input:
 
@@ -345,44 +345,44 @@ The channel and gate-line currents are solved at each frequency from .noise runs
      - gamma of Mb
      - gamma of the servo sink
    * - tt
-     - 7.43
-     - 7.59
-     - 2.1 %
+     - 7.49
+     - 7.65
+     - 2.0 %
      - 2.22
      - 1.96
    * - ss_cold
-     - 6.98
-     - 7.13
-     - 2.0 %
+     - 7.07
+     - 7.20
+     - 1.9 %
      - 2.12
      - 1.89
    * - ff_hot
-     - 8.19
-     - 8.36
-     - 2.0 %
-     - 2.33
+     - 8.25
+     - 8.41
+     - 1.9 %
+     - 2.32
      - 2.02
    * - ss_cold_rclow
-     - 7.20
-     - 7.33
-     - 1.8 %
+     - 7.25
+     - 7.37
+     - 1.7 %
      - 2.14
      - 1.90
    * - ff_cold
-     - 6.83
      - 6.89
-     - 0.9 %
+     - 6.94
+     - 0.8 %
      - 2.14
      - 1.89
 
-The rms is over 1 to 200 MHz, from the model bench at each corner (extracted, with the routes). Both sinks are long devices with a channel gamma near 2 in the PDK's models, three times the 2/3 of a long channel, and their current noise was the larger part of what the earlier model missed. At tt the sinks with their resistors give 26 of the 55 pA^2/Hz, the buffer 2.1, the servo path 0.8, the bias line 0.2 and the flicker of both sinks 0.2. Below 3 MHz the servo path is the largest term. The model stays about 2 % low because its core terms take M1 and M2 with a gamma of 1, which at tt gives about 2 pA^2/Hz less than the noise bench's per-device summary for them.
+The rms is over 1 to 200 MHz, from the model bench at each corner (extracted, with the routes). Both sinks are long devices with a channel gamma near 2 in the PDK's models, three times the 2/3 of a long channel, and their current noise was the larger part of what the earlier model missed. At tt the sinks with their resistors give 26 of the 56 pA^2/Hz, the buffer 2.4, the servo path 1.0, the bias line 0.2 and the flicker of both sinks 0.2. Below 3 MHz the servo path is the largest term. The model stays about 2 % low because its core terms take M1 and M2 with a gamma of 1, which at tt gives about 2 pA^2/Hz less than the noise bench's per-device summary for them.
 
 Supply rejection
 ----------------
 
 The core, the servo and the buffer take their supplies through the filter leaf (nirs_filter), so that a ripple on vdd at the modulation frequency does not read as phase. The core's whole vdd pin, which carries R1, its replica and R2's header, sits behind 46 ohm and 664 pF (538 pF of thin-oxide MOS under 126 pF of MIM), the buffer behind 503 ohm and 19 pF, and the servo behind 2 kohm and 9.4 pF. The injector and the bias tree stay on vdd. The filter drops 20 to 33 mV on the core's supply and about 0.2 V on the buffer's, and it raises the transimpedance below its corner, near 5 MHz, by 46/2200 of R1.
 
-The supply bench drives the ripple at the board's side of a 1 nH, 0.2 ohm bond wire on vdd, with a like wire on vss and the on-chip decoupling in place, and reads ``out`` against vss with the photodiode, its pad and the 150 fF load returned to vss. The input-referred figure divides by the transimpedance at the same frequency. Every leaf is extracted with the top's routes, from the clean-clone ``.ci/run`` named in Results:
+The supply bench drives the ripple at the board's side of a 1 nH, 0.2 ohm bond wire on vdd, with a like wire on vss and the on-chip decoupling in place, and reads ``out`` against vss with the photodiode, its pad and the 150 fF load returned to vss. The input-referred figure divides by the transimpedance at the same frequency. Every leaf is extracted with the top's routes, from the run named in Results:
 
 .. list-table::
    :header-rows: 1
@@ -394,39 +394,39 @@ The supply bench drives the ripple at the board's side of a 1 nH, 0.2 ohm bond w
      - At 200 MHz (dB)
      - Photodiode on the board's ground, 100 MHz (dB)
    * - tt
-     - -27.0
-     - -126
-     - 24.1
-     - -32.4
-     - -27.1
-   * - ss_cold
-     - -27.5
-     - -144
+     - -28.2
+     - -130
      - 20.9
-     - -29.9
-     - -30.6
+     - -33.7
+     - -28.2
+   * - ss_cold
+     - -28.6
+     - -149
+     - 18.3
+     - -31.3
+     - -31.6
    * - ff_hot
-     - -25.4
-     - -115
-     - 32.3
-     - -32.9
-     - -24.7
+     - -26.5
+     - -119
+     - 28.3
+     - -34.2
+     - -25.8
    * - ss_cold_rclow
-     - -24.8
-     - -127
-     - 37.4
-     - -29.8
-     - -25.9
+     - -26.1
+     - -129
+     - 32.3
+     - -31.2
+     - -26.9
    * - ff_cold
-     - -25.0
-     - -111
-     - 35.1
-     - -32.4
-     - -24.2
+     - -26.2
+     - -114
+     - 30.6
+     - -33.7
+     - -25.3
 
-Before the filters the same bench read -0.11 to +0.61 dB at 100 MHz, 522 to 636 nA per mV (design notes, section Supply rejection). The rejection is made for the modulation band. Below the filters' corners, from 1 to about 10 MHz, the ripple reaches ``out`` at -2.9 to -6.9 dB at its largest.
+Before the filters the same bench read -0.11 to +0.61 dB at 100 MHz, 522 to 636 nA per mV (design notes, section Supply rejection). The rejection is made for the modulation band. Below the filters' corners, from 1 to about 10 MHz, the ripple reaches ``out`` at -5.4 to -7.2 dB at its largest.
 
-Application note: the photodiode, its pad and the next stage must return to the IP's own vss pin, not to the board's ground. Returned to the board, the ripple between the two grounds reaches ``in`` through the photodiode's 2.3 pF. At 100 MHz the two returns read alike on this bench, because the vss wire carries little ripple there, but above 200 MHz the board return rises to +10 dB at 420 MHz at tt, where the IP's own return stays near -24 dB (plot below).
+Application note: the photodiode, its pad and the next stage must return to the IP's own vss pin, not to the board's ground. Returned to the board, the ripple between the two grounds reaches ``in`` through the photodiode's 2.3 pF. At 100 MHz the two returns read alike on this bench, because the vss wire carries little ripple there, but above 200 MHz the board return rises to +12 dB at 500 MHz at tt, the end of the sweep, where the IP's own return stays at -25 dB or below (plot below).
 
 Phase against amplitude
 -----------------------
@@ -443,8 +443,8 @@ The oximeter reads the amplitude and phase of the same tone in both channels, an
      - 0.017
      - 0.011
    * - ss_cold
-     - 0.036
-     - 0.098
+     - 0.037
+     - 0.107
    * - ff_hot
      - 0.014
      - 0.006
@@ -484,7 +484,7 @@ The dual holds two whole channels for the oximeter's measurement and reference p
 
 Every supply and ground pin is assumed to reach the board on its own bond wire of 1 nH and 0.2 ohm, and both channels share one board rail, decoupled by 100 nF beside the package. A channel's two wires would ring with its decoupling near 700 MHz, so each channel's supply enters through 4.9 ohm of res_high_po, which damps them and drops about 6 mV. Each photodiode, its pad and its next stage must return to their own channel's vss, and the two vss pins must not be joined on the package. The substrate joins the grounds through about 1.4 kohm.
 
-All rows of the dual are met. The match, tracking, test-mode and power rows come from ``signoff run signoff/nirs_tia.toml`` (every leaf extracted, each channel with its own routes, ten fixed-seed mismatch samples at each corner named), the crosstalk and the phase match without mismatch from ``signoff run signoff/nirs_dual_top.toml`` on the dual's flat extraction, both in the ``.ci/run`` of a clean clone.
+All rows of the dual are met. The match, tracking, test-mode and power rows come from ``signoff run signoff/nirs_tia.toml`` (every leaf extracted, each channel with its own routes, ten fixed-seed mismatch samples at each corner named), the crosstalk and the phase match without mismatch from ``signoff run signoff/nirs_dual_top.toml`` on the dual's flat extraction, both of commit cbdc08c.
 
 .. list-table::
    :header-rows: 1
@@ -495,23 +495,23 @@ All rows of the dual are met. The match, tracking, test-mode and power rows come
      - Where
    * - Phase difference at 100 MHz, each channel driven by its own source
      - at most 1 deg
-     - 0.36 deg
-     - ss_cold (tt, ss_cold, ff_hot)
+     - 0.47 deg
+     - ff_hot (tt, ss_cold, ff_hot)
    * - Transimpedance difference at 10 MHz
      - at most 0.5 dB
-     - 0.23 dB
+     - 0.40 dB
      - ss_cold (tt, ss_cold, ff_hot)
    * - Phase difference moved by 50 uA of ambient on channel b
      - at most 0.1 deg
-     - 0.058 deg
-     - ss_cold (tt, ss_cold, ff_hot)
+     - 0.052 deg
+     - ff_hot (tt, ss_cold, ff_hot)
    * - Phase difference moved from -20 to 85 C, one draw at a time
      - at most 0.2 deg
-     - 0.046 deg
+     - 0.044 deg
      - tt
    * - Channel b's test-mode gain and bandwidth errors, channel a in normal mode
      - at most 10 % each
-     - 0.91 % and 1.5 %
+     - 0.86 % and 1.6 %
      - tt
    * - Power of both channels and their bias
      - at most 6 mW
@@ -519,7 +519,7 @@ All rows of the dual are met. The match, tracking, test-mode and power rows come
      - tt
    * - Crosstalk from in_b to out_a, 10 to 200 MHz (flat extraction)
      - at most -70 dB
-     - -104.2 dB
+     - -105.5 dB
      - ss_cold_rclow
    * - Phase difference at 100 MHz without mismatch (flat extraction)
      - at most 0.2 deg
@@ -556,10 +556,10 @@ With the reference's definitions (Section III, eqs. 15 and 16), at tt, with Z0 t
      - 65.6
      - 0.69
      - 2.3
-     - 7.63
-     - 2.13
+     - 7.64
+     - 2.12
      - 188
-     - 623
+     - 625
    * - The reference's measured chip, 0.35 um CMOS (its Table 1)
      - 69
      - 1.7

@@ -788,3 +788,16 @@ Start-up against the final level
 - Seen: read against the operating point of the sources' final levels, the function bench's start-up at tt is 23.7 us, against 18.7 us read against the mean of ``out`` over 19 to 20 us (``signoff sim signoff/nirs_tia.toml function --corner tt``, leaves extracted with the routes). Over 19 to 20 us ``out`` is still 3.7 mV under its final level.
 - Cause: the slow tail of the servo's set-point filter (section Noise at 1 MHz, servo crossover and the buffer's filter), on which the old reference sat.
 - Fix: the bench runs 30 us before its tone and reads ``start_us`` against a plain .op after the transient. A scratch copy of the deck run to 45 us at tt put that level 3.3 uV from the mean of ``out`` over 40 to 45 us, and the start-up read against that mean was 23.66 us. The design itself is unchanged, so the start-up time quoted from the old reference is out of date.
+
+Servo bump below 1 MHz at ss_cold
+---------------------------------
+
+- Seen: the ac bench took its peak from 1 MHz up and read 0.69 dB at ss_cold with no ambient, but the same run's record (ac_zt.txt) rose 1.06 dB over its 10 MHz level at 447 kHz, against at most 1 dB. That frequency lies inside the band, since the servo's high-pass corner there is 85 kHz. Over the whole record the other corners read 0.49 to 0.91 dB (``signoff sim signoff/nirs_tia.toml ac --samples 0``, every leaf extracted with the routes).
+- Cause: the servo's hold switch. With no ambient at ss, 1.7 V and -20 C the OTA's output sits at 0.95 V, where the low-threshold nfet, its source lifted by the body effect, and the pfet are both weak. With W 4 each the switch measured 28 kohm there (gates at the servo's filtered supply, 1.66 V) and made a pole at 1.1 MHz with the 4 pF hold capacitor, so the loop's phase fell to -123 deg at 450 kHz, where its gain was still 0.2, and 1/(1 + T) rose 0.84 dB there. The phase margin read 82 deg, because the pole costs little phase at the 99 kHz crossover. The core filter's 46 ohm adds about 0.15 dB below its corner near 5 MHz. Probed at the OTA's output and the sink's gate in copies of the servo bench's run folders, the switch's pole lay at 2.7 to 106 MHz at the other corners and ambient ends.
+- Bench: the ac bench and the model now take the peak over the whole sweep.
+- Attempts: the switch's widths and junctions were scaled in copies of the ac and servo run folders' extracted netlists. At ss_cold with no ambient and at ss_cold_rclow with 50 uA, peaking read 0.78 and 0.75 dB at twice the width, 0.69 and 0.69 dB at three times and 0.65 and 0.65 dB at four times.
+- Fix: both halves of the switch are W 16 in four fingers of W 4, and a poly bar joins the fingers' gate contacts, which the generator alternates between the two ends. With no ambient at ss_cold the switch measures 5.8 kohm and its pole moved to 4.5 MHz (the redrawn servo extracted).
+- Seen next: the model's zero_on_first_pole row, which read 24.99 % at ss_cold_rclow before the switch changed (``signoff sim signoff/nirs_tia.toml model``), read 25.08 % with it, against at most 25 % (``signoff run signoff/nirs_tia.toml``). With the wider switch the model's R1, which it takes from the admittances at 10 MHz, read 1830 ohm against 1826 ohm at ss_cold_rclow, and the first pole of eq. 9 moved from 609.9 to 609.4 MHz. Which path through the servo carries that change at vo was not looked into. The row had no margin left to absorb it.
+- Fix: C3 is 2.5 by 2.5 um instead of 2.4 by 2.4 um, which lowers the degeneration zero by about 4 %. The zero then lies 5 to 20 % from the first pole over the five corners, 16 % under it at ss_cold and 20 % over it at ss_cold_rclow.
+- Result: in the runs of commit cbdc08c (every configuration at SIGNOFF PASS, every leaf extracted with the routes) peaking reads 0.48 to 0.67 dB over the five corners and both ambient ends, 0.67 dB at 795 kHz at ss_cold with no ambient. The servo's phase margin reads 85.6 to 86.7 deg, its high-pass corner 90 to 201 kHz, and the bandwidth 625 to 828 MHz. The servo's own row reads 282 to 808 uS, as before. The noise density at 1 MHz at tt reads 14.8 pA/sqrt(Hz), as before, because at tt the switch's pole already lay at 40 MHz. The overload leaf is not touched, so its capacitance on ``in`` does not move. At the seven crossings peaking reads 0.47 to 0.64 dB (crossings record, fifth run).
+- Seen, not a design change: the mismatch rows drew new samples. The extracted servo now holds six more devices and every device is numbered anew, so each sample's draw lands on other devices. Sample by sample the dual's gain match at ss_cold moved both ways (0.17 to 0.10 dB in one sample, 0.04 to 0.21 dB in another), and its worst over ten samples reads 0.40 dB at commit cbdc08c against 0.29 dB at f8d5cab, before the switch changed, against at most 0.5 dB.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand (headroom, range, stability and start-up at the worst corner, with real loads and parasitics). Only faults that could be shown with a failing case were kept. A second reading of the plan and the specification added one more case (W1). The table keeps each finding, the fix taken in the plan or the circuit, and the bench or test that covers it now. Figures quoted here come from ``signoff run signoff/nirs_tia.toml``, on the schematic for the first cut and with the core and injector extracted since they were drawn, as each row says.
 
-R1 to R9 and W1 are the review of the plan before the first cut. The second table keeps the review of the first cut as it landed (F1 to F5) and of the plan's later sections on layout, model and tester (P1 to P6). The third keeps the review of the drawn core and injector and of the plan for every block, the top and a second channel (D1 to D8). The fourth keeps the review of the drawn IP against a supply ripple at the modulation frequency, and of the repairs after the drawn top (E1 to E9).
+R1 to R9 and W1 are the review of the plan before the first cut. The second table keeps the review of the first cut as it landed (F1 to F5) and of the plan's later sections on layout, model and tester (P1 to P6). The third keeps the review of the drawn core and injector and of the plan for every block, the top and a second channel (D1 to D8). The fourth keeps the review of the drawn IP against a supply ripple at the modulation frequency, and of the repairs after the drawn top (E1 to E9), and one fault found later (E10).
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ R1 to R9 and W1 are the review of the plan before the first cut. The second tabl
    * - R3
      - Placing the degeneration zero as the reference does needs a2 near 0.27 with 2.6 pF at the input. At high frequency C3 shorts R3, gm3 R2 passes the bound of the reference's eq. 10 and the poles move into the right half plane, while .ac peaking stays under 0.6 dB.
      - serious
-     - M3 is a narrow long device (W 1, L 2) carrying a few microamperes, and R3 (20 kohm) with C3 (13 fF) place the zero. The model checks both at every corner from node admittances of the extracted core: gm3 R2 is 0.34 to 0.54 of half the eq. 10 bound, and the degeneration zero of eq. 8 lies 3 to 22 % from the first pole of eq. 9 taken without the zero's own term. A2 trims the response and is not its bandwidth mechanism: with M3's gate held at its DC level the bandwidth at tt falls from 744 to 663 MHz (schematic).
+     - M3 is a narrow long device (W 1, L 2) carrying a few microamperes, and R3 (20 kohm) with C3 (14 fF) place the zero. The model checks both at every corner from node admittances of the extracted core: gm3 R2 is 0.33 to 0.51 of half the eq. 10 bound, and the degeneration zero of eq. 8 lies 5 to 20 % from the first pole of eq. 9 taken without the zero's own term. A2 trims the response and is not its bandwidth mechanism: with M3's gate held at its DC level the bandwidth at tt falls from 787 to 697 MHz (schematic, ``make plots``).
      - model bench rows a2_below_half_bound and zero_on_first_pole at every corner; the planted fault r3_half_length (R3 drawn and netlisted at half its length, LVS clean) fails zero_on_first_pole; step bench ``overshoot_pct``; ac ``peaking_db``
    * - R4
      - A 50 fC charge step moves M1's current by 54 to 84 % and ``out`` by about 250 mV, so the test would read a large-signal response.
@@ -249,3 +249,8 @@ The drawn IP was run against a supply ripple at the modulation frequency in scra
      - moderate
      - The filter's MOS capacitors are 57 fingers of W 120 and L 10 for the core and three more for the buffer and the servo, 60 extracted devices against 328 in the other leaves, with 126 pF of MIM units over them. Each bench's CPU time was measured again with the filter in.
      - CPU time of each bench in the README
+   * - E10
+     - Peaking read from 1 MHz missed the servo's bump at 447 kHz: 1.06 dB at ss_cold, no ambient.
+     - moderate
+     - Read over the whole sweep; hold switch widened to W 16, C3 to 2.5 um.
+     - peaking row, ac bench

@@ -85,28 +85,28 @@ Each channel is a whole nirs_tia, so no bias line, supply or ground is shared on
 
 The dual's benches include spice/nirs_dual.spice in a fixture (benches/dual_fixture.spice) with a 1 nH and 0.2 ohm bond wire on every supply and ground pin, one board rail behind 0.5 ohm with 100 nF of board decoupling (0.5 nH in series), and each channel's photodiode, pad and 150 fF load on its own ground. The match rows run ten fixed-seed mismatch samples at tt, ss_cold and ff_hot in CI; `make dual-corners` runs them at the two project corners (doc/crossings.rst).
 
-Dual rows, all met, from the `.ci/run` of commit ccd1744 on a clean clone: the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
+Dual rows, all met, from `signoff run` of commit cbdc08c (later commits change documents only): the match, tracking, test-mode and power rows from `signoff run signoff/nirs_tia.toml` (every leaf extracted, each channel with its own routes), the crosstalk and the phase match without mismatch from `signoff run signoff/nirs_dual_top.toml` (the drawn dual's flat extraction). The match rows take 10 fixed-seed samples at each corner named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase difference at 100 MHz, each channel driven by its own source (phase_match) | at most 1 deg | 0.36 deg | ss_cold, over tt, ss_cold and ff_hot |
-| Transimpedance difference at 10 MHz (gain_match) | at most 0.5 dB | 0.23 dB | ss_cold, over the same |
-| Phase difference moved by 0 to 50 uA of ambient on channel b (ambient_tracking) | at most 0.1 deg | 0.058 deg | ss_cold, over the same |
-| Phase difference moved from -20 to 85 C, one draw at a time (temperature_tracking) | at most 0.2 deg | 0.046 deg | tt |
+| Phase difference at 100 MHz, each channel driven by its own source (phase_match) | at most 1 deg | 0.47 deg | ff_hot, over tt, ss_cold and ff_hot |
+| Transimpedance difference at 10 MHz (gain_match) | at most 0.5 dB | 0.40 dB | ss_cold, over the same |
+| Phase difference moved by 0 to 50 uA of ambient on channel b (ambient_tracking) | at most 0.1 deg | 0.052 deg | ff_hot, over the same |
+| Phase difference moved from -20 to 85 C, one draw at a time (temperature_tracking) | at most 0.2 deg | 0.044 deg | tt |
 | The same draw's cold difference before and after the hot run (temperature_draw_held) | at most 0.002 deg | 0 in every sample | tt |
-| Channel b's test-mode gain error, channel a in normal mode (dual_testmode_gain) | at most 10 % | 0.91 % | tt |
-| Channel b's test-mode bandwidth error (dual_testmode_bandwidth) | at most 10 % | 1.5 % | tt |
+| Channel b's test-mode gain error, channel a in normal mode (dual_testmode_gain) | at most 10 % | 0.86 % | tt |
+| Channel b's test-mode bandwidth error (dual_testmode_bandwidth) | at most 10 % | 1.6 % | tt |
 | Power of both channels and their bias (dual_power) | at most 6 mW | 4.23 mW | tt |
-| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -104.2 dB | ss_cold_rclow |
+| Crosstalk from in_b to out_a, 10 to 200 MHz (dual_crosstalk, flat extraction) | at most -70 dB | -105.5 dB | ss_cold_rclow |
 | Phase difference at 100 MHz without mismatch (dual_phase_match, flat extraction) | at most 0.2 deg | 0.044 deg | ss_cold |
 
 The crosstalk aim of -80 dB is now met as well. The board rail that both channels share set it at -70.8 dB before, through each channel's supply rejection, and the supply filters took that path away.
 
 ## Supply rejection
 
-The patch drives its LEDs at the modulation frequency from the same battery, and a ripple that reaches `out` reads as phase. The supply filter (nirs_filter) feeds the core's vdd pin, which carries R1, its replica and R2's header, through 46 ohm and 664 pF, and the buffer and the servo through filters of their own. The supply bench drives the ripple at the board's side of 1 nH, 0.2 ohm bond wires on vdd and vss and reads `out` against vss with the photodiode, its pad and the load returned to vss. It read -0.11 to +0.61 dB at 100 MHz before the filter and reads -27.5 to -24.8 dB now (row supply_rejection, at most -20 dB). The photodiode, its pad and the next stage must return to the IP's own vss (doc/datasheet.rst, section Supply rejection, with the plot from 1 to 500 MHz).
+The patch drives its LEDs at the modulation frequency from the same battery, and a ripple that reaches `out` reads as phase. The supply filter (nirs_filter) feeds the core's vdd pin, which carries R1, its replica and R2's header, through 46 ohm and 664 pF, and the buffer and the servo through filters of their own. The supply bench drives the ripple at the board's side of 1 nH, 0.2 ohm bond wires on vdd and vss and reads `out` against vss with the photodiode, its pad and the load returned to vss. It read -0.11 to +0.61 dB at 100 MHz before the filter and reads -28.6 to -26.1 dB now (row supply_rejection, at most -20 dB). The photodiode, its pad and the next stage must return to the IP's own vss (doc/datasheet.rst, section Supply rejection, with the plot from 1 to 500 MHz).
 
-A 100 MHz tone's phase moves by 0.011 to 0.036 deg between 1 and 30 uA peak over the five corners (row amplitude_phase, at most 0.1 deg), so the reference channel's stronger light does not shift the phase it reads.
+A 100 MHz tone's phase moves by 0.011 to 0.037 deg between 1 and 30 uA peak over the five corners (row amplitude_phase, at most 0.1 deg), so the reference channel's stronger light does not shift the phase it reads.
 
 ## Views for integration
 
@@ -114,60 +114,61 @@ verilog/nirs_tia.v and verilog/nirs_dual.v are black-box modules of the two tops
 
 ## Results
 
-Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all six leaves extracted and benches/routes.spice included, in the clean-clone `.ci/run` of commit ccd1744 with an empty HOME. Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
+Worst case over the five corners of signoff/nirs_tia.toml, at 0 and 50 uA of ambient where the row asks for it. The three corners of the specification are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C, low). Two project corners add the crossings that the first cut failed at, ss_cold_rclow (ss, 1.7 V, -20 C, low) and ff_cold (ff, 1.9 V, -20 C, low). Every figure comes from `signoff run signoff/nirs_tia.toml` with all six leaves extracted and benches/routes.spice included, in the runs of commit cbdc08c (later commits change documents only). Mismatch rows take 10 fixed-seed samples, at tt unless the row names its corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Transimpedance at 10 MHz | at least 63 dBOhm | 63.95 dBOhm | ss_cold_rclow, 50 uA |
-| -3 dB bandwidth | at least 200 MHz | 628 MHz | ss_cold, 50 uA |
-| Peaking | at most 1 dB | 0.90 dB | ss_cold_rclow, 50 uA |
-| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.44 pA/sqrt(Hz) | ff_hot, 50 uA |
-| Servo phase margin | at least 55 deg | 82.1 deg | ss_cold |
+| Transimpedance at 10 MHz | at least 63 dBOhm | 63.96 dBOhm | ss_cold_rclow, 50 uA |
+| -3 dB bandwidth | at least 200 MHz | 625 MHz | ss_cold, 50 uA |
+| Peaking, over the whole .ac sweep | at most 1 dB | 0.67 dB at 795 kHz | ss_cold |
+| Input-referred noise, 1 to 200 MHz | at most 12 pA/sqrt(Hz) | 8.45 pA/sqrt(Hz) | ff_hot, 50 uA |
+| Servo phase margin | at least 55 deg | 85.6 deg | ss_cold_rclow, 50 uA |
 | Servo high-pass corner | at most 1000 kHz | 201 kHz | ff_cold, 50 uA |
-| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.041 mV (0.013 mV over mismatch at tt) | ss_cold_rclow |
-| Test-mode gain error, production tester | at most 10 % | 1.3 % (3.1 % over mismatch) | ff_hot |
-| Test-mode bandwidth error, production tester | at most 10 % | 4.6 % | ff_cold |
-| Power, all blocks on, tt | at most 6 mW | 2.13 mW | tt |
+| Output shift, 0 to 50 uA ambient | at most 20 mV | 0.042 mV (0.012 mV over mismatch at tt) | ss_cold_rclow |
+| Test-mode gain error, production tester | at most 10 % | 1.4 % (3.4 % over mismatch) | ff_hot |
+| Test-mode bandwidth error, production tester | at most 10 % | 4.8 % | ff_cold |
+| Power, all blocks on, tt | at most 6 mW | 2.12 mW | tt |
 | Whole IP, 100 MHz tone from a transient | at least 62 dBOhm | 63.8 dBOhm | ss_cold_rclow |
-| Overshoot after a current step | at most 25 % | 4.8 % | ss_cold |
-| Model bandwidth against transistors | at most 10 % | 3.8 % | ss_cold |
-| Bandwidth, stretch, tt | at least 300 MHz | 693 MHz | tt |
-| Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.046 deg | tt |
+| Overshoot after a current step | at most 25 % | 4.9 % | ss_cold |
+| Model bandwidth against transistors | at most 10 % | 3.6 % | ss_cold |
+| Bandwidth, stretch, tt | at least 300 MHz | 691 MHz | tt |
+| Phase change at 100 MHz, stretch, tt | at most 1 deg | 0.042 deg | tt |
 
 Project rows, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Ripple at out per volt of board vdd at 100 MHz, through the bond wires (supply_rejection) | at most -20 dB | -24.8 dB (21 to 37 nA per mV input-referred) | ss_cold_rclow |
-| Phase change at 100 MHz from a 1 to a 30 uA tone (amplitude_phase) | at most 0.1 deg | 0.036 deg | ss_cold |
+| Ripple at out per volt of board vdd at 100 MHz, through the bond wires (supply_rejection) | at most -20 dB | -26.1 dB (18 to 32 nA per mV input-referred) | ss_cold_rclow |
+| Phase change at 100 MHz from a 1 to a 30 uA tone (amplitude_phase) | at most 0.1 deg | 0.037 deg | ss_cold |
 | The same over the two halves of its window, and at a doubled time step | at most 0.01 deg each | 0.0016 and 0.0029 deg | ss_cold |
 | Servo standing current at zero ambient | at least 10 uA | 71.0 uA | ff_hot |
-| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 62.6 uA | ff_cold |
-| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.062 mV | ss_cold_rclow |
-| Overshoot with the pad alone | at most 25 % | 4.4 % | ss_cold_rclow |
+| Standing current over mismatch, ff_cold and ss_cold_rclow | at least 10 uA | 63.5 uA | ss_cold_rclow |
+| Output shift over mismatch, ff_cold and ss_cold_rclow | at most 20 mV | 0.065 mV | ss_cold_rclow |
+| Overshoot with the pad alone | at most 25 % | 4.5 % | ss_cold_rclow |
 | Test-mode bandwidth error over mismatch | at most 10 % | 4.4 % | tt |
-| Peak excursion of out during the charge steps | at most 60 mV | 44.9 mV | ss_cold |
-| Step plate's excursion against its edge | at most 10 % of the step | 4.5 % | ss_cold_rclow |
+| Peak excursion of out during the charge steps | at most 60 mV | 44.6 mV | ss_cold |
+| Step plate's excursion against its edge | at most 10 % of the step | 4.6 % | ss_cold_rclow |
 | Wafer test, pad-only bandwidth converted by the tester | at most 10 % | 7.0 % | ff_hot |
 | Tester bandwidth error moved by half the charge step | at most 1 point | 0.33 points | ss_cold |
 | Model bandwidth against transistors, pad alone | at most 10 % | 5.4 % | ff_hot |
-| Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 3.2 % | ss_cold_rclow |
+| Model v(x)/v(in) at 10 MHz against transistors | at most 5 % | 3.1 % | ss_cold_rclow |
 | gm3 R2 over half the bound of eq. 10 | at most 1 | 0.51 | ss_cold |
-| Degeneration zero against the first pole of eq. 9 | within 25 % | 24.8 % | ss_cold_rclow |
+| Degeneration zero against the first pole of eq. 9 | within 25 % | 20.1 % | ss_cold_rclow |
 | Model rms input noise against .noise, 1 to 200 MHz | at most 10 % | 2.0 % | tt |
 
-Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All eight end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the same run (the dual's rows are in the section above):
+Each drawn block has its own configuration of kind analog, on the same five corners (signoff/analog_corners.toml), with one row on that block alone. All nine end in SIGNOFF PASS with zero DRC errors, an LVS match and extraction, in the runs of the same commit (the dual's rows are in the section above):
 
 | Configuration | Row | Limit | Worst | Where |
 |---|---|---|---|---|
-| signoff/nirs_core.toml | core bandwidth at vo | at least 200 MHz | 748 MHz | ss_cold, 50 uA |
+| signoff/nirs_core.toml | core bandwidth at vo | at least 200 MHz | 749 MHz | ss_cold, 50 uA |
 | signoff/nirs_injector.toml | DAC full scale | 58.2 to 61.8 uA | 58.5 uA | ss_cold_rclow |
 | signoff/nirs_bias.toml | idac into the injector's five pfet diodes | 19 to 21 uA | 19.6 uA | ss_cold_rclow |
-| signoff/nirs_servo.toml | transconductance from vo to the sink at 150 kHz | 130 to 1050 uS | 281 to 808 uS | ss_cold to ff_cold |
+| signoff/nirs_servo.toml | transconductance from vo to the sink at 150 kHz | 130 to 1050 uS | 282 to 808 uS | ss_cold to ff_cold |
 | signoff/nirs_buffer.toml | bandwidth into 150 fF from 2.2 kohm | at least 2000 MHz | 2867 MHz | ff_hot |
 | signoff/nirs_filter.toml | ripple on the core's filtered supply at 100 MHz with 0.63 mA drawn | at most -23.5 dB | -24.2 dB | ss_cold_rclow |
 | signoff/nirs_filter.toml | DC drop of the core's filtered supply at 0.63 mA | at most 40 mV | 32.7 mV | ss_cold |
-| signoff/nirs_tia_top.toml | bandwidth at out of the drawn IP, flat extraction | at least 200 MHz | 628 MHz | ss_cold, 50 uA |
+| signoff/nirs_overload.toml | the overload flag's rising threshold, vo above vset | 6 to 18 mV | 9.5 to 13.1 mV | ss_cold_rclow to tt |
+| signoff/nirs_tia_top.toml | bandwidth at out of the drawn IP, flat extraction | at least 200 MHz | 625 MHz | ss_cold, 50 uA |
 
 Every row of signoff/nirs_tia.toml is met, and it ends in SIGNOFF PASS. The half-step row, unmet at ff_cold before, now reads 0.01 to 0.33 points: the level switches are drawn as mirror images with each gate line shielded from the plate by its own level's stub, and the last drive stages make the closing switch turn on before the opening one turns off (design notes, Half charge step, second round). The noise density at 1 MHz at tt reads 14.8 pA/sqrt(Hz) against an aim of 12, which stays in signoff/pending with its attempts (design notes, Noise at 1 MHz, servo crossover and the buffer's filter).
 
@@ -175,7 +176,7 @@ Every row of signoff/nirs_tia.toml is met, and it ends in SIGNOFF PASS. The half
 
 model/ holds the reference's transfer function (Appendix, eq. 17) with a degenerated booster, M1's gds1 and gmb1, and the buffer's pole, and the input noise of its Section II-C. The model bench (`python3 -m model.bench`, run by signoff as a command bench) drives a 1 A ac source into one node at a time (`in`, node X, `vo`, the sources of M2, M3, Mb and the servo sink, the gates of Mb and the sink, and the core's filtered supply, which the core's parameters take as held because R1 and R2 share it) with every block attached, and inverts the impedance matrix among those nodes. The conductances at 10 MHz and the capacitances at 300 MHz are the model's parameters. The nodes are named nets of the extracted core, so no device is probed. The same command runs the transistors' .ac, checks the model's v(x)/v(in) at 10 MHz against it, then compares the bandwidths with the photodiode and with the pad alone, and checks gm3 R2 against half the bound of eq. 10 and the degeneration zero against the first pole of eq. 9.
 
-The noise adds to the core's terms of eq. 12 the terms of the blocks around it: the channel noise of Mb and of the servo sink (thermal and flicker) with their degeneration resistors, the bias line on Mb's gate, the servo path on the sink's gate, and the buffer. The command runs .noise at `out` and at five named nets (`vo` and the sinks' sources and gates). From the sources' and gates' noise and the probed impedances it solves each sink's channel current and its gate line's current, and fits the channel as 4kT gamma gm + Kf / f. The buffer's term is the noise at `out` less the buffer's copy of the noise at `vo`. It then prints the model's rms over 1 to 200 MHz (`in_rms_pa`), that of its own .noise at `out` (`tr_in_rms_pa`) and their difference (`noise_err_pct`). The model reads 0.9 to 2.1 % low over the corners. Both sinks show a gamma near 2, and their current noise was most of what the model missed before.
+The noise adds to the core's terms of eq. 12 the terms of the blocks around it: the channel noise of Mb and of the servo sink (thermal and flicker) with their degeneration resistors, the bias line on Mb's gate, the servo path on the sink's gate, and the buffer. The command runs .noise at `out` and at five named nets (`vo` and the sinks' sources and gates). From the sources' and gates' noise and the probed impedances it solves each sink's channel current and its gate line's current, and fits the channel as 4kT gamma gm + Kf / f. The buffer's term is the noise at `out` less the buffer's copy of the noise at `vo`. It then prints the model's rms over 1 to 200 MHz (`in_rms_pa`), that of its own .noise at `out` (`tr_in_rms_pa`) and their difference (`noise_err_pct`). The model reads 0.8 to 2.0 % low over the corners. Both sinks show a gamma near 2, and their current noise was most of what the model missed before.
 
 ## Test mode and the production tester
 
@@ -189,11 +190,11 @@ From the ac bench's log in the same run (`build/signoff/nirs_tia/spec/ac/CORNER_
 
 | Corner | in (V) | node X (V) | across R2 (V) | a1 at 10 MHz | vo (V) | out (V) | servo sink (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.599 | 1.348 | 0.40 | 4.01 | 1.192 | 0.487 | 71.6 |
-| ss_cold | 0.621 | 1.452 | 0.21 | 3.42 | 1.053 | 0.296 | 72.5 |
-| ff_hot | 0.572 | 1.228 | 0.60 | 4.09 | 1.341 | 0.698 | 71.0 |
-| ss_cold_rclow | 0.631 | 1.455 | 0.21 | 3.27 | 1.208 | 0.432 | 74.1 |
-| ff_cold | 0.610 | 1.311 | 0.52 | 4.34 | 1.371 | 0.688 | 74.3 |
+| tt | 0.598 | 1.347 | 0.39 | 3.99 | 1.187 | 0.482 | 71.6 |
+| ss_cold | 0.620 | 1.451 | 0.21 | 3.39 | 1.048 | 0.292 | 72.5 |
+| ff_hot | 0.571 | 1.227 | 0.59 | 4.08 | 1.335 | 0.693 | 71.0 |
+| ss_cold_rclow | 0.630 | 1.454 | 0.20 | 3.25 | 1.204 | 0.428 | 74.1 |
+| ff_cold | 0.609 | 1.311 | 0.52 | 4.34 | 1.365 | 0.683 | 74.3 |
 
 The core's supply sits 20 to 33 mV under vdd behind the supply filter, which takes that much off vo and off the drop across R2.
 
