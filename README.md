@@ -49,7 +49,7 @@ Every block is hand-written SPICE on the PDK's devices, and every block and both
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | in | input | photodiode cathode side, photocurrent flows in |
-| out | output | buffer output, 0.33 to 0.74 V DC over corners (ac bench, schematic) |
+| out | output | buffer output, 0.29 to 0.69 V DC over the five corners (ac bench operating point, section Operating point), specified at a 150 fF load |
 | iref | input | 20 uA bench current into the IP |
 | en_bias | input | bias and core enable; low clamps `in` to vss |
 | en_servo, hold | input | servo enable; hold freezes the sink for test mode |
