@@ -800,4 +800,4 @@ Servo bump below 1 MHz at ss_cold
 - Seen next: the model's zero_on_first_pole row, which read 24.99 % at ss_cold_rclow before the switch changed (``signoff sim signoff/nirs_tia.toml model``), read 25.08 % with it, against at most 25 % (``signoff run signoff/nirs_tia.toml``). With the wider switch the model's R1, which it takes from the admittances at 10 MHz, read 1830 ohm against 1826 ohm at ss_cold_rclow, and the first pole of eq. 9 moved from 609.9 to 609.4 MHz. Which path through the servo carries that change at vo was not looked into. The row had no margin left to absorb it.
 - Fix: C3 is 2.5 by 2.5 um instead of 2.4 by 2.4 um, which lowers the degeneration zero by about 4 %. The zero then lies 5 to 20 % from the first pole over the five corners, 16 % under it at ss_cold and 20 % over it at ss_cold_rclow.
 - Result: in the runs of commit cbdc08c (every configuration at SIGNOFF PASS, every leaf extracted with the routes) peaking reads 0.48 to 0.67 dB over the five corners and both ambient ends, 0.67 dB at 795 kHz at ss_cold with no ambient. The servo's phase margin reads 85.6 to 86.7 deg, its high-pass corner 90 to 201 kHz, and the bandwidth 625 to 828 MHz. The servo's own row reads 282 to 808 uS, as before. The noise density at 1 MHz at tt reads 14.8 pA/sqrt(Hz), as before, because at tt the switch's pole already lay at 40 MHz. The overload leaf is not touched, so its capacitance on ``in`` does not move. At the seven crossings peaking reads 0.47 to 0.64 dB (crossings record, fifth run).
-- Seen, not a design change: the mismatch rows drew new samples. The extracted servo now holds six more devices and every device is numbered anew, so each sample's draw lands on other devices. Sample by sample the dual's gain match at ss_cold moved both ways (0.17 to 0.10 dB in one sample, 0.04 to 0.21 dB in another), and its worst over ten samples reads 0.40 dB at commit cbdc08c against 0.29 dB at f8d5cab, before the switch changed, against at most 0.5 dB.
+- Seen, not a design change: the mismatch rows read other samples. The extracted servo now holds six more devices, and the extraction numbers every device anew. Sample by sample the dual's gain match at ss_cold moved both ways (0.17 to 0.10 dB in one sample, 0.04 to 0.21 dB in another), which points to new draws rather than a new sensitivity; this was not checked further. Its worst over ten samples reads 0.40 dB at commit cbdc08c against 0.29 dB at f8d5cab, before the switch changed, against at most 0.5 dB.
