@@ -22,7 +22,7 @@ Ports
      - photodiode; photocurrent flows into the IP
    * - out
      - output
-     - buffer output, 0.29 to 0.69 V DC over the five corners (ac bench operating point), specified at a 150 fF load
+     - buffer output, 0.29 to 0.69 V DC over the five corners (ac bench operating point, every block extracted, in the run named in Results), specified at a 150 fF load
    * - iref
      - input
      - 20 uA bias current into the IP
